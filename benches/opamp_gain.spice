@@ -1,0 +1,49 @@
+* Fresma op-amp DC gain
+.param speed=1
+
+* Supply, bias and mode
+Vdd vdd_src 0 {vdd}
+Rdd vdd_src vdd 1
+Ibias 0 ibias 10u
+Rbias ibias 0 10Meg
+Vfast fast_src 0 {speed*vdd}
+Rfast fast_src fast 1k
+Vref06 vref06 0 0.6
+Rref06 vref06 inp 100
+
+Xbias vdd 0 ibias fast ibn fresma_bias
+Xdut vdd 0 inp inn out ibn fresma_opamp
+Cload out 0 2p
+
+* Output servo
+* Clamp the servo to 0.4..0.8 V, because an unbounded servo also locks with INN hundreds of volts negative.
+Vtarget target 0 0.9
+Bservo inn 0 V = 0.6 + 0.2*tanh(5000*(v(out) - v(target)))
+
+* Tighten the tolerances, because the gain is read from microvolt steps at INN.
+.option reltol=1e-6 vntol=1e-10 abstol=1e-15
+
+.control
+set num_threads=1
+save v(out) v(inn)
+
+* Sweep the output
+dc Vtarget 0.48 1.32 0.02
+
+* Find the least incremental gain
+let gain = abs(deriv(v(out)) / deriv(v(inn)))
+let inside = (v(out) ge 0.4999) & (v(out) le 1.3001)
+let worst = vecmax(gain)
+let index = 0
+while index < length(gain)
+  if inside[index] > 0
+    if gain[index] < worst
+      let worst = gain[index]
+    end
+  end
+  let index = index + 1
+end
+let gain_db = 20*log10(worst)
+echo "gain_db = $&gain_db"
+.endc
+.end

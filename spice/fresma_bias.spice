@@ -1,0 +1,28 @@
+* Fresma bias bank
+.subckt fresma_bias VDD VSS IBIAS FAST IBN
+
+* Input diode, L of 2 um for output resistance
+XMI IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* Slow-mode unit, always on
+XMO0 IBN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* Fast-mode units, three more copies of the diode
+XMO1 IBN NFAST VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMO2 IBN NFAST VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMO3 IBN NFAST VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* Gate switch, minimum size
+* Switch the mirror gates rather than the drains, so that IBN keeps its full compliance.
+XMG IBIAS FAST NFAST VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMGP IBIAS FASTB NFAST VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMK NFAST FASTB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* FAST inverter, minimum size
+XINP FASTB FAST VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XINN FASTB FAST VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* Wiring
+C1 NFAST VSS 2f $ wire estimate
+C2 FASTB VSS 1f $ wire estimate
+.ends

@@ -1,0 +1,108 @@
+# Netlist rules for the blocks
+
+import re
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+PORTS = {
+    "fresma_opamp": "VDD VSS INP INN OUT IBN",
+    "fresma_bias": "VDD VSS IBIAS FAST IBN",
+    "fresma_clkgen": "VDD VSS CLK P1 P1B P1E P1EB P2 P2B",
+    "fresma_tg": "A B EN ENB VDD VSS",
+    "fresma_capnet": "L X F VSS",
+    "fresma_stage": "VDD VSS VIN VOUT VREF06 VREF09 IBN P1 P1B P1E P1EB P2 P2B",
+    "fresma_core": "VDD VSS CLK FAST IBIAS VIN VOUT VREF06 VREF09",
+}
+
+KIT_MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+", re.I)
+KIT_DEVICE = re.compile(r"sky130_fd_pr__\w+", re.I)
+WIRE_ESTIMATE_MAX_F = 50e-15
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+class NetlistError(ValueError):
+    pass
+
+
+def lines_of(text):
+    """Logical lines: continuations joined, comments dropped."""
+    joined = []
+    for raw in text.splitlines():
+        line = re.split(r"\s[$;]", raw)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not joined:
+                raise NetlistError(f"continuation with nothing before it: {raw!r}")
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line.strip())
+    return joined
+
+
+def value_of(text):
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnum])?\w*", text, re.I)
+    if not match:
+        raise NetlistError(f"cannot read the value {text!r}")
+    number, suffix = float(match[1]), (match[2] or "").lower()
+    return number * (1e6 if suffix == "meg" else SCALE.get(suffix, 1.0))
+
+
+def subcircuits(text):
+    """{name: (ports, body lines)} of every .subckt in a netlist."""
+    found, current = {}, None
+    for line in lines_of(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if current:
+                raise NetlistError(f"nested .subckt {words[1]}")
+            ports = [word for word in words[2:] if "=" not in word and word.lower() != "params:"]
+            current = words[1]
+            found[current] = (ports, [])
+        elif keyword == ".ends":
+            if not current:
+                raise NetlistError(".ends with no .subckt")
+            current = None
+        elif current:
+            found[current][1].append(line)
+    if current:
+        raise NetlistError(f".subckt {current} has no .ends")
+    return found
+
+
+def parameters(words):
+    return {key.lower(): value for key, value in (word.split("=", 1) for word in words if "=" in word)}
+
+
+def faults(text, own_cells):
+    """Every broken rule in one netlist, as lines of text."""
+    found = []
+    own = {name.lower() for name in own_cells}
+    for name, (_, body) in subcircuits(text).items():
+        for line in body:
+            words = line.split()
+            element = words[0][0].lower()
+            if element == "x":
+                positional = [word for word in words[1:] if "=" not in word]
+                model = positional[-1]
+                given = parameters(words)
+                if model.lower() in own and "m" in given:
+                    found.append(f"{name}: {words[0]} puts m= on its own subcircuit {model}")
+                elif KIT_MOS.fullmatch(model):
+                    missing = [key for key in ("ad", "as", "pd", "ps") if key not in given]
+                    if missing:
+                        found.append(f"{name}: {words[0]} has no {' '.join(missing)}")
+                elif not KIT_DEVICE.fullmatch(model) and model.lower() not in own:
+                    found.append(f"{name}: {words[0]} uses {model}, neither a kit device nor a block")
+            elif element == "c":
+                if value_of(words[3]) > WIRE_ESTIMATE_MAX_F:
+                    found.append(f"{name}: {words[0]} is a plain capacitor of {words[3]}, more than a wire estimate")
+            else:
+                found.append(f"{name}: {words[0]} is an ideal element inside a block")
+    return found
+
+
+def cell_files():
+    return sorted((ROOT / "spice").glob("*.spice")) + sorted((ROOT / "spice" / "levels").glob("*.spice"))
