@@ -20,7 +20,6 @@ XSAZ1 X VOUT P1E P1EB VDD VSS fresma_tg
 XSAZ2 X VOUT P1E P1EB VDD VSS fresma_tg
 
 * Stage routing
-CWX X VSS 10f $ wire estimate
 CWL L VSS 5f $ wire estimate
 CWF F VSS 5f $ wire estimate
 CWOUT VOUT VSS 10f $ wire estimate
