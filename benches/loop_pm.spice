@@ -1,45 +1,7 @@
 * Amplify loop phase margin
 .param speed=1
 
-* Stage in the amplify state, cut open at the op-amp output
-.subckt amplify_loop supply fastsource ref06source ref09source inputsource target opout out
-Rsupply supply vdd 1
-Ibias 0 ibias 10u
-Rbias ibias 0 10Meg
-Rfast fastsource fast 1k
-XBIAS vdd 0 ibias fast ibn fresma_bias
-Rref06 ref06source vref06 100
-Rref09 ref09source vref09 100
-Rinput inputsource vin 2k
-
-* Hold the phases
-Vp1 p1 0 0
-Vp1b p1b 0 {vdd}
-Vp1e p1e 0 0
-Vp1eb p1eb 0 {vdd}
-Vp2 p2 0 {vdd}
-Vp2b p2b 0 0
-
-* Wire the stage from its leaf cells
-XOPAMP vdd 0 vref06 x opout ibn fresma_opamp
-XCAPS l x f 0 fresma_capnet
-XSIN vin l p2 p2b vdd 0 fresma_tg
-XSREF vref09 l p1 p1b vdd 0 fresma_tg
-XSFR f vref09 p1 p1b vdd 0 fresma_tg
-XSFO1 f out p2 p2b vdd 0 fresma_tg
-XSFO2 f out p2 p2b vdd 0 fresma_tg
-XSAZ1 x out p1e p1eb vdd 0 fresma_tg
-XSAZ2 x out p1e p1eb vdd 0 fresma_tg
-
-* Add the next stage
-XSNEXT out next p2 p2b vdd 0 fresma_tg
-XCNEXT next 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-
-* Servo the output level through X
-* Feed X through 1e15 H, so that the servo sets the DC level and is inert above 1 Hz.
-Bservo servo 0 V = 0.6 + 0.2*tanh(500*(v(out) - v(target)))
-Lservo servo x 1e15
-.ends amplify_loop
+.include stage_loop.inc
 
 * Share the ideal sources between the copies
 Vsupply supply 0 {vdd}
@@ -50,15 +12,22 @@ Vinput inputsource 0 0.9
 Vtarget target 0 0.9
 
 * Inject a voltage into the first copy
-XVOLTAGE supply fastsource ref06source ref09source inputsource target vopout vout amplify_loop
+XVOLTAGE supply fastsource ref06source ref09source inputsource vopout vout vx stage_loop reset=0
 Vvsense vamp vopout 0
 Vvinject vout vamp dc 0 ac 1
 
 * Inject a current into the second copy
-XCURRENT supply fastsource ref06source ref09source inputsource target iopout iout amplify_loop
+XCURRENT supply fastsource ref06source ref09source inputsource iopout iout ix stage_loop reset=0
 Visense iamp iopout 0
 Viload iout iamp 0
 Iiinject 0 iamp dc 0 ac 1
+
+* Servo the output level through X
+* Feed X through 1e15 H, so that the servo sets the DC level and is inert above 1 Hz.
+Bvservo vservo 0 V = 0.6 + 0.2*tanh(500*(v(vout) - v(target)))
+Lvservo vservo vx 1e15
+Biservo iservo 0 V = 0.6 + 0.2*tanh(500*(v(iout) - v(target)))
+Liservo iservo ix 1e15
 
 .control
 set num_threads=1

@@ -34,16 +34,24 @@ dc Vtarget 0.48 1.32 0.02
 let gain = abs(deriv(v(out)) / deriv(v(inn)))
 let inside = (v(out) ge 0.4999) & (v(out) le 1.3001)
 let worst = vecmax(gain)
+let points = 0
 let index = 0
 while index < length(gain)
   if inside[index] > 0
+    let points = points + 1
     if gain[index] < worst
       let worst = gain[index]
     end
   end
   let index = index + 1
 end
-let gain_db = 20*log10(worst)
-echo "gain_db = $&gain_db"
+
+* Print nothing where the servo never reached the range
+if points > 20
+  let gain_db = 20*log10(worst)
+  echo "gain_db = $&gain_db"
+else
+  echo "output reached the 0.5 to 1.3 V range at $&points points only, gain_db not printed"
+end
 .endc
 .end

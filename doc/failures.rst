@@ -24,6 +24,9 @@ Wire estimates read as parameters
 Settling at ss_hot
    settle_fast at ss_hot gives 84.65 ns against 80 ns. The amplify-phase slew is about 40 V/us against the 60 V/us budget, and the linear tail has a time constant of about 9 ns at tt and 12 ns at ss_hot against 6.3 and 8.2 ns. The large input pair (200 um2 a side) adds input capacitance on X and lowers beta. Stage changes barely help (four S_fo units gave 84.3 ns, two S_in units 82.8 ns), so the fix belongs in the op-amp. This is still open and stands in signoff/pending.
 
+Overshoot after slewing in slow mode
+   In slow mode the output overshoots by about 260 mV after the 0.6 to 1.3 V slew (settle_fast run at tt with ``--at speed=0``, output 1.562 V at 100 ns against 1.305 V final). The slow-mode step still settles within 320 ns at every corner (276.7 ns worst, at ss_cold), so no row fails, but the overshoot lengthens settle_slow. The likely cause is the large slow-mode Rz, which lets the first-stage output run to the rail while the tail current slews Cc. This has not been examined further and is open.
+
 Switch and clock generator
 --------------------------
 
