@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first circuit was designed at tt, with its cause and the fix. The figures come from `signoff sim` runs of the named bench at the named corner, on the schematic netlists.
+Each entry is a failure met while the first circuit was designed at tt, with its cause and the fix. Unless an entry names another run, its figures come from ``signoff sim`` runs of the named bench at the named corner, made on the schematic netlists while the block was being sized, so they describe the circuit of that moment and not the final one.
 
 Op-amp and bias bank
 --------------------
@@ -22,10 +22,10 @@ Wire estimates read as parameters
    ngspice rejected `C ... 2f wire estimate`, reading the words as a parameter. The comments are now written after a `$`.
 
 Settling at ss_hot
-   settle_fast at ss_hot gives 84.65 ns against 80 ns. The amplify-phase slew is about 40 V/us against the 60 V/us budget, and the linear tail has a time constant of about 9 ns at tt and 12 ns at ss_hot against 6.3 and 8.2 ns. The large input pair (200 um2 a side) adds input capacitance on X and lowers beta. Stage changes barely help (four S_fo units gave 84.3 ns, two S_in units 82.8 ns), so the fix belongs in the op-amp. This is still open and stands in signoff/pending.
+   The settle_fast row gives 84.41 ns at ss_hot against 80 ns (``signoff run`` at commit c084377). The amplify-phase slew is about 40 V/us against the 60 V/us budget, and the linear tail has a time constant of about 9 ns at tt and 12 ns at ss_hot against 6.3 and 8.2 ns. The large input pair (200 um2 a side) adds input capacitance on X and lowers beta. Stage changes barely help: trial runs of settle_fast at ss_hot, made before a duplicated 10 fF wire estimate on X was removed and starting from 84.65 ns, gave 84.3 ns with four S_fo units and 82.8 ns with two S_in units, so the fix belongs in the op-amp. This is still open and stands in signoff/pending.
 
 Overshoot after slewing in slow mode
-   In slow mode the output overshoots by about 260 mV after the 0.6 to 1.3 V slew (settle_fast run at tt with ``--at speed=0``, output 1.562 V at 100 ns against 1.305 V final). The slow-mode step still settles within 320 ns at every corner (276.7 ns worst, at ss_cold), so no row fails, but the overshoot lengthens settle_slow. The likely cause is the large slow-mode Rz, which lets the first-stage output run to the rail while the tail current slews Cc. This has not been examined further and is open.
+   In slow mode the output overshoots by about 260 mV after the 0.6 to 1.3 V slew (``signoff sim signoff/fresma.toml settle_fast --corner tt --at speed=0`` at commit fe0a872, output 1.562 V at 100 ns against 1.305 V final). The slow-mode step still settles within 320 ns at every corner (276.7 ns worst, at ss_cold, in the ``signoff run`` at commit c084377), so no row fails, but the overshoot lengthens settle_slow. The likely cause is the large slow-mode Rz, which lets the first-stage output run to the rail while the tail current slews Cc. This has not been examined further and is open.
 
 Switch and clock generator
 --------------------------

@@ -46,7 +46,7 @@ Every figure below comes from one `signoff run signoff/fresma.toml` at commit c0
 | Model against transistors (model_agreement) | 1 mV | | | model | not built |
 | Controller rows (ctrl_bench, ctrl_reset, ctrl_violations, ctrl_setup, ctrl_hold) | | | | RTL, routed | not built |
 
-The project's own rows hold the plan's budgets for the blocks. The same run gave these worst values.
+The project's own rows hold the budgets of the blocks. The same run gave these worst values.
 
 | Figure | Limit | tt | Worst corner |
 |---|---|---|---|
