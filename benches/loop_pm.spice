@@ -54,20 +54,25 @@ foreach level 0.5 0.9 1.3
   * Find the crossover and its margin
   let crossover = -1
   let margin = -1
+  let guard_phase = 180
   meas ac crossover when loop_db=0 fall=last > /dev/null
   if crossover > 0
     meas ac phase_cross find loop_phase at=crossover > /dev/null
     let margin = 180 + phase_cross
+    let guard_frequency = crossover/100
+    meas ac guard_phase find loop_phase at=guard_frequency > /dev/null
   end
-  let start_phase = abs(loop_phase[0])
+  let start_phase = loop_phase[0]
   let crossover_mhz = crossover/1e6
-  echo "level $level: output $output_level V, crossover $&crossover_mhz MHz, margin $&margin deg"
+  echo "level $level: output $output_level V, crossover $&crossover_mhz MHz, margin $&margin deg, phase $&start_phase deg at 1 kHz and $&guard_phase deg at crossover/100"
 
-  * Reject a wrong sign or a missing crossover
+  * Reject a missing crossover or a wrong sign
+  * Judge the sign two decades below the crossover, because the leak of the open S_az turns the phase near 1 kHz.
+  * A loop of the right sign sits between -90 and 0 deg there, and a wrong sign puts it 180 deg away.
   if crossover < 0
     set worst = -1000
   end
-  if start_phase > 30
+  if abs(guard_phase + 60) > 90
     set worst = -1000
   end
   if margin < $worst

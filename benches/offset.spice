@@ -2,20 +2,10 @@
 .param speed=1
 .param mc_mm_switch=1
 
-* Supply, bias and mode
-Vdd vdd_src 0 {vdd}
-Rdd vdd_src vdd 1
-Ibias 0 ibias 10u
-Rbias ibias 0 10Meg
-Vfast fast_src 0 {speed*vdd}
-Rfast fast_src fast 1k
-Vref06 vref06 0 0.6
-Rref06 vref06 inp 100
+.include opamp_fixture.inc
 
-* Op-amp as a follower
-Xbias vdd 0 ibias fast ibn fresma_bias
-Xdut vdd 0 inp out out ibn fresma_opamp
-Cload out 0 2p
+* Close the op-amp as a follower
+Vfollow inn out 0
 
 .control
 set num_threads=1

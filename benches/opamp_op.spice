@@ -1,19 +1,7 @@
 * Fresma op-amp operating point
 .param speed=1
 
-* Supply, bias and mode
-Vdd vdd_src 0 {vdd}
-Rdd vdd_src vdd 1
-Ibias 0 ibias 10u
-Rbias ibias 0 10Meg
-Vfast fast_src 0 {speed*vdd}
-Rfast fast_src fast 1k
-Vref06 vref06 0 0.6
-Rref06 vref06 inp 100
-
-Xbias vdd 0 ibias fast ibn fresma_bias
-Xdut vdd 0 inp inn out ibn fresma_opamp
-Cload out 0 2p
+.include opamp_fixture.inc
 
 * Output servo
 * Clamp the servo to 0.4..0.8 V, because an unbounded servo also locks with INN hundreds of volts negative.

@@ -42,18 +42,22 @@ let loop_phase = 180/pi*cph(loop)
 * Find the crossover and its margin
 let crossover = -1
 let margin = -1
+let guard_phase = 180
 meas ac crossover when loop_db=0 fall=last > /dev/null
 if crossover > 0
   meas ac phase_cross find loop_phase at=crossover > /dev/null
   let margin = 180 + phase_cross
+  let guard_frequency = crossover/100
+  meas ac guard_phase find loop_phase at=guard_frequency > /dev/null
 end
-let start_phase = abs(loop_phase[0])
+let start_phase = loop_phase[0]
 let crossover_mhz = crossover/1e6
-echo "output $output_level V, crossover $&crossover_mhz MHz, margin $&margin deg"
+echo "output $output_level V, crossover $&crossover_mhz MHz, margin $&margin deg, phase $&start_phase deg at 1 kHz and $&guard_phase deg at crossover/100"
 
 * Print only a margin from a negative-feedback loop with a crossover
+* Judge the sign two decades below the crossover, as the amplify-loop testbench does.
 if crossover > 0
-  if start_phase < 30
+  if abs(guard_phase + 60) < 90
     echo "pm_deg = $&margin"
   end
 end

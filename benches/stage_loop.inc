@@ -1,4 +1,5 @@
 * Stage cut open at the op-amp output
+.include ../spice/levels/fresma_network.spice
 
 * Hold the phases of one state: reset=1 for the reset loop, reset=0 for the amplify loop.
 * The next stage keeps its cap and a DC path in both states, so the two loops see the same load when it is connected.
@@ -20,16 +21,9 @@ Vp1eb p1eb 0 {(1-reset)*vdd}
 Vp2 p2 0 {(1-reset)*vdd}
 Vp2b p2b 0 {reset*vdd}
 
-* Wire the stage from its leaf cells
+* Place the op-amp and the stage's own network
 XOPAMP vdd 0 vref06 x opout ibn fresma_opamp
-XCAPS l x f 0 fresma_capnet
-XSIN vin l p2 p2b vdd 0 fresma_tg
-XSREF vref09 l p1 p1b vdd 0 fresma_tg
-XSFR f vref09 p1 p1b vdd 0 fresma_tg
-XSFO1 f out p2 p2b vdd 0 fresma_tg
-XSFO2 f out p2 p2b vdd 0 fresma_tg
-XSAZ1 x out p1e p1eb vdd 0 fresma_tg
-XSAZ2 x out p1e p1eb vdd 0 fresma_tg
+XNETWORK vdd 0 vin out vref09 x p1 p1b p1e p1eb p2 p2b fresma_network
 
 * Add the next stage
 XSNEXT out next p2 p2b vdd 0 fresma_tg

@@ -1,0 +1,25 @@
+* Fresma capacitor network and switches
+
+.subckt fresma_network VDD VSS VIN VOUT VREF09 X P1 P1B P1E P1EB P2 P2B
+
+* Capacitors
+XCAPS L X F VSS fresma_capnet
+
+* Input side, one unit each, since 1 kOhm settles Cs well inside a phase
+XSIN VIN L P2 P2B VDD VSS fresma_tg
+XSREF VREF09 L P1 P1B VDD VSS fresma_tg
+
+* Feedback side, S_fo doubled because it sits inside the amplify loop
+XSFR F VREF09 P1 P1B VDD VSS fresma_tg
+XSFO1 F VOUT P2 P2B VDD VSS fresma_tg
+XSFO2 F VOUT P2 P2B VDD VSS fresma_tg
+
+* Auto-zero, doubled to stay under 300 Ohm at 0.6 V in the reset loop
+XSAZ1 X VOUT P1E P1EB VDD VSS fresma_tg
+XSAZ2 X VOUT P1E P1EB VDD VSS fresma_tg
+
+* Stage routing
+CWL L VSS 5f $ wire estimate
+CWF F VSS 5f $ wire estimate
+CWOUT VOUT VSS 10f $ wire estimate
+.ends fresma_network
