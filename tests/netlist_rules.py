@@ -8,11 +8,23 @@ ROOT = Path(__file__).resolve().parent.parent
 PORTS = {
     "fresma_opamp": "VDD VSS INP INN OUT IBN",
     "fresma_bias": "VDD VSS IBIAS FAST IBN",
-    "fresma_clkgen": "VDD VSS CLK P1 P1B P1E P1EB P2 P2B",
+    "fresma_clkgen": "VDD VSS CLK P1 P1B P1E P1EB P2 P2B PS PSB",
     "fresma_tg": "A B EN ENB VDD VSS",
     "fresma_capnet": "L X F VSS",
+    "fresma_network": "VDD VSS VIN VOUT VREF09 X P1 P1B P1E P1EB P2 P2B",
     "fresma_stage": "VDD VSS VIN VOUT VREF06 VREF09 IBN P1 P1B P1E P1EB P2 P2B",
-    "fresma_core": "VDD VSS CLK FAST IBIAS VIN VOUT VREF06 VREF09",
+    "fresma_core": "VDD VSS CLK FAST IBIAS VIN VOUT VREF06 VREF09 PS PSB",
+}
+
+LEVELS = ("fresma_network", "fresma_stage", "fresma_core")
+
+# Switch positions by the nets that they join, with the phase and its complement
+SWITCHES = {
+    frozenset(("X", "VOUT")): ("S_az", "P1E", "P1EB"),
+    frozenset(("VREF09", "L")): ("S_ref", "P1", "P1B"),
+    frozenset(("F", "VREF09")): ("S_fr", "P1", "P1B"),
+    frozenset(("VIN", "L")): ("S_in", "P2", "P2B"),
+    frozenset(("F", "VOUT")): ("S_fo", "P2", "P2B"),
 }
 
 KIT_MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+", re.I)
@@ -76,6 +88,23 @@ def parameters(words):
     return {key.lower(): value for key, value in (word.split("=", 1) for word in words if "=" in word)}
 
 
+def switch_position(words):
+    """(position, phase, complement, planned phase, planned complement) of a switch, or None off the five positions."""
+    positional = [word.upper() for word in words[1:] if "=" not in word]
+    if len(positional) != 7 or positional[-1] != "FRESMA_TG":
+        return None
+    position = SWITCHES.get(frozenset(positional[:2]))
+    return position and (position[0], positional[2], positional[3], position[1], position[2])
+
+
+def phase_fault(where, words):
+    found = switch_position(words)
+    if found and found[1:3] != found[3:]:
+        name, phase, complement, planned, planned_complement = found
+        return f"{where}: {words[0]} is {name} on {phase}/{complement}, not {planned}/{planned_complement}"
+    return None
+
+
 def faults(text, own_cells):
     """Every broken rule in one netlist, as lines of text."""
     found = []
@@ -90,6 +119,8 @@ def faults(text, own_cells):
                 given = parameters(words)
                 if model.lower() in own and "m" in given:
                     found.append(f"{name}: {words[0]} puts m= on its own subcircuit {model}")
+                elif fault := phase_fault(name, words):
+                    found.append(fault)
                 elif KIT_MOS.fullmatch(model):
                     missing = [key for key in ("ad", "as", "pd", "ps") if key not in given]
                     if missing:
@@ -102,6 +133,32 @@ def faults(text, own_cells):
             else:
                 found.append(f"{name}: {words[0]} is an ideal element inside a block")
     return found
+
+
+def bench_faults(text, own_cells):
+    """Every broken rule in a testbench or its include, as lines of text."""
+    found = []
+    own = {name.lower() for name in own_cells}
+    for line in lines_of(text):
+        words = line.split()
+        if words[0][0].lower() != "x":
+            continue
+        positional = [word for word in words[1:] if "=" not in word]
+        if positional and positional[-1].lower() in own and "m" in parameters(words):
+            found.append(f"{words[0]} puts m= on the block {positional[-1]}")
+        elif fault := phase_fault("bench", words):
+            found.append(fault)
+    return found
+
+
+def switch_positions(text, cell):
+    """Names of the switch positions that a subcircuit holds."""
+    found = (switch_position(line.split()) for line in subcircuits(text)[cell][1])
+    return sorted({position[0] for position in found if position})
+
+
+def bench_files():
+    return sorted((ROOT / "benches").glob("*.spice")) + sorted((ROOT / "benches").glob("*.inc"))
 
 
 def cell_files():

@@ -1,10 +1,9 @@
 # Netlist rules
 
-import re
-
 import pytest
 
-from netlist_rules import PORTS, ROOT, NetlistError, cell_files, faults, subcircuits
+from netlist_rules import (LEVELS, PORTS, ROOT, NetlistError, bench_faults, bench_files, cell_files, faults, subcircuits,
+                           switch_positions)
 
 BLOCKS = list(PORTS)
 
@@ -16,7 +15,7 @@ def test_block_keeps_rules(path):
 
 @pytest.mark.parametrize("name", BLOCKS)
 def test_block_has_planned_ports(name):
-    folder = ROOT / "spice" / ("levels" if name in ("fresma_stage", "fresma_core") else "")
+    folder = ROOT / "spice" / ("levels" if name in LEVELS else "")
     found = subcircuits((folder / f"{name}.spice").read_text())
     assert name in found, f"{name}.spice defines no .subckt {name}"
     assert " ".join(found[name][0]).upper() == PORTS[name]
@@ -39,7 +38,30 @@ def test_garbled_netlist_fails(text):
         faults(text, BLOCKS)
 
 
-@pytest.mark.parametrize("path", sorted((ROOT / "benches").glob("*.spice")), ids=lambda path: path.name)
-def test_bench_repeats_blocks(path):
-    pattern = re.compile(rf"(?im)^x\S*\s.*\b({'|'.join(BLOCKS)})\b.*\bm\s*=")
-    assert not pattern.search(path.read_text()), f"{path.name} puts m= on a block"
+@pytest.mark.parametrize("path", bench_files(), ids=lambda path: path.name)
+def test_bench_keeps_rules(path):
+    assert bench_faults(path.read_text(), BLOCKS) == []
+
+
+def test_rules_catch_broken_bench():
+    found = bench_faults((ROOT / "tests" / "cases" / "broken_bench.inc").read_text(), BLOCKS)
+    assert found == [
+        "Xloadsw puts m= on the block fresma_tg",
+        "XSPLIT puts m= on the block fresma_tg",
+        "bench: XSAZ is S_az on P1/P1B, not P1E/P1EB",
+    ]
+
+
+def test_rules_catch_swapped_phases():
+    found = faults((ROOT / "tests" / "cases" / "swapped_phases.spice").read_text(), BLOCKS)
+    assert found == [
+        "swapped: XSIN is S_in on P1/P1B, not P2/P2B",
+        "swapped: XSREF is S_ref on P1E/P1EB, not P1/P1B",
+        "swapped: XSFO is S_fo on P2B/P2, not P2/P2B",
+        "swapped: XSAZ is S_az on P1/P1B, not P1E/P1EB",
+    ]
+
+
+def test_network_holds_every_switch_position():
+    text = (ROOT / "spice" / "levels" / "fresma_network.spice").read_text()
+    assert switch_positions(text, "fresma_network") == ["S_az", "S_fo", "S_fr", "S_in", "S_ref"]
