@@ -6,7 +6,7 @@ Rsupply supply vdd 1
 Vclock clocksource 0 pulse(0 {vdd} 100n 1n 1n 99n 200n)
 Rclock clocksource clk 50
 
-XCLKGEN vdd 0 clk p1 p1b p1e p1eb p2 p2b fresma_clkgen
+XCLKGEN vdd 0 clk p1 p1b p1e p1eb p2 p2b ps psb fresma_clkgen
 
 * Load each phase with its own switches, channels at mid-range
 Vmid mid 0 0.9
@@ -17,13 +17,21 @@ XSAZ2 mid mid p1e p1eb vdd 0 fresma_tg
 XSIN mid mid p2 p2b vdd 0 fresma_tg
 XSFO1 mid mid p2 p2b vdd 0 fresma_tg
 XSFO2 mid mid p2 p2b vdd 0 fresma_tg
-XSNEXT mid mid p2 p2b vdd 0 fresma_tg
+XSNEXT mid mid ps psb vdd 0 fresma_tg
 
 .control
 set num_threads=1
-save v(supply) v(clk) v(p1) v(p1e) v(p2) i(vsupply)
+save v(supply) v(clk) v(p1) v(p1e) v(p2) v(p2b) v(ps) v(psb) i(vsupply)
 tran 20p 1220n 0 20p
 let half = 0.5*v(supply)[0]
+let low = 0.05*v(supply)[0]
+let high = 0.95*v(supply)[0]
+
+* Preset every measure, since a failed one keeps its old value
+foreach name clkrise4 p1fall4 p1efall4 p2rise4 clkrise5 p1fall5 p1efall5 p2rise5 p2fall4 p1rise4 p1erise4 p2fall5 p1rise5 p1erise5 clkfall4 psfall4 psoff4 psboff4 p2start4 p2bstart4 clkfall5 psfall5 psoff5 psboff5 p2start5 p2bstart5
+  let $name = -1
+end
+let charge = 1
 
 * Time the amplify edges of the last two periods
 meas tran clkrise4 when v(clk)=half rise=1 td=850n > /dev/null
@@ -43,25 +51,58 @@ meas tran p2fall5 when v(p2)=half fall=1 td=1150n > /dev/null
 meas tran p1rise5 when v(p1)=half rise=1 td=1150n > /dev/null
 meas tran p1erise5 when v(p1e)=half rise=1 td=1150n > /dev/null
 
-* Keep the worst of each interval
-compose rise_gaps values p2rise4-p1fall4 p2rise4-p1efall4 p2rise5-p1fall5 p2rise5-p1efall5
-compose fall_gaps values p1rise4-p2fall4 p1erise4-p2fall4 p1rise5-p2fall5 p1erise5-p2fall5
-compose leads values p1fall4-p1efall4 p1fall5-p1efall5
-compose delays values p2rise4-clkrise4 p2rise5-clkrise5
-let gap_rise = 1e9*vecmin(rise_gaps)
-let gap_fall = 1e9*vecmin(fall_gaps)
-let lead = 1e9*vecmin(leads)
-let delay = 1e9*vecmax(delays)
+* Time the sampling edges, from the ends of the PS and PSB edges to the starts of the P2 and P2B edges
+meas tran clkfall4 when v(clk)=half fall=1 td=950n > /dev/null
+meas tran psfall4 when v(ps)=half fall=1 td=950n > /dev/null
+meas tran psoff4 when v(ps)=low fall=1 td=950n > /dev/null
+meas tran psboff4 when v(psb)=high rise=1 td=950n > /dev/null
+meas tran p2start4 when v(p2)=high fall=1 td=950n > /dev/null
+meas tran p2bstart4 when v(p2b)=low rise=1 td=950n > /dev/null
+meas tran clkfall5 when v(clk)=half fall=1 td=1150n > /dev/null
+meas tran psfall5 when v(ps)=half fall=1 td=1150n > /dev/null
+meas tran psoff5 when v(ps)=low fall=1 td=1150n > /dev/null
+meas tran psboff5 when v(psb)=high rise=1 td=1150n > /dev/null
+meas tran p2start5 when v(p2)=high fall=1 td=1150n > /dev/null
+meas tran p2bstart5 when v(p2b)=low rise=1 td=1150n > /dev/null
 
 * Average the supply current over the last two periods
 meas tran charge integ i(vsupply) from=820n to=1220n > /dev/null
-let idd = -1e6*charge/400n
 
-echo "gap_rise_ns = $&gap_rise"
-echo "gap_fall_ns = $&gap_fall"
-echo "p1e_lead_ns = $&lead"
-echo "clk_to_p2_ns = $&delay"
-echo "idd_ua = $&idd"
+* Keep the worst of each interval
+compose phase_edges values clkrise4 p1fall4 p1efall4 p2rise4 clkrise5 p1fall5 p1efall5 p2rise5 p2fall4 p1rise4 p1erise4 p2fall5 p1rise5 p1erise5
+if vecmin(phase_edges) > 0
+  compose rise_gaps values p2rise4-p1fall4 p2rise4-p1efall4 p2rise5-p1fall5 p2rise5-p1efall5
+  compose fall_gaps values p1rise4-p2fall4 p1erise4-p2fall4 p1rise5-p2fall5 p1erise5-p2fall5
+  compose leads values p1fall4-p1efall4 p1fall5-p1efall5
+  compose delays values p2rise4-clkrise4 p2rise5-clkrise5
+  let gap_rise = 1e9*vecmin(rise_gaps)
+  let gap_fall = 1e9*vecmin(fall_gaps)
+  let lead = 1e9*vecmin(leads)
+  let delay = 1e9*vecmax(delays)
+  echo "gap_rise_ns = $&gap_rise"
+  echo "gap_fall_ns = $&gap_fall"
+  echo "p1e_lead_ns = $&lead"
+  echo "clk_to_p2_ns = $&delay"
+else
+  echo "phase edges missing, gaps and delays not printed"
+end
+
+compose sample_edges values clkfall4 psfall4 psoff4 psboff4 p2start4 p2bstart4 clkfall5 psfall5 psoff5 psboff5 p2start5 p2bstart5
+if vecmin(sample_edges) > 0
+  compose margins values p2start4-psoff4 p2start4-psboff4 p2bstart4-psoff4 p2bstart4-psboff4 p2start5-psoff5 p2start5-psboff5 p2bstart5-psoff5 p2bstart5-psboff5
+  compose sample_delays values psfall4-clkfall4 psfall5-clkfall5
+  let sample_margin = 1e9*vecmin(margins)
+  let sample_delay = 1e9*vecmax(sample_delays)
+  echo "sample_margin_ns = $&sample_margin"
+  echo "sample_delay_ns = $&sample_delay"
+else
+  echo "sampling edges missing, sample_margin_ns and sample_delay_ns not printed"
+end
+
+if charge < 0
+  let idd = -1e6*charge/400n
+  echo "idd_ua = $&idd"
+end
 .endc
 
 .end

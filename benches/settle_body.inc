@@ -4,14 +4,27 @@
 * Sequence
 .param half={period/2}
 .param hold=2u
-.param stop_time={4*period+half+hold}
+.param tail={period/8}
+.param fourth_fall={4*period+half+hold}
+.param stop_time={fourth_fall+tail}
 .param max_step={period/200}
 .param vin1=1.02 vin2=0.84 vin3=1.1 vin4=0.7
+
+* Sampling instant, where PS has fallen to 90% of the supply
+* The next stage's own switch moves VOUT once its edge is under way, so every end-of-phase figure is read here.
+.param sample_fraction=0.9
+
+* Fine step over the fourth amplify phase
+.param fine_step={period/4000}
+.param fine_count=750
+
 .csparam period={period}
 .csparam half={half}
-.csparam stop_time={stop_time}
+.csparam tail={tail}
 .csparam max_step={max_step}
+.csparam stop_time={stop_time}
 .csparam clk_mid={vdd/2}
+.csparam sample_level={sample_fraction*vdd}
 .csparam vin1={vin1}
 .csparam vin2={vin2}
 .csparam vin3={vin3}
@@ -23,7 +36,6 @@
 * Supplies
 Vsup vsup 0 {vdd}
 Rsup vsup vdd 1
-Vsupload vddload 0 {vdd}
 
 * References and bias
 Vref06 ref06 0 0.6
@@ -41,7 +53,7 @@ Vclk clksrc 0 PWL(0 0
 + {period+half} 0 {period+half+1n} {vdd} {2*period} {vdd} {2*period+1n} 0
 + {2*period+half} 0 {2*period+half+1n} {vdd} {3*period} {vdd} {3*period+1n} 0
 + {3*period+half} 0 {3*period+half+1n} {vdd} {4*period} {vdd} {4*period+1n} 0
-+ {4*period+half} 0 {4*period+half+1n} {vdd})
++ {4*period+half} 0 {4*period+half+1n} {vdd} {fourth_fall} {vdd} {fourth_fall+1n} 0)
 Rclk clksrc clk 50
 
 * Input, moved in the middle of each reset phase
@@ -53,64 +65,72 @@ Vin vinsrc 0 PWL(0 0.9
 Rin vinsrc vin 2k
 
 * Device under test
-Xcore vdd 0 clk fast ibias vin vout vref06 vref09 fresma_core
+Xcore vdd 0 clk fast ibias vin vout vref06 vref09 ps psb fresma_core
 
-* Next stage
-* The core does not bring out its phases, so a second generator on the same CLK drives the load switch.
-* It runs from its own supply to stay out of idd_ma.
-Xloadclk vddload 0 clk lp1 lp1b lp1e lp1eb lp2 lp2b fresma_clkgen
-Xloadsw vout hold lp2 lp2b vddload 0 fresma_tg
+* Next stage, sampling on the core's own PS and PSB
+Xloadsw vout hold ps psb vdd 0 fresma_tg
 Xloadcap hold 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
-* Stage switch gates on the second generator
-Vpark park 0 0.9
-Xpark1 park park lp1 lp1b vddload 0 fresma_tg
-Xpark2 park park lp1 lp1b vddload 0 fresma_tg
-Xpark3 park park lp1e lp1eb vddload 0 fresma_tg
-Xpark4 park park lp1e lp1eb vddload 0 fresma_tg
-Xpark5 park park lp2 lp2b vddload 0 fresma_tg
-Xpark6 park park lp2 lp2b vddload 0 fresma_tg
+* Force a time point every fine_step from the fourth amplify edge on
+* ngspice keeps one max step for a whole run, so this source only sets breakpoints and drives nothing.
+* Without it, settle_ns can move by several ns with the step where the output creeps near its band.
+Vgrid grid 0 PULSE(0 0 {4*period+half} {fine_step} {fine_step} {fine_step} {4*fine_step} {fine_count})
+Rgrid grid 0 1Meg
 
 .control
 set num_threads=1
-save clk vout vsup#branch
-echo "settling run, $&period s period, held to $&stop_time s"
+save clk vout hold ps vsup#branch
+echo "settling run, $&period s period, run to $&stop_time s"
 tran 0.1n $&stop_time 0 $&max_step
 
 * Preset every measure, since a failed one keeps its old value
-let edge4 = -1
-let end1 = -1
-let end2 = -1
-let end3 = -1
-let out1 = -1
-let out2 = -1
-let out3 = -1
-let out4 = -1
-let out_final = -1
+foreach name edge4 fall1 fall2 fall3 fall4 sample1 sample2 sample3 sample4 mid1 mid2 mid3 mid4 out1 out2 out3 out4 early1 early2 early3 early4 held1 held2 held3 held4 out_final peak leave_time
+  let $name = -1
+end
 let supply_avg = 1
-let leave_time = -1
 
 * Find the clock edges
 * Measures write to /dev/null, because every name = number line in the log is read as a figure.
 meas tran edge4 when v(clk)=$&clk_mid rise=5 > /dev/null
-meas tran end1 when v(clk)=$&clk_mid fall=2 > /dev/null
-meas tran end2 when v(clk)=$&clk_mid fall=3 > /dev/null
-meas tran end3 when v(clk)=$&clk_mid fall=4 > /dev/null
+meas tran fall1 when v(clk)=$&clk_mid fall=2 > /dev/null
+meas tran fall2 when v(clk)=$&clk_mid fall=3 > /dev/null
+meas tran fall3 when v(clk)=$&clk_mid fall=4 > /dev/null
+meas tran fall4 when v(clk)=$&clk_mid fall=5 > /dev/null
 
-if edge4 > 0 & end1 > 0 & end2 > 0 & end3 > 0
-  let end4 = edge4 + half
-  let final_time = stop_time - 1n
-
-  * Sample the end-of-phase outputs
-  meas tran out1 find v(vout) at=$&end1 > /dev/null
-  meas tran out2 find v(vout) at=$&end2 > /dev/null
-  meas tran out3 find v(vout) at=$&end3 > /dev/null
-  meas tran out4 find v(vout) at=$&end4 > /dev/null
-  meas tran out_final find v(vout) at=$&final_time > /dev/null
-  echo "outputs $&out1 $&out2 $&out3 $&out4 V, held to $&out_final V"
+* Find the sampling instants and the PS midpoints after each fall
+let complete = 1
+foreach k 1 2 3 4
+  let from_time = fall$k - 5n
+  meas tran sample$k when v(ps)=$&sample_level fall=1 from=$&from_time > /dev/null
+  meas tran mid$k when v(ps)=$&clk_mid fall=1 from=$&from_time > /dev/null
+  if fall$k < 0 | sample$k < 0 | mid$k < 0
+    let complete = 0
+  end
 end
 
-if out1 > -0.5 & out2 > -0.5 & out3 > -0.5 & out4 > -0.5 & out_final > -0.5
+if edge4 > 0 & complete > 0
+  * Sample the end-of-phase outputs, with the PS midpoint readings and the next stage's held samples for the record
+  foreach k 1 2 3 4
+    let sample_time = sample$k
+    let mid_time = mid$k
+    let held_time = fall$k + tail - 1n
+    meas tran out$k find v(vout) at=$&sample_time > /dev/null
+    meas tran early$k find v(vout) at=$&mid_time > /dev/null
+    meas tran held$k find v(hold) at=$&held_time > /dev/null
+    let shown_out = out$k
+    let shown_early = early$k
+    let shown_held = held$k
+    echo "sample $k: $&shown_out V at the sampling instant, $&shown_early V at the PS midpoint, next stage holds $&shown_held V"
+  end
+
+  * Take the final value 1 ns before the fourth sample's clock edge
+  let final_time = fall4 - 1n
+  meas tran out_final find v(vout) at=$&final_time > /dev/null
+  meas tran peak max v(vout) from=$&edge4 to=$&final_time > /dev/null
+  echo "held output $&out_final V"
+end
+
+if out1 > 0 & out2 > 0 & out3 > 0 & out4 > 0 & out_final > 0
   * Compare with 0.9 - 2 (VIN - 0.9)
   let error1 = abs(out1 - (2.7 - 2*vin1))
   let error2 = abs(out2 - (2.7 - 2*vin2))
@@ -130,14 +150,20 @@ if out1 > -0.5 & out2 > -0.5 & out3 > -0.5 & out4 > -0.5 & out_final > -0.5
   echo "function_mv = $&function_mv"
 
   * Take the static gain from samples 3 and 4
-  let gain = -(out_final - out3)/(vin4 - vin3)
+  let gain = -(out4 - out3)/(vin4 - vin3)
   let gain_error_pct = (gain/2 - 1)*100
   echo "gain_error_pct = $&gain_error_pct"
 
+  * Report the overshoot above the final value
+  if peak > 0
+    let overshoot_mv = 1000*(peak - out_final)
+    echo "overshoot_mv = $&overshoot_mv"
+  end
+
   * Time the step only on a stage with the right gain and sign
-  if abs(out3 - (2.7 - 2*vin3)) < 0.04 & abs(out_final - (2.7 - 2*vin4)) < 0.04
+  if abs(out3 - (2.7 - 2*vin3)) < 0.04 & abs(out4 - (2.7 - 2*vin4)) < 0.04
     let band_error = abs(v(vout) - out_final)
-    meas tran leave_time when band_error=0.8m cross=last from=$&edge4 > /dev/null
+    meas tran leave_time when band_error=0.8m cross=last from=$&edge4 to=$&final_time > /dev/null
     if leave_time > edge4
       let settle_ns = 1e9*(leave_time - edge4)
       echo "settle_ns = $&settle_ns"

@@ -1,6 +1,6 @@
 * Fresma clock generator
 
-.subckt fresma_clkgen VDD VSS CLK P1 P1B P1E P1EB P2 P2B
+.subckt fresma_clkgen VDD VSS CLK P1 P1B P1E P1EB P2 P2B PS PSB
 
 * Input buffer, small to load the CLK pin lightly
 XMBUF1N clkbar CLK VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -87,11 +87,47 @@ XMP1PREP holdinv hold VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.4872 as
 XMP1N P1 holdinv VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP1P P1 holdinv VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* P2 drivers, doubled for S_in, S_fo and the next-stage switch (four units)
-XMP2BN P2B amplify VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMP2BP P2B amplify VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMP2PREN amplifyinv amplify VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMP2PREP amplifyinv amplify VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* Sampling phase for the next stage (CLK and the amplify gate)
+* PS rises through the amplify gate like P2, and falls straight from clkbar on the shortest path.
+XMPSNOR1N sample clkbar VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPSNOR2N sample amplifygate VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPSNOR1P samplepull clkbar VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XMPSNOR2P sample amplifygate samplepull VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+
+* PS driver, sized for the NMOS gate of one switch and the PSB driver
+XMPSPREN sampleinv sample VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPSPREP sampleinv sample VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMPSN PS sampleinv VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPSP PS sampleinv VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* PSB driver, sized for the PMOS gate of one switch
+* Take PSB from PS, so that the wide PMOS of the next stage opens after its NMOS and its charge lands after the sampling instant.
+XMPSBN PSB PS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMPSBP PSB PS VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* P2 fall delay, started by the PS output itself
+* S_in and S_fo must open only after the next stage's switch is off, because their charge moves VOUT.
+* A small first stage keeps the load on PS low, and three L = 0.62 um stages leave about 0.7 ns at tt between the end of the PSB edge and the start of the P2 edge.
+XMSDLY1N sampled1 PS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSDLY1P sampled1 PS VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMSDLY2N sampled2 sampled1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.62 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMSDLY2P sampled2 sampled1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.62 W=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMSDLY3N sampled3 sampled2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.62 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMSDLY3P sampled3 sampled2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.62 W=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMSDLY4N sampledlate sampled3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.62 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMSDLY4P sampledlate sampled3 VDD VDD sky130_fd_pr__pfet_01v8 L=0.62 W=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+* P2 gate, rising with the amplify gate and falling after the fall delay, PMOS doubled for the stack
+XMP2PREN amplifyinv amplify VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMP2PRE2N amplifyinv sampledlate VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMP2PREP amplifyinvpull amplify VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XMP2PRE2P amplifyinv sampledlate amplifyinvpull VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XMP2BPREN amplifybuf amplifyinv VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMP2BPREP amplifybuf amplifyinv VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* P2 drivers, sized for S_in and S_fo (three units)
+XMP2BN P2B amplifybuf VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP2BP P2B amplifybuf VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMP2N P2 amplifyinv VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMP2P P2 amplifyinv VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
@@ -126,6 +162,15 @@ CW27 earlybar VSS 1f $ wire estimate
 CW28 holdinv VSS 1f $ wire estimate
 CW29 amplify VSS 3f $ wire estimate
 CW30 amplifyinv VSS 1f $ wire estimate
+CW37 sample VSS 3f $ wire estimate
+CW38 samplepull VSS 1f $ wire estimate
+CW39 sampleinv VSS 1f $ wire estimate
+CW40 sampled1 VSS 1f $ wire estimate
+CW41 sampled2 VSS 1f $ wire estimate
+CW42 sampled3 VSS 1f $ wire estimate
+CW43 sampledlate VSS 1f $ wire estimate
+CW44 amplifyinvpull VSS 1f $ wire estimate
+CW45 amplifybuf VSS 1f $ wire estimate
 
 * Phase routes across the stage
 CW31 P1 VSS 10f $ wire estimate
@@ -134,5 +179,9 @@ CW33 P1E VSS 10f $ wire estimate
 CW34 P1EB VSS 10f $ wire estimate
 CW35 P2 VSS 15f $ wire estimate
 CW36 P2B VSS 15f $ wire estimate
+
+* Sampling phase route to the next stage
+CW46 PS VSS 15f $ wire estimate
+CW47 PSB VSS 15f $ wire estimate
 
 .ends fresma_clkgen

@@ -1,10 +1,10 @@
 * Fresma core
 .include fresma_stage.spice
 
-.subckt fresma_core VDD VSS CLK FAST IBIAS VIN VOUT VREF06 VREF09
+.subckt fresma_core VDD VSS CLK FAST IBIAS VIN VOUT VREF06 VREF09 PS PSB
 XSTAGE VDD VSS VIN VOUT VREF06 VREF09 IBN P1 P1B P1E P1EB P2 P2B fresma_stage
 XBIAS VDD VSS IBIAS FAST IBN fresma_bias
-XCLOCKS VDD VSS CLK P1 P1B P1E P1EB P2 P2B fresma_clkgen
+XCLOCKS VDD VSS CLK P1 P1B P1E P1EB P2 P2B PS PSB fresma_clkgen
 
 * Bias line between the bank and the op-amp
 CWIBN IBN VSS 5f $ wire estimate
