@@ -11,6 +11,9 @@ Vref06 vref06 0 0.6
 Rref06 vref06 inp 100
 
 * Op-amp on its bias bank, INN left to the testbench
+* Hold the phase inputs in amplify, with the reset-phase Miller cap switched out.
+Vp1 p1 0 0
+Vp1b p1b 0 {vdd}
 Xbias vdd 0 ibias fast ibn fresma_bias
-Xdut vdd 0 inp inn out ibn fresma_opamp
+Xdut vdd 0 inp inn out ibn p1 p1b fresma_opamp
 Cload out 0 2p

@@ -22,7 +22,7 @@ Vp2 p2 0 {(1-reset)*vdd}
 Vp2b p2b 0 {reset*vdd}
 
 * Place the op-amp and the stage's own network
-XOPAMP vdd 0 vref06 x opout ibn fresma_opamp
+XOPAMP vdd 0 vref06 x opout ibn p1 p1b fresma_opamp
 XNETWORK vdd 0 vin out vref09 x p1 p1b p1e p1eb p2 p2b fresma_network
 
 * Add the next stage

@@ -6,7 +6,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 PORTS = {
-    "fresma_opamp": "VDD VSS INP INN OUT IBN",
+    "fresma_opamp": "VDD VSS INP INN OUT IBN P1 P1B",
     "fresma_bias": "VDD VSS IBIAS FAST IBN",
     "fresma_clkgen": "VDD VSS CLK P1 P1B P1E P1EB P2 P2B PS PSB",
     "fresma_tg": "A B EN ENB VDD VSS",
@@ -20,7 +20,7 @@ LEVELS = ("fresma_network", "fresma_stage", "fresma_core")
 
 # Switch positions by the nets that they join, with the phase and its complement
 SWITCHES = {
-    frozenset(("X", "VOUT")): ("S_az", "P1E", "P1EB"),
+    frozenset(("X", "AZ")): ("S_az", "P1E", "P1EB"),
     frozenset(("VREF09", "L")): ("S_ref", "P1", "P1B"),
     frozenset(("F", "VREF09")): ("S_fr", "P1", "P1B"),
     frozenset(("VIN", "L")): ("S_in", "P2", "P2B"),

@@ -14,9 +14,13 @@ XSFR F VREF09 P1 P1B VDD VSS fresma_tg
 XSFO1 F VOUT P2 P2B VDD VSS fresma_tg
 XSFO2 F VOUT P2 P2B VDD VSS fresma_tg
 
-* Auto-zero, doubled to stay under 300 Ohm at 0.6 V in the reset loop
-XSAZ1 X VOUT P1E P1EB VDD VSS fresma_tg
-XSAZ2 X VOUT P1E P1EB VDD VSS fresma_tg
+* Auto-zero, doubled to stay under 300 Ohm at 0.6 V
+XSAZ1 X AZ P1E P1EB VDD VSS fresma_tg
+XSAZ2 X AZ P1E P1EB VDD VSS fresma_tg
+
+* Auto-zero filter, 3.4 kOhm
+* Band-limit the op-amp's noise with C_X before S_az freezes it on X.
+XRAZ VOUT AZ VSS sky130_fd_pr__res_high_po_0p35 l=2
 
 * Stage routing
 CWL L VSS 5f $ wire estimate

@@ -9,5 +9,5 @@ XSPLIT out next p2 p2b vdd 0 fresma_tg
 + m=2
 
 * Auto-zero switch on the reset phase
-XSAZ x vout p1 p1b vdd 0 fresma_tg
+XSAZ x az p1 p1b vdd 0 fresma_tg
 XSIN vin l p2 p2b vdd 0 fresma_tg
