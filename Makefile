@@ -4,7 +4,7 @@ JOBS ?= $(shell nproc)
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all stage corners test signoff pending check clean
+.PHONY: all stage corners crossings test signoff pending check clean
 
 all: stage
 
@@ -15,6 +15,11 @@ stage:
 # Simulate every bench at every corner, outside sign-off
 corners:
 	signoff sim signoff/fresma.toml settle_fast settle_slow opamp_gain loop_pm reset_pm clocks switch_ron opamp_op --out build/sim/corners -j $(JOBS)
+
+# Simulate every block's testbench at the crossing corners, outside CI, and tabulate them
+crossings:
+	signoff sim benches/crossings.toml opamp_op opamp_gain loop_pm reset_pm clocks switch_ron settle_fast settle_slow noise --samples 0 --out build/sim/crossings -j $(JOBS)
+	$(PYTHON) benches/crossing_table.py build/sim/crossings/spec/values.csv --run "make crossings at commit $$(git rev-parse --short HEAD)" > doc/crossings.rst
 
 # Run the netlist tests
 test:
@@ -33,6 +38,17 @@ pending:
 	@cat signoff/pending
 
 check: test pending signoff
+
+.PHONY: layout layout_png
+
+# Draw the op-amp into build/mag
+layout:
+	mkdir -p build/mag
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/fresma_opamp.tcl </dev/null
+
+# Picture of the drawn op-amp
+layout_png: layout
+	$(PYTHON_EXE) layout/plot_layout.py build/mag/fresma_opamp.gds doc/fresma_opamp_layout.png 800
 
 clean:
 	rm -rf build
