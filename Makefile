@@ -9,15 +9,15 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: stage
 
 # Simulate the whole stage at tt in both modes
-stage:
+stage: layout
 	signoff sim signoff/fresma.toml settle_fast settle_slow --corner tt --out build/sim/stage -j $(JOBS)
 
 # Simulate every bench at every corner, outside sign-off
-corners:
+corners: layout
 	signoff sim signoff/fresma.toml settle_fast settle_slow opamp_gain loop_pm reset_pm clocks switch_ron opamp_op --out build/sim/corners -j $(JOBS)
 
 # Simulate every block's testbench at the crossing corners, outside CI, and tabulate them
-crossings:
+crossings: layout
 	signoff sim benches/crossings.toml opamp_op opamp_gain loop_pm reset_pm clocks switch_ron settle_fast settle_slow noise --samples 0 --out build/sim/crossings -j $(JOBS)
 	$(PYTHON) benches/crossing_table.py build/sim/crossings/spec/values.csv --run "make crossings at commit $$(git rev-parse --short HEAD)" > doc/crossings.rst
 
@@ -25,8 +25,8 @@ crossings:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Sign off every configuration
-signoff:
+# Sign off every configuration, with the op-amp drawn first
+signoff: layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config -j $(JOBS) || exit 1; \

@@ -4,13 +4,17 @@
 * Input diode, L of 2 um for output resistance
 XMI IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* Slow-mode unit, always on
+* Slow-mode units, always on, 20 uA
 XMO0 IBN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMO1 IBN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* Fast-mode units, three more copies of the diode
-XMO1 IBN NFAST VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Fast-mode units, six more copies of the diode
 XMO2 IBN NFAST VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMO3 IBN NFAST VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMO4 IBN NFAST VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMO5 IBN NFAST VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMO6 IBN NFAST VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMO7 IBN NFAST VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Gate switch, minimum size
 * Switch the mirror gates rather than the drains, so that IBN keeps its full compliance.

@@ -2,12 +2,18 @@
 .subckt fresma_opamp VDD VSS INP INN OUT IBN P1 P1B
 
 * Bias diode, 10 uA a unit
+* Run 80 uA through it in fast mode, so that IBN recovers within the settling window from the kick
+* that the output step couples in through M6's gates.
 XMBA IBN IBN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=26 ad=7.54 as=7.54 pd=52.58 ps=52.58
 XMBB IBN IBN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=26 ad=7.54 as=7.54 pd=52.58 ps=52.58
 XMBC IBN IBN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=26 ad=7.54 as=7.54 pd=52.58 ps=52.58
 XMBD IBN IBN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=26 ad=7.54 as=7.54 pd=52.58 ps=52.58
+XMBE IBN IBN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=26 ad=7.54 as=7.54 pd=52.58 ps=52.58
+XMBF IBN IBN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=26 ad=7.54 as=7.54 pd=52.58 ps=52.58
+XMBG IBN IBN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=26 ad=7.54 as=7.54 pd=52.58 ps=52.58
+XMBH IBN IBN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=26 ad=7.54 as=7.54 pd=52.58 ps=52.58
 
-* Tail M5, five diode widths
+* Tail M5, 200 uA
 XM5A TAIL IBN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=104 ad=30.16 as=30.16 pd=208.6 ps=208.6
 XM5B TAIL IBN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=104 ad=30.16 as=30.16 pd=208.6 ps=208.6
 XM5C TAIL IBN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=104 ad=30.16 as=30.16 pd=208.6 ps=208.6

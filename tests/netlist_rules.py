@@ -21,6 +21,7 @@ LEVELS = ("fresma_network", "fresma_stage", "fresma_core")
 # Switch positions by the nets that they join, with the phase and its complement
 SWITCHES = {
     frozenset(("X", "AZ")): ("S_az", "P1E", "P1EB"),
+    frozenset(("X",)): ("S_az dummy", "P1EB", "P1E"),
     frozenset(("VREF09", "L")): ("S_ref", "P1", "P1B"),
     frozenset(("F", "VREF09")): ("S_fr", "P1", "P1B"),
     frozenset(("VIN", "L")): ("S_in", "P2", "P2B"),

@@ -59,9 +59,10 @@ def test_rules_catch_swapped_phases():
         "swapped: XSREF is S_ref on P1E/P1EB, not P1/P1B",
         "swapped: XSFO is S_fo on P2B/P2, not P2/P2B",
         "swapped: XSAZ is S_az on P1/P1B, not P1E/P1EB",
+        "swapped: XSAZD is S_az dummy on P1E/P1EB, not P1EB/P1E",
     ]
 
 
 def test_network_holds_every_switch_position():
     text = (ROOT / "spice" / "levels" / "fresma_network.spice").read_text()
-    assert switch_positions(text, "fresma_network") == ["S_az", "S_fo", "S_fr", "S_in", "S_ref"]
+    assert switch_positions(text, "fresma_network") == ["S_az", "S_az dummy", "S_fo", "S_fr", "S_in", "S_ref"]

@@ -18,6 +18,10 @@ XSFO2 F VOUT P2 P2B VDD VSS fresma_tg
 XSAZ1 X AZ P1E P1EB VDD VSS fresma_tg
 XSAZ2 X AZ P1E P1EB VDD VSS fresma_tg
 
+* Auto-zero dummy, shorted on X and driven in antiphase
+* It takes back about the half of S_az's channel charge that lands on X, which the lvt PMOS makes large at fs.
+XSAZD X X P1EB P1E VDD VSS fresma_tg
+
 * Auto-zero filter, 3.4 kOhm
 * Band-limit the op-amp's noise with C_X before S_az freezes it on X.
 XRAZ VOUT AZ VSS sky130_fd_pr__res_high_po_0p35 l=2

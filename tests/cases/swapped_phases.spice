@@ -6,4 +6,5 @@ XSREF VREF09 L P1E P1EB VDD VSS fresma_tg
 XSFR F VREF09 P1 P1B VDD VSS fresma_tg
 XSFO F VOUT P2B P2 VDD VSS fresma_tg
 XSAZ AZ X P1 P1B VDD VSS fresma_tg
+XSAZD X X P1E P1EB VDD VSS fresma_tg
 .ends
