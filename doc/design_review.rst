@@ -69,3 +69,143 @@ Severity is high where a binding row would fail outright, medium where a row los
      - high
      - The controller must pull READY low as soon as SPEED differs from FAST, and keep it low until the count after the change of FAST has run out. The mode-change bench must check every sample taken while READY is high.
      - The case was confirmed at the stage level by running the fast settling bench with the slow bias (``signoff sim signoff/fresma.toml settle_fast --corner tt --at speed=0`` at commit fe0a872, schematic netlists). The fourth sample ends its 100 ns amplify phase at 1.562 V against 1.305 V final (function_mv 262 mV), worse than the review's estimate, because the slow-bias output overshoots after slewing. The controller and its mode-change bench are not built yet, so the case stands in signoff/pending as mode_change_ready.
+
+Review of the first circuit
+---------------------------
+
+The first circuit was then reviewed by simulation, at the five corners, at twelve crossings and with ten mismatch samples. Each finding was seen in a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 28 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - D1
+     - Fast settling took 84 to 90 ns at ss_hot and at the fs crossings with high capacitors, and in every mismatch sample at ss_hot. One Miller capacitor served both loops, so the reset loop set it and left the amplify loop over-damped.
+     - high
+     - The Miller capacitor is split by phase. Cc_a (1.2 pF) stays in both phases and Cc_b (5.2 pF) is switched in by P1 for the reset loop only. The pair shrank to 100 um2 a side, which lowers Cx, and the second stage went to 360 uA. The attempts are in the design failure notes.
+     - Rows settle_fast (extracted op-amp), settle_fast_mismatch (30 samples at ss_hot), pm and pm_reset, and the crossing table.
+   * - D2
+     - Op-amp gain fell to 62.8 dB at fs, 1.7 V, 70 C, because the lvt PMOS threshold drops to about 0.23 V there and squeezes the pair's Vsd.
+     - high
+     - Not fixed. Moving the mirror and M7 to nfet_01v8_lvt raised the crossing gain to 65.6 to 67.4 dB but cost 2 to 4 dB at the other corners, and M7 at L 1.5 to 2 um brought back a slow settling tail. A longer mirror (L 2 um) and a longer M6 each gave about 1 dB.
+     - Row gain at the five corners. The crossing miss stands in signoff/pending as crossing_gain.
+   * - D3
+     - The end-of-phase figures were read 0.6 ns before the stage's own P2 fell, and the amplify switches then moved the output by about 47 mV as the next stage sampled.
+     - high
+     - The clock generator brings out PS and PSB, the next stage's sampling phase. P2 falls only after PS has fallen, and the figures are read as PS crosses 90% of its fall. The review of this change is below (SP1 to SP3).
+     - Rows function_fast_tt, function_fast, function_slow and clock_sample_margin.
+   * - D4
+     - loop_pm printed nothing at fs, 1.7 V, 70 C, because the open S_az's leakage turned the phase at 1 kHz past the sign guard.
+     - medium
+     - The sign is judged at a hundredth of the crossover, where the leak has no effect. A loop with its sign flipped still prints nothing.
+     - Row pm at the crossings.
+   * - D5
+     - The slow-mode output overshot by about 260 mV, because the tail current exceeds the Miller current while M6 slews the output, so N1 collapses.
+     - medium
+     - Not fixed. The larger second-stage current lowered the overshoot, but the smaller amplify-phase Miller capacitor works against it. settle_slow prints overshoot_mv, and row overshoot_slow holds it to 50 mV.
+     - Row overshoot_slow, which stands in signoff/pending.
+   * - D6
+     - The replica PMOS kept 11 mV of saturation margin at fs, 1.7 V, 0 C.
+     - medium
+     - M11 grew from 3.5 to 6 um, which lowers VZ. MZ keeps its overdrive row with little to spare at ss_cold.
+     - Rows opamp_replica_margin and opamp_mz_overdrive at the crossings.
+   * - D7
+     - The netlist tests did not read testbench includes, and nothing checked which phase drives each switch.
+     - medium
+     - The tests read benches/\*.inc, and a rule names every switch position by the nets it joins and checks its phase.
+     - tests/cases/broken_bench.inc and tests/cases/swapped_phases.spice.
+   * - D8
+     - The loop testbenches rewired the stage without its wire loads.
+     - low
+     - One network level holds the capacitors, the switches and their wire loads, and the stage and the loop testbenches both place it. The op-amp testbenches share one fixture.
+     - loop_pm and reset_pm were re-run and moved by less than 0.1 deg.
+   * - D9
+     - The output pedestal spanned about 15 mV over the crossings.
+     - medium
+     - The series resistor of the phase-switched change tripled it at fs, so an antiphase dummy switch now sits on X (SC2 below).
+     - Rows function_fast and function_slow at the crossings.
+   * - D10
+     - A slow doublet made settle_ns creep near the band and move with the time step.
+     - low
+     - The step is capped in the fourth amplify phase, and halving the cap moves settle_ns by less than 0.01 ns. The doublet came back with the drawn op-amp, because the output step couples into the bias line IBN through M6 and the wiring. The bias diode now carries 80 uA in fast mode and the layout keeps OUT away from IBN.
+     - settle_fast on the extracted op-amp.
+
+Review of the sampling phase
+----------------------------
+
+The sampling phase (finding D3) was reviewed before it was built, by a reader who took no part in it and worked the cases on a scratch copy of the clock generator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 28 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - SP1
+     - VOUT read at the 50% point of PS falls in the middle of the next stage's own switch charge and gave 21.3 mV at ff_cold. That charge belongs to the next stage.
+     - high
+     - The figures are read as PS crosses 90% of its fall, before the next stage's switch moves. PSB is taken from PS, so that the PMOS of the next stage's switch cannot open first. The reading at the PS midpoint and the next stage's held sample are printed beside it as text.
+     - settle_fast and settle_slow.
+   * - SP2
+     - With a real falling edge on the fourth sample, the final value taken at the end of the run lands in the reset phase, and settle_ns would never print.
+     - high
+     - The final value is read 1 ns before the fourth sample's CLK fall, and the band search ends there.
+     - settle_fast and settle_slow.
+   * - SP3
+     - A margin counted between 50% points hides a short overlap at ff_cold.
+     - medium
+     - The clock testbench prints sample_margin_ns, from the next stage's switch fully off to the start of P2's fall.
+     - Row clock_sample_margin.
+
+Review of the phase-switched compensation
+-----------------------------------------
+
+The split Miller capacitor and the series resistor R_az in the auto-zero path were reviewed on a trial netlist before they were committed, by a reader who took no part in them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 28 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - SC1
+     - The noise estimate stays above 200 uVrms (283 uVrms at ff_hot on the trial). R_az filters the op-amp noise frozen on X, but the amplify-phase op-amp noise grows with the smaller Cc_a, and the four other terms alone come to 219 uVrms.
+     - high
+     - Not fixed. The attempts are in the design failure notes.
+     - Row noise, which stands in signoff/pending.
+   * - SC2
+     - R_az puts resistance on the op-amp side of S_az, so more of its channel charge lands on X. The output pedestal reached 22.2 mV at fs, 1.7 V, 70 C with high capacitors.
+     - high
+     - An antiphase dummy switch, shorted on X, takes the charge back.
+     - Rows function_fast and function_slow at the crossings.
+   * - SC3
+     - After an overload the output stops at 1.69 V while NB holds about 0.49 V, and the next sample ends 1.7 mV away from the same sample after an in-range one.
+     - medium
+     - Not fixed yet. The overload testbench must compare the next sample with the same input after an in-range sample.
+     - The overload testbench, which stands in signoff/pending.
+   * - SC4
+     - The trial R_az was ideal and did not move with the corners.
+     - medium
+     - R_az is the kit's res_high_po_0p35 (about 3.4 kOhm at tt).
+     - The crossing table, with the resistor corners.
+   * - SC5
+     - Figures quoted from the trial did not match the netlist that would land, and NB carried no capacitance.
+     - low
+     - Figures are quoted from the committed netlists. NB's capacitance comes from the extracted layout.
+     - settle_fast on the extracted op-amp.
+   * - SC6
+     - The crossing gain of D2 is still missed.
+     - high
+     - As D2.
+     - As D2.

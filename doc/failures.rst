@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first circuit was designed at tt, with its cause and the fix. Unless an entry names another run, its figures come from ``signoff sim`` runs of the named bench at the named corner, made on the schematic netlists while the block was being sized, so they describe the circuit of that moment and not the final one.
+Each entry is a failure met while the circuit was designed, with its cause and the fix or the reason it is still open. Unless an entry names another run, its figures come from ``signoff sim`` runs of the named bench at the named corner, made on the schematic netlists while the block was being sized, so they describe the circuit of that moment and not the final one.
 
 Op-amp and bias bank
 --------------------
@@ -21,11 +21,73 @@ Gain bench locked on a false solution
 Wire estimates read as parameters
    ngspice rejected `C ... 2f wire estimate`, reading the words as a parameter. The comments are now written after a `$`.
 
-Settling at ss_hot
-   The settle_fast row gives 84.41 ns at ss_hot against 80 ns (``signoff run`` at commit c084377). The amplify-phase slew is about 40 V/us against the 60 V/us budget, and the linear tail has a time constant of about 9 ns at tt and 12 ns at ss_hot against 6.3 and 8.2 ns. The large input pair (200 um2 a side) adds input capacitance on X and lowers beta. Stage changes barely help: trial runs of settle_fast at ss_hot, made before a duplicated 10 fF wire estimate on X was removed and starting from 84.65 ns, gave 84.3 ns with four S_fo units and 82.8 ns with two S_in units, so the fix belongs in the op-amp. This is still open and stands in signoff/pending.
+Settling at ss_hot and the phase-switched Miller capacitor
+   The first op-amp settled in 84 to 90 ns at ss_hot and at the fs crossings with high capacitors, with one Miller capacitor of 2.6 pF set by the reset loop. The attempts below were trial runs of ``signoff sim`` on scratch copies of the netlists (settle_fast, reset_pm and opamp_gain at tt, ss_hot, ff_cold and fs at 1.7 V, 70 C with high capacitors), made while this step was in progress. Each describes the circuit of that moment.
 
-Overshoot after slewing in slow mode
-   In slow mode the output overshoots by about 260 mV after the 0.6 to 1.3 V slew (``signoff sim signoff/fresma.toml settle_fast --corner tt --at speed=0`` at commit fe0a872, output 1.562 V at 100 ns against 1.305 V final). The slow-mode step still settles within 320 ns at every corner (276.7 ns worst, at ss_cold, in the ``signoff run`` at commit c084377), so no row fails, but the overshoot lengthens settle_slow. The likely cause is the large slow-mode Rz, which lets the first-stage output run to the rail while the tail current slews Cc. This has not been examined further and is open.
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Worst settle_fast
+        - Worst pm_reset
+        - Gain at fs, 1.7 V, 70 C, fast
+        - Outcome
+      * - M3, M4 and M7 as nfet_01v8_lvt
+        - 83.9 ns
+        - 69.1 deg
+        - 63.9 dB
+        - rejected, gain at tt fell to 66.7 dB because the lvt NMOS has about 1.8 times the output conductance
+      * - pair 4 x 25/1 a side, Cc 1.6 pF
+        - 61.9 ns
+        - 54.5 deg
+        - 63.3 dB
+        - rejected, reset margin
+      * - as above with the second stage at 360 uA
+        - 66.0 ns
+        - 59.1 deg
+        - 63.4 dB
+        - rejected, reset margin and no speed margin
+      * - M6 at L 1 um
+        - 71.3 ns
+        - 68.7 deg
+        - 59.0 dB
+        - rejected, gain
+      * - mirror and M7 twice as wide
+        - 57.6 ns
+        - 37.2 deg
+        - not run
+        - rejected, the N1 capacitance broke the reset loop
+      * - Cc_a 1.2 pF in both phases, Cc_b 1.6 to 5.2 pF switched in by P1
+        - 51.7 ns
+        - 85.1 deg
+        - 63.4 dB
+        - kept, the two loops are decoupled
+      * - M7 as nfet_01v8_lvt at L 1.5 to 2 um
+        - 76 to 97 ns
+        - 62.2 deg
+        - 65.6 to 67.4 dB
+        - rejected, a slow tail from the bias line (see below)
+
+Op-amp gain at the fs crossings
+   The lvt PMOS threshold falls to about 0.23 V at fs, 1.7 V, 70 C, so the pair's Vsd (VREF06 plus its Vsg, less M7's Vgs) shrinks and its output conductance triples. The fast-mode gain stays near 63.6 dB there against 66 dB. The attempts in the table above and a longer M6 (L 2.5 to 3 um, about 1 dB) did not close it without losing settling. It stands in signoff/pending.
+
+Noise far above its budget
+   The noise estimate of the first circuit was 341 to 427 uVrms over the five corners (``signoff sim`` of bench noise, schematic netlists), against 200 uVrms. The op-amp's noise frozen on X was about twice its budget, because X keeps the op-amp's noise out to a few hundred MHz, and the NMOS mirror, whose gm exceeded the pair's, was the largest source. Three attempts were made, each in trial runs of bench noise at tt and ff_hot:
+
+   #. Cu 0.75 pF, Cc 3 pF and every op-amp width scaled by 1.25, the plan's own remedy: 334 uVrms at tt and 392 uVrms at ff_hot.
+   #. The phase-switched Miller capacitor with a 3 kOhm resistor in series with S_az, which filters the op-amp's noise before S_az freezes it, and the mirror at L 2 um: about 266 uVrms at tt. This is the circuit that landed.
+   #. As the second, with the mirror at W/L 25/4, a 6 kOhm resistor and Cc_a 1.6 pF: 208 uVrms at tt and 243 uVrms at ff_hot. It was rejected, because pm_reset fell to 53.6 deg at ff_cold and the mirror's Vgs pushed M1 into triode at fs, 1.7 V, 70 C.
+
+   The remaining gap is the amplify-phase op-amp noise, which grows as Cc_a shrinks for speed, and the kT/C terms, which come to about 107 uVrms at tt with Cu of 0.6 pF. The row stands in signoff/pending with its figure.
+
+Pedestal at fs with the auto-zero resistor
+   With the resistor in series with S_az, the output pedestal reached 22.2 mV at fs, 1.7 V, 70 C with high capacitors (``make crossings`` on the schematic netlists), against the 20 mV function rows. The lvt PMOS of S_az conducts strongly at fs, and its channel charge now lands mostly on X. A shorter resistor barely helped (20.8 mV at 1.7 kOhm), and an NMOS-only S_az flipped the sign (16.5 mV at ff_cold). An antiphase dummy switch, shorted on X, brought the trial to 13.7 mV at that crossing.
+
+Slow tail from the bias line on the drawn op-amp
+   The first extraction of the drawn op-amp settled in 97 ns at tt (``signoff sim`` of settle_fast), against 41 ns on the schematic. The output step coupled 6 mV into IBN through M6's gates and 167 fF of wiring, IBN recovered with a time constant near 30 ns through the bias diode, and the tail current moved the output by up to 2.8 mV on the way. Doubling the diode current to 80 uA in fast mode brought a trial with the same coupling to 57 ns at tt and 49 ns at ss_hot, and the layout now keeps OUT away from IBN.
+
+Slow-mode overshoot
+   In slow mode the output still overshoots after slewing (about 130 mV at tt and 200 mV at ff_cold in ``make crossings`` on the schematic netlists), because the tail current exceeds the Miller current while M6 slews the output, so N1 collapses and M7 turns off. The larger second stage helps, but the smaller amplify-phase Cc_a works against it. settle_slow still settles within 320 ns. Row overshoot_slow holds the overshoot to 50 mV and stands in signoff/pending.
 
 Switch and clock generator
 --------------------------
@@ -44,6 +106,10 @@ P1E lead short
 
 Benches
 -------
+
+Gain testbench without a DC solution
+   With the reset-phase Miller capacitor switched out, NB floats at DC, and opamp_gain found no operating point at ff, 1.7 V, 70 C and locked on a false solution at fs, 1.7 V, 70 C. The op-amp fixture now holds P1 high, which switches Cc_b in and changes nothing at DC.
+
 
 Measures read as figures
    A `meas` in the control part prints `name = value`, which sign-off reads as a figure. Every such measure now writes to /dev/null.
