@@ -13,7 +13,7 @@ set switch_n_type sky130_fd_pr__nfet_01v8_lvt
 # Each unit is one schematic instance of width w (um), drawn as nf fingers of w/nf.
 # The script adds fingers where w/nf exceeds finger_max, which keeps every diffusion within 15 um of a tap (LU.3).
 set finger_max 26.0
-set device(MB)  [dict create type $pfet units 4 w 26 l 1 nf 2]
+set device(MB)  [dict create type $pfet units 8 w 26 l 1 nf 2]
 set device(M5)  [dict create type $pfet units 5 w 104 l 1 nf 8]
 set device(M6)  [dict create type $pfet units 8 w 260 l 2 nf 10]
 set device(M10) [dict create type $pfet units 1 w 65 l 1 nf 5]
@@ -683,6 +683,15 @@ proc build {} {
         set riser_x($net) $x
         lappend taken $x
     }
+
+    # Keep OUT and IBN apart
+    # IBN rises left of the first OUT stripe of M6 and OUT right of the last IBN gate, so neither
+    # riser crosses the other net's metal2. Both bypass the nudge, which ignores height.
+    set first [lindex $units(M6) 0]
+    lassign [lindex [dict get $geometry($first) stripes] 1] dx0 dy0 dx1 dy1
+    lassign [lindex [dict get $geometry($first) polycont] 0] gx0 gy0 gx1 gy1
+    set riser_x(IBN) [expr {($dx0 + $dx1 + $gx0 + $gx1) / 4.0 - 0.3}]
+    set riser_x(OUT) [expr {[lindex $box(bank) 2] - 1.0}]
     set switch_nb_x [expr {[lindex $box(sp) 0] + 1.0}]
     set switch_out_x [expr {[lindex $box(sp) 2] - 1.0}]
 
