@@ -18,7 +18,7 @@ corners: layout
 
 # Simulate every block's testbench at the crossing corners, outside CI, and tabulate them
 crossings: layout
-	signoff sim benches/crossings.toml opamp_op opamp_gain loop_pm reset_pm clocks switch_ron settle_fast settle_slow noise --samples 0 --out build/sim/crossings -j $(JOBS)
+	signoff sim benches/crossings.toml opamp_op opamp_gain loop_pm reset_pm clocks switch_ron settle_fast settle_slow noise --samples 0 --out build/sim/crossings -j $(JOBS) || echo "crossings: some rows miss, see the table"
 	$(PYTHON) benches/crossing_table.py build/sim/crossings/spec/values.csv --run "make crossings at commit $$(git rev-parse --short HEAD)" > doc/crossings.rst
 
 # Run the netlist tests

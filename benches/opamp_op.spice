@@ -8,14 +8,27 @@
 Vtarget target 0 0.9
 Bservo inn 0 V = 0.6 + 0.2*tanh(5000*(v(out) - v(target)))
 
+* Probe copies of M5, MZ, M10 and M6
+* The extracted op-amp renames its devices, so copies of them are held at the op-amp's own node voltages
+* and read instead. They draw their current from the bench's sources, not from the op-amp.
+Etail tailcopy 0 xdut.tail 0 1
+En1 n1copy 0 xdut.n1 0 1
+Evz vzcopy 0 xdut.vz 0 1
+Eout outcopy 0 out 0 1
+XP5 tailcopy ibn vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=104 ad=30.16 as=30.16 pd=208.6 ps=208.6
+* MZ carries no DC current, so its copy has drain and source on N1.
+XPZ n1copy vzcopy n1copy 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XP10 vzcopy ibn vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=65 ad=18.85 as=18.85 pd=130.6 ps=130.6
+XP6 outcopy ibn vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=260 ad=75.4 as=75.4 pd=520.6 ps=520.6
+
 .control
 set num_threads=1
 
 * Check the tail, the nulling MOS and the replica at 0.9 V
 op
-let m5_margin_mv = 1000*(abs(@m.xdut.xm5a.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm5a.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let mz_overdrive_mv = 1000*(@m.xdut.xmz.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xdut.xmz.msky130_fd_pr__nfet_01v8_lvt[vth])
-let replica_margin_mv = 1000*(abs(@m.xdut.xm10.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm10.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let m5_margin_mv = 1000*(abs(@m.xp5.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xp5.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let mz_overdrive_mv = 1000*(@m.xpz.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xpz.msky130_fd_pr__nfet_01v8_lvt[vth])
+let replica_margin_mv = 1000*(abs(@m.xp10.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xp10.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 echo "m5_margin_mv = $&m5_margin_mv"
 echo "mz_overdrive_mv = $&mz_overdrive_mv"
 echo "replica_margin_mv = $&replica_margin_mv"
@@ -23,7 +36,7 @@ echo "replica_margin_mv = $&replica_margin_mv"
 * Check the output load at 1.3 V
 alter Vtarget dc = 1.3
 op
-let m6_margin_mv = 1000*(abs(@m.xdut.xm6a.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm6a.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let m6_margin_mv = 1000*(abs(@m.xp6.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xp6.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 echo "m6_margin_mv = $&m6_margin_mv"
 .endc
 .end

@@ -84,7 +84,7 @@ Pedestal at fs with the auto-zero resistor
    With the resistor in series with S_az, the output pedestal reached 22.2 mV at fs, 1.7 V, 70 C with high capacitors (``make crossings`` on the schematic netlists), against the 20 mV function rows. The lvt PMOS of S_az conducts strongly at fs, and its channel charge now lands mostly on X. A shorter resistor barely helped (20.8 mV at 1.7 kOhm), and an NMOS-only S_az flipped the sign (16.5 mV at ff_cold). An antiphase dummy switch, shorted on X, brought the trial to 13.7 mV at that crossing.
 
 Slow tail from the bias line on the drawn op-amp
-   The first extraction of the drawn op-amp settled in 97 ns at tt (``signoff sim`` of settle_fast), against 41 ns on the schematic. The output step coupled 6 mV into IBN through M6's gates and 167 fF of wiring, IBN recovered with a time constant near 30 ns through the bias diode, and the tail current moved the output by up to 2.8 mV on the way. Doubling the diode current to 80 uA in fast mode brought a trial with the same coupling to 57 ns at tt and 49 ns at ss_hot, and the layout now keeps OUT away from IBN.
+   The first extraction of the drawn op-amp settled in 97 ns at tt (``signoff sim`` of settle_fast), against 41 ns on the schematic. The output step coupled 6 mV into IBN through M6's gates and 167 fF of wiring, IBN recovered with a time constant near 30 ns through the bias diode, and the tail current moved the output by up to 2.8 mV on the way. Doubling the diode current to 80 uA in fast mode brought a trial with the same coupling to 57 ns at tt and 49 ns at ss_hot. Moving the OUT and IBN risers apart cut the coupling only to 161 fF, because most of it sits between M6's drain stripes and its gate fingers. The drawn op-amp now settles in 53.5 ns at tt and 67.9 ns at ff_hot (``make crossings`` at commit ede51e3).
 
 Slow-mode overshoot
    In slow mode the output still overshoots after slewing (about 130 mV at tt and 200 mV at ff_cold in ``make crossings`` on the schematic netlists), because the tail current exceeds the Miller current while M6 slews the output, so N1 collapses and M7 turns off. The larger second stage helps, but the smaller amplify-phase Cc_a works against it. settle_slow still settles within 320 ns. Row overshoot_slow holds the overshoot to 50 mV and stands in signoff/pending.

@@ -10,76 +10,84 @@ so an input from 0.7 to 1.1 V gives an output from 1.3 to 0.5 V.
 
 ## Block diagram
 
-    CLK ───> fresma_clkgen ───> P1E, P1, P2 and complements ───> every switch
+    CLK ───> fresma_clkgen ───> P1E, P1, P2, PS and complements ───> every switch, PS/PSB to the next stage
     FAST ──> fresma_bias (x4 in fast mode) ──> IBN ──> fresma_opamp
     IBIAS ─┘
 
     VIN ───── S_in (P2) ───┐
                            L ──||── X ─────────────── INN ─┐
-    VREF09 ── S_ref (P1) ──┘ Cs = 2 Cu │                 fresma_opamp ── OUT ──┬── VOUT ──> ADC load
+    VREF09 ── S_ref (P1) ──┘ Cs = 2 Cu │                 fresma_opamp ── OUT ──┬── VOUT ──> next stage (on PS)
                                        │       VREF06 ── INP ─┘                │
                                        ├──||── F ──┬── S_fr (P1) ── VREF09      │
                                        │  Cf = Cu  └── S_fo (P2) ───────────────┤
-                                       └──────────────── S_az (P1E) ────────────┘
+                                       ├── S_az (P1E) ── AZ ── R_az (3.4 kOhm) ─┘
+                                       └── S_az dummy (P1EB), shorted on X
 
-The op-amp is a two-stage Miller amplifier with an lvt PMOS input pair. Its nulling resistor is an lvt NMOS in triode whose gate comes from a replica biased from the second-stage PMOS line, so the left-half-plane zero follows gm7 when FAST changes the bias by four.
+The op-amp is a two-stage Miller amplifier with an lvt PMOS input pair. Its nulling resistor is an lvt NMOS in triode whose gate comes from a replica biased from the second-stage PMOS line, so the left-half-plane zero follows gm7 when FAST changes the bias by four. The Miller capacitor is split by phase: Cc_a (1.2 pF) is always in place, and Cc_b (5.2 pF) is switched in by P1, so the unity-gain reset loop is compensated without slowing the amplify loop. R_az band-limits the op-amp's noise on X before S_az opens, and the dummy takes back the charge that S_az leaves on X.
+
+## Ports of fresma_core
+
+| Pin | Direction | Level or current |
+|---|---|---|
+| VDD, VSS | supply | 1.7 to 1.9 V |
+| CLK | input | stage clock, low in reset and high in amplify, 5 MHz (fast) or 1.25 MHz (slow) |
+| FAST | input | high for fast mode, four times the bias |
+| IBIAS | input | 10 uA into the pin |
+| VIN | input | 0.7 to 1.1 V, moved only while CLK is low |
+| VOUT | output | 0.5 to 1.3 V at the sampling instant, about 0.6 V while CLK is low |
+| VREF06, VREF09 | input | 0.6 V and 0.9 V references |
+| PS, PSB | output | the next stage's sampling phase and its complement |
+
+The next stage must sample VOUT on PS and PSB. The sampling instant is PS's fall, 0.37 to 0.54 ns after the 50% point of CLK's fall (bench clocks, sample_delay_ns, at ff_cold and ss_hot). The stage's own amplify switches open only after the next stage's switch is fully off (row clock_sample_margin, at least 0.3 ns).
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/fresma.toml` at commit c084377, on the schematic netlists of every block (transistors, with junction areas and estimated wire loads). No block is drawn yet, so no figure comes from an extracted layout, and the model rows are not built yet. The corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 70 C), ss_cold (1.7 V, 0 C), ff_hot (1.9 V, 70 C) and ff_cold (1.9 V, 0 C).
+The extracted column comes from ``make crossings`` at commit ede51e3, which simulates the drawn op-amp from its extracted layout (capacitance only) and the other blocks from their schematics with junction areas and estimated wire loads. The schematic column comes from ``signoff sim signoff/fresma.toml`` with ``--schematic`` on every testbench at the same commit. The mismatch rows of the extracted column come from ``signoff sim signoff/fresma.toml settle_fast reset_pm --corner ss_hot`` at that commit. Both name the worst of the five corners: tt (1.8 V, 27 C), ss_hot (1.7 V, 70 C), ss_cold (1.7 V, 0 C), ff_hot (1.9 V, 70 C) and ff_cold (1.9 V, 0 C). The crossings are in doc/crossings.rst.
 
-| Figure | Limit | tt | Worst corner | Netlist | Status |
+| Figure | Limit | tt, extracted | Worst, extracted | Worst, schematic | Status |
 |---|---|---|---|---|---|
-| Settling, fast mode (settle_fast) | 80 ns | 61.3 ns | 84.4 ns at ss_hot | schematic | open, see signoff/pending |
-| Settling, slow mode (settle_slow) | 320 ns | 240.5 ns | 276.7 ns at ss_cold | schematic | met |
-| End-of-phase error, fast mode (function_fast) | 20 mV | 5.9 mV | 6.5 mV at ff_cold | schematic | met |
-| End-of-phase error, slow mode (function_slow) | 20 mV | 6.0 mV | 6.6 mV at ff_cold | schematic | met |
-| Op-amp DC gain, both modes (gain) | 66 dB min | 69.7 dB (slow) | 67.8 dB at ff_hot, fast | schematic | met |
-| Amplify-loop phase margin (pm) | 55 deg min | 89.8 deg (slow) | 86.9 deg at ff_cold, slow | schematic | met |
-| Reset-loop phase margin (pm_reset) | 55 deg min | 76.4 deg (fast) | 68.9 deg at ff_cold, slow | schematic | met |
-| Supply current, fast mode (current_fast) | 1.2 mA | 0.510 mA | tt only | schematic | met |
-| Supply current, slow mode (current_slow) | 0.4 mA | 0.132 mA | tt only | schematic | met |
-| Static gain error, fast mode (reported) | none | -0.090 % | -0.118 % at ff_hot | schematic | reported |
-| Static gain error, slow mode (reported) | none | -0.101 % | -0.113 % at ff_hot | schematic | reported |
-| Op-amp offset sigma, 30 samples (stretch) | 3 mV | 1.11 mV | tt only | schematic | met |
-| Input-referred noise (noise) | 200 uVrms | | | model | not built |
-| Model against transistors (model_agreement) | 1 mV | | | model | not built |
-| Controller rows (ctrl_bench, ctrl_reset, ctrl_violations, ctrl_setup, ctrl_hold) | | | | RTL, routed | not built |
+| Settling, fast mode (settle_fast) | 80 ns | 53.5 ns | 67.9 ns at ff_hot | 56.7 ns at ss_hot | met |
+| Settling, fast mode, 30 mismatch samples at ss_hot (settle_fast_mismatch) | 80 ns | | 54.6 ns | 57.7 ns | met |
+| Reset-loop margin, 30 mismatch samples at ss_hot (pm_reset_mismatch) | 55 deg min | | 85.7 deg, slow | 90.3 deg, slow | met |
+| Settling, slow mode (settle_slow) | 320 ns | 142.4 ns | 158.8 ns at ss_hot | 128.9 ns at ss_cold | met |
+| End-of-phase error, fast mode (function_fast) | 20 mV | 1.7 mV | 8.7 mV at ff_hot | 8.7 mV at ff_hot | met |
+| End-of-phase error, slow mode (function_slow) | 20 mV | 1.7 mV | 8.5 mV at ff_hot | 8.6 mV at ff_hot | met |
+| Op-amp DC gain, both modes (gain) | 66 dB min | 70.5 dB (slow) | 68.0 dB at ff_hot, fast | 68.0 dB at ff_hot, fast | met, missed at the fs crossings |
+| Amplify-loop phase margin (pm) | 55 deg min | 87.8 deg (slow) | 82.3 deg at ff_cold, slow | 81.1 deg at ff_cold, slow | met |
+| Reset-loop phase margin (pm_reset) | 55 deg min | 88.4 deg (fast) | 84.7 deg at ff_cold, fast | 83.6 deg at ff_cold, fast | met |
+| Input-referred noise, estimate (noise) | 200 uVrms | 264.9 uVrms | 308.7 uVrms at ff_hot | 317.6 uVrms at ff_hot | missed, see signoff/pending |
+| Supply current, fast mode (current_fast) | 1.2 mA | 0.688 mA | tt only | 0.688 mA | met |
+| Supply current, slow mode (current_slow) | 0.4 mA | 0.176 mA | tt only | 0.176 mA | met |
+| Static gain error, fast mode | reported | -0.071 % | -0.102 % at ff_hot | -0.084 % | reported |
+| Op-amp offset sigma, 30 samples (stretch) | 3 mV | | | 1.53 mV at tt | met |
+| Slow-mode overshoot (overshoot_slow) | 50 mV | 103.2 mV | 180.5 mV at ff_cold | 193.6 mV at ff_cold | missed, see signoff/pending |
+| Model against transistors (model_agreement) | 1 mV | | | | not built |
+| Controller rows | | | | | not built |
 
-The project's own rows hold the budgets of the blocks. The same run gave these worst values.
+The noise figure is an estimate from .noise plus kT/C, because ngspice has no periodic noise analysis. The bench noise runs .noise on the stage held in reset and in amplify, integrates the op-amp's densities under the auto-zero weight, adds the kT/C frozen on X when S_az opens and the kT/C sampled on Cs, and refers the sum to the input.
 
-| Figure | Limit | tt | Worst corner |
-|---|---|---|---|
-| M5 Vsd minus abs(Vdsat), fast mode | above 0 | 486 mV | 283 mV at ss_cold |
-| MZ overdrive, fast mode | 100 mV min | 187 mV | 150 mV at ss_cold |
-| Replica PMOS Vsd minus abs(Vdsat), fast mode | above 0 | 174 mV | 53 mV at ss_cold |
-| M6 Vsd minus abs(Vdsat) at 1.3 V, fast mode | above 0 | 375 mV | 265 mV at ss_hot |
-| Non-overlap gap, P1 to P2 | 1.5 to 3 ns at tt, 1 to 4 ns | 2.29 ns | 1.82 ns at ff_cold |
-| Non-overlap gap, P2 to P1 | 1.5 to 3 ns at tt, 1 to 4 ns | 2.26 ns | 1.80 ns at ff_cold |
-| P1E lead on P1 | 0.5 ns min | 1.08 ns | 0.86 ns at ff_cold |
-| CLK to P2 | 5 ns at tt, 8 ns | 3.94 ns | 5.06 ns at ss_hot |
-| S_az on-resistance, 0.55 to 0.65 V | 300 Ohm | 156 Ohm | 254 Ohm at ss_hot |
-| S_fo on-resistance, 0.5 to 1.3 V | 500 Ohm | 211 Ohm | 417 Ohm at ss_cold |
-| S_in, S_ref, S_fr on-resistance, 0.5 to 1.3 V | 1 kOhm | 422 Ohm | 834 Ohm at ss_cold |
+The project's own rows hold the block budgets, and every one of them is met at the five corners: tail M5 margin 225.7 mV, MZ overdrive 101.8 mV and replica margin 100.9 mV at ss_cold, M6 margin 265.0 mV at ss_hot, non-overlap gaps of 1.76 and 1.80 ns at ff_cold, P1E lead 0.86 ns, sampling margin 0.56 ns, CLK to P2 5.03 ns at ss_hot, and switch on-resistances of 254, 417 and 834 Ohm (schematic run above).
 
-The corners are run but not closed yet. Everything that is not met or not built stands in signoff/pending, which `make check` prints.
+Everything that is not met or not built stands in signoff/pending, which `make check` prints.
 
 ## Set-up
 
-You need the SKY130 PDK under `$PDK_ROOT`, ngspice, and the sign-off command `signoff`, which this project needs as its sign-off tool. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending, so the design is not signed off yet.
+You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Magic, netgen, KLayout with its Python module in `$PYTHON_EXE`, and the sign-off command `signoff`, which this project needs as its sign-off tool. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending, so the design is not signed off yet.
 
     python3 -m venv build/venv && build/venv/bin/pip install -r requirements.txt
     make check PYTHON=build/venv/bin/python
 
-The first command installs the test packages. The second runs the netlist tests, prints signoff/pending and runs `signoff run` on every configuration in signoff/. `make stage` simulates the whole stage at tt in both modes, and `make corners` runs every bench at every corner outside sign-off.
+The first command installs the Python packages. The second runs the tests, prints signoff/pending, draws the op-amp (`make layout`, about a second) and runs `signoff run` on every configuration in signoff/. `make stage` simulates the whole stage at tt in both modes, `make corners` runs every bench at every corner outside sign-off, and `make crossings` runs every block's testbench at the crossing corners of benches/crossings.toml and writes doc/crossings.rst. JOBS limits the parallel runs.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | spice/ | the five blocks, one subcircuit a file |
-| spice/levels/ | the stage and the core, included by the benches |
-| benches/ | ngspice testbenches |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | netlist tests, their cases, and the planted fault |
-| doc/ | the design review, the design failures and the controller's description |
+| spice/levels/ | the capacitor network with its switches, the stage and the core, included by the benches |
+| benches/ | ngspice testbenches, the crossing configuration and its table script |
+| model/ | the noise estimate (noise.py), run by bench noise |
+| layout/ | the op-amp's Magic script and the script of its picture |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| tests/ | netlist, noise and table tests, their cases, and the planted faults |
+| doc/ | the design review, the design failures, the crossing table, the controller's description and the layout picture |
