@@ -107,6 +107,9 @@ P1E lead short
 Benches
 -------
 
+Op-amp gain row held on an undrawn block
+   The first CI run of the op-amp's own configuration failed its gain row, because the op-amp testbenches held the bias bank, which is not drawn, so the row was not judged on the drawn op-amp alone. The op-amp fixture now sinks the bank's current from IBN itself (20 uA slow, 80 uA fast, with 10 MOhm beside it), and the bias bank is exercised by the stage's testbenches.
+
 Gain testbench without a DC solution
    With the reset-phase Miller capacitor switched out, NB floats at DC, and opamp_gain found no operating point at ff, 1.7 V, 70 C and locked on a false solution at fs, 1.7 V, 70 C. The op-amp fixture now holds P1 high, which switches Cc_b in and changes nothing at DC.
 
