@@ -42,7 +42,7 @@ The next stage must sample VOUT on PS and PSB. The sampling instant is PS's fall
 
 ## Results
 
-The extracted column comes from ``make crossings`` at commit ede51e3, which simulates the drawn op-amp from its extracted layout (capacitance only) and the other blocks from their schematics with junction areas and estimated wire loads. The schematic column comes from ``signoff sim signoff/fresma.toml`` with ``--schematic`` on every testbench at the same commit. The mismatch rows of the extracted column come from ``signoff sim signoff/fresma.toml settle_fast reset_pm --corner ss_hot`` at that commit. Both name the worst of the five corners: tt (1.8 V, 27 C), ss_hot (1.7 V, 70 C), ss_cold (1.7 V, 0 C), ff_hot (1.9 V, 70 C) and ff_cold (1.9 V, 0 C). The crossings are in doc/crossings.rst.
+The extracted column comes from the CI run of `signoff run signoff/fresma.toml` at commit a030d98, which simulates the drawn op-amp from its extracted layout (capacitance only) and the other blocks from their schematics with junction areas and estimated wire loads. The schematic column comes from `signoff sim signoff/fresma.toml` with `--schematic` on every testbench at commit ede51e3, where the op-amp testbenches still drew their bias from the bias bank. Both name the worst of the five corners: tt (1.8 V, 27 C), ss_hot (1.7 V, 70 C), ss_cold (1.7 V, 0 C), ff_hot (1.9 V, 70 C) and ff_cold (1.9 V, 0 C). The crossing corners are in doc/crossings.rst. In the same CI run the op-amp's own configuration (signoff/fresma_opamp.toml) passed DRC in KLayout and Magic, LVS (49 devices and 8 ports), extraction and its gain row (68.1 dB worst, at ff_hot in fast mode), and its planted well-strap fault was caught by LVS.
 
 | Figure | Limit | tt, extracted | Worst, extracted | Worst, schematic | Status |
 |---|---|---|---|---|---|
@@ -52,21 +52,21 @@ The extracted column comes from ``make crossings`` at commit ede51e3, which simu
 | Settling, slow mode (settle_slow) | 320 ns | 142.4 ns | 158.8 ns at ss_hot | 128.9 ns at ss_cold | met |
 | End-of-phase error, fast mode (function_fast) | 20 mV | 1.7 mV | 8.7 mV at ff_hot | 8.7 mV at ff_hot | met |
 | End-of-phase error, slow mode (function_slow) | 20 mV | 1.7 mV | 8.5 mV at ff_hot | 8.6 mV at ff_hot | met |
-| Op-amp DC gain, both modes (gain) | 66 dB min | 70.5 dB (slow) | 68.0 dB at ff_hot, fast | 68.0 dB at ff_hot, fast | met, missed at the fs crossings |
+| Op-amp DC gain, both modes (gain) | 66 dB min | 70.4 dB (slow) | 68.1 dB at ff_hot, fast | 68.0 dB at ff_hot, fast | met, missed at the fs crossings |
 | Amplify-loop phase margin (pm) | 55 deg min | 87.8 deg (slow) | 82.3 deg at ff_cold, slow | 81.1 deg at ff_cold, slow | met |
 | Reset-loop phase margin (pm_reset) | 55 deg min | 88.4 deg (fast) | 84.7 deg at ff_cold, fast | 83.6 deg at ff_cold, fast | met |
 | Input-referred noise, estimate (noise) | 200 uVrms | 264.9 uVrms | 308.7 uVrms at ff_hot | 317.6 uVrms at ff_hot | missed, see signoff/pending |
 | Supply current, fast mode (current_fast) | 1.2 mA | 0.688 mA | tt only | 0.688 mA | met |
 | Supply current, slow mode (current_slow) | 0.4 mA | 0.176 mA | tt only | 0.176 mA | met |
 | Static gain error, fast mode | reported | -0.071 % | -0.102 % at ff_hot | -0.084 % | reported |
-| Op-amp offset sigma, 30 samples (stretch) | 3 mV | | | 1.53 mV at tt | met |
+| Op-amp offset sigma, 30 samples (stretch) | 3 mV | 1.66 mV | tt only | 1.53 mV at tt | met |
 | Slow-mode overshoot (overshoot_slow) | 50 mV | 103.2 mV | 180.5 mV at ff_cold | 193.6 mV at ff_cold | missed, see signoff/pending |
 | Model against transistors (model_agreement) | 1 mV | | | | not built |
 | Controller rows | | | | | not built |
 
 The noise figure is an estimate from .noise plus kT/C, because ngspice has no periodic noise analysis. The bench noise runs .noise on the stage held in reset and in amplify, integrates the op-amp's densities under the auto-zero weight, adds the kT/C frozen on X when S_az opens and the kT/C sampled on Cs, and refers the sum to the input.
 
-The project's own rows hold the block budgets, and every one of them is met at the five corners: tail M5 margin 225.7 mV, MZ overdrive 101.8 mV and replica margin 100.9 mV at ss_cold, M6 margin 265.0 mV at ss_hot, non-overlap gaps of 1.76 and 1.80 ns at ff_cold, P1E lead 0.86 ns, sampling margin 0.56 ns, CLK to P2 5.03 ns at ss_hot, and switch on-resistances of 254, 417 and 834 Ohm (schematic run above).
+The project's own rows hold the block budgets, and every one of them is met at the five corners: tail M5 margin 227.2 mV, MZ overdrive 102.0 mV and replica margin 101.4 mV at ss_cold, M6 margin 265.5 mV at ss_hot, non-overlap gaps of 1.76 and 1.80 ns at ff_cold, P1E lead 0.86 ns, sampling margin 0.56 ns, CLK to P2 5.03 ns at ss_hot, and switch on-resistances of 254, 417 and 834 Ohm (CI run above).
 
 Everything that is not met or not built stands in signoff/pending, which `make check` prints.
 
@@ -77,7 +77,7 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Magic, netgen, KLayout with 
     python3 -m venv build/venv && build/venv/bin/pip install -r requirements.txt
     make check PYTHON=build/venv/bin/python
 
-The first command installs the Python packages. The second runs the tests, prints signoff/pending, draws the op-amp (`make layout`, about a second) and runs `signoff run` on every configuration in signoff/. `make stage` simulates the whole stage at tt in both modes, `make corners` runs every bench at every corner outside sign-off, and `make crossings` runs every block's testbench at the crossing corners of benches/crossings.toml and writes doc/crossings.rst. JOBS limits the parallel runs.
+The first command installs the Python packages. The second runs the tests, prints signoff/pending, draws the op-amp (`make layout`, about a second) and runs `signoff run` on every configuration in signoff/. `make stage` simulates the whole stage at tt in both modes, `make corners` runs every bench at every corner outside sign-off, and `make crossings` runs every block's testbench at the crossing corners of benches/crossings.toml and writes doc/crossings.rst. JOBS limits the parallel runs. `make check` took 443 s on eight cores, in a fresh clone through .ci/run at commit a030d98.
 
 ## Files
 
