@@ -132,7 +132,7 @@ The first circuit was then reviewed by simulation, at the five corners, at twelv
    * - D10
      - A slow doublet made settle_ns creep near the band and move with the time step.
      - low
-     - The step is capped in the fourth amplify phase, and halving the cap moves settle_ns by less than 0.01 ns. The doublet came back with the drawn op-amp, because the output step couples into the bias line IBN through M6 and the wiring. The bias diode now carries 80 uA in fast mode and the layout keeps OUT away from IBN.
+     - The step is capped in the fourth amplify phase, and halving the cap moves settle_ns by less than 0.01 ns. The doublet came back with the drawn op-amp, because the output step couples into the bias line IBN through M6 and the wiring. The bias diode now carries 80 uA in fast mode, which shortens IBN's recovery, and the layout moves the OUT and IBN risers apart. Most of the 161 fF that remains between them sits inside M6's rows.
      - settle_fast on the extracted op-amp.
 
 Review of the sampling phase
