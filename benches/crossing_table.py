@@ -39,11 +39,19 @@ def read_values(path):
     return found
 
 
-def worst(entries, row):
-    """The entry furthest on the wrong side of the row's limit."""
+def margin(value, row):
+    """Distance of a value inside the row's nearer limit, negative outside it."""
+    sides = []
     if "min" in row:
-        return min(entries, key=lambda entry: entry[1])
-    return max(entries, key=lambda entry: entry[1])
+        sides.append(value - row["min"])
+    if "max" in row:
+        sides.append(row["max"] - value)
+    return min(sides)
+
+
+def worst(entries, row):
+    """The entry nearest to, or furthest past, either of the row's limits."""
+    return min(entries, key=lambda entry: margin(entry[1], row))
 
 
 def holds(value, row):

@@ -90,7 +90,7 @@ def parameters(words):
 
 
 def switch_position(words):
-    """(position, phase, complement, planned phase, planned complement) of a switch, or None off the five positions."""
+    """(position, phase, complement, planned phase, planned complement) of a switch, or None off the known positions."""
     positional = [word.upper() for word in words[1:] if "=" not in word]
     if len(positional) != 7 or positional[-1] != "FRESMA_TG":
         return None

@@ -13,6 +13,14 @@ def test_worst_follows_the_limit_in_both_orders():
     assert crossing_table.worst([high, low], {"min": 55}) == high
 
 
+def test_worst_of_a_two_sided_row_in_both_orders():
+    low, high = ("ff_cold", 1.8), ("ss_hot", 3.9)
+    row = {"min": 1, "max": 4}
+    assert crossing_table.worst([low, high], row) == high
+    assert crossing_table.worst([high, low], row) == high
+    assert crossing_table.worst([("ff_cold", 1.05), high], row) == ("ff_cold", 1.05)
+
+
 def test_holds_checks_each_side():
     assert crossing_table.holds(66.0, {"min": 66})
     assert not crossing_table.holds(65.9, {"min": 66})
