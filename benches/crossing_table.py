@@ -70,10 +70,11 @@ def limit_text(row):
 def table(values, rows):
     lines = []
     for name, row in rows.items():
-        if name not in values or row.get("corners") or row.get("stretch") or not ("min" in row or "max" in row):
+        if row.get("corners") or row.get("stretch") or not ("min" in row or "max" in row):
             continue
-        locked = [entry for entry in values[name] if entry[0].split()[0] in LOCKED]
-        crossing = [entry for entry in values[name] if entry[0].split()[0] not in LOCKED]
+        entries = values.get(name, [])
+        locked = [entry for entry in entries if entry[0].split()[0] in LOCKED]
+        crossing = [entry for entry in entries if entry[0].split()[0] not in LOCKED]
         cells = [name, limit_text(row)]
         for group in (locked, crossing):
             if group:
@@ -82,7 +83,10 @@ def table(values, rows):
             else:
                 cells.append("not run")
         misses = [entry for entry in crossing if not holds(entry[1], row)]
-        cells.append(", ".join(f"{where} {value:.4g}" for where, value in misses) if misses else "none")
+        if not crossing:
+            cells.append("not run")
+        else:
+            cells.append(", ".join(f"{where} {value:.4g}" for where, value in misses) if misses else "none")
         lines.append(cells)
     return lines
 

@@ -34,6 +34,15 @@ def test_crossing_miss_is_listed(tmp_path):
     assert lines == [["settle_fast", "at most 80 ns", "40 (tt)", "83 (fs_1v7_hot_high)", "fs_1v7_hot_high 83"]]
 
 
+def test_row_without_figures_is_listed_as_not_run(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\nsettle_fast,tt,40,ns,schematic\n")
+    rows = {"settle_fast": {"max": 80, "unit": "ns"}, "noise": {"max": 200, "unit": "uV"}}
+    lines = crossing_table.table(crossing_table.read_values(values), rows)
+    assert lines == [["settle_fast", "at most 80 ns", "40 (tt)", "not run", "not run"],
+                     ["noise", "at most 200 uV", "not run", "not run", "not run"]]
+
+
 @pytest.mark.parametrize("text", ["", "a,b\n1,2\n", "row,where,value\nsettle_fast,tt,fast\n", "row,where,value\nsettle_fast,tt,\n"])
 def test_garbled_values_fail(tmp_path, text):
     values = tmp_path / "values.csv"
