@@ -1,32 +1,41 @@
 # Fresma build and checks
 
 JOBS ?= $(shell nproc)
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all stage corners crossings test signoff pending check clean
+.PHONY: all venv stage corners crossings test signoff pending check clean
 
 all: stage
 
+# Install the Python packages
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+venv: $(VENV)/installed
+
 # Simulate the whole stage at tt in both modes
-stage: layout
+stage: layout venv
 	signoff sim signoff/fresma.toml settle_fast settle_slow --corner tt --out build/sim/stage -j $(JOBS)
 
 # Simulate every bench at every corner, outside sign-off
-corners: layout
+corners: layout venv
 	signoff sim signoff/fresma.toml settle_fast settle_slow opamp_gain loop_pm reset_pm clocks switch_ron opamp_op --out build/sim/corners -j $(JOBS)
 
 # Simulate every block's testbench at the crossing corners, outside CI, and tabulate them
-crossings: layout
+crossings: layout venv
 	signoff sim benches/crossings.toml opamp_op opamp_gain loop_pm reset_pm clocks switch_ron settle_fast settle_slow noise --samples 0 --out build/sim/crossings -j $(JOBS) || echo "crossings: some rows miss, see the table"
 	$(PYTHON) benches/crossing_table.py build/sim/crossings/spec/values.csv --run "make crossings at commit $$(git rev-parse --short HEAD)" > doc/crossings.rst
 
 # Run the netlist tests
-test:
+test: venv
 	$(PYTHON) -m pytest -q tests
 
 # Sign off every configuration, with the op-amp drawn first
-signoff: layout
+signoff: layout venv
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config -j $(JOBS) || exit 1; \

@@ -51,6 +51,9 @@ foreach level 0.5 0.9 1.3
   let loop_db = db(loop)
   let loop_phase = 180/pi*cph(loop)
 
+  * Keep the loop's curve for the datasheet
+  wrdata loop_{$level}.txt loop_db loop_phase
+
   * Find the crossover and its margin
   let crossover = -1
   let margin = -1

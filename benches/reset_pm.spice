@@ -39,6 +39,9 @@ let loop = (tv*ti - 1)/(tv + ti + 2)
 let loop_db = db(loop)
 let loop_phase = 180/pi*cph(loop)
 
+* Keep the loop's curve for the datasheet
+wrdata reset_loop.txt loop_db loop_phase
+
 * Find the crossover and its margin
 let crossover = -1
 let margin = -1
