@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn. Reviewers who took no part in it read the requirements and the plan, worked concrete cases through it by hand (headroom, range, stability at the worst corner, the logic's sequences and the CPU time of the longest run) and reported the faults they could show. Nothing was simulated in the review itself. A second reading of the plan added case C1. The table keeps each finding with its fix and the run that covers it.
+Fresma's plan and each later change of its architecture were read by a reviewer who took no part in them, who worked concrete cases from the requirements through the circuit (headroom, range, stability at the worst corner, the logic's sequences and the CPU time of the longest run) and reported the faults that could be shown. The table keeps each finding with its fix and the testbench or run that covers it, so that you can see which case guards which part of the circuit. Nothing was simulated in the first review itself, and a second reading of the plan added case C1.
 
 Severity is high where a binding row would fail outright, medium where a row loses its margin or a check would pass a broken stage, and low for an inconsistency in the plan.
 

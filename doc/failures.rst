@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the circuit was designed, with its cause and the fix or the reason it is still open. Unless an entry names another run, its figures come from ``signoff sim`` runs of the named bench at the named corner, made on the schematic netlists while the block was being sized, so they describe the circuit of that moment and not the final one.
+Fresma reached its present circuit through the failures below. Each gives what was seen, its cause, and the fix or the reason it is still open, so that you can tell why a size or a bench line is the way it is before you change it. Unless an entry names another run, its figures come from ``signoff sim`` runs of the named testbench at the named corner on the schematic netlists, made while the block was being sized, so they describe the circuit of that moment and not the final one.
 
 Op-amp and bias bank
 --------------------
