@@ -14,11 +14,11 @@ XCF X F sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
 XDL VSS VSS sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
 XDR VSS VSS sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
 
-* Bottom plates to substrate, about 13 fF a unit of metal3
+* Bottom plates to substrate
 CL L VSS 26f $ wire estimate
 CF F VSS 13f $ wire estimate
 
-* Top-plate route to the op-amp input and S_az
+* Top-plate route
 CX X VSS 50f $ wire estimate
 
 .ends fresma_capnet

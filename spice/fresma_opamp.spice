@@ -1,7 +1,7 @@
 * Fresma two-stage op-amp
 .subckt fresma_opamp VDD VSS INP INN OUT IBN P1 P1B
 
-* Bias diode, 10 uA a unit
+* Bias diode
 * Run 80 uA through it in fast mode, so that IBN recovers within the settling window from the kick
 * that the output step couples in through M6's gates.
 XMBA IBN IBN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=26 ad=7.54 as=7.54 pd=52.58 ps=52.58
@@ -31,13 +31,13 @@ XM2B N1 INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt L=1 W=25 ad=7.25 as=7.25 pd=50
 XM2C N1 INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt L=1 W=25 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XM2D N1 INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt L=1 W=25 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
-* Mirror load, L of 2 um to keep its gm and flicker noise under the pair's
+* Mirror load
 XM3A D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=25 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XM3B D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=25 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XM4A N1 D1 VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=25 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XM4B N1 D1 VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=25 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
-* Output load M6, 360 uA, L of 2 um for gain
+* Output load M6, 360 uA
 XM6A OUT IBN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=260 ad=75.4 as=75.4 pd=520.6 ps=520.6
 XM6B OUT IBN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=260 ad=75.4 as=75.4 pd=520.6 ps=520.6
 XM6C OUT IBN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=260 ad=75.4 as=75.4 pd=520.6 ps=520.6

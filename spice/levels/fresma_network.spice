@@ -5,16 +5,16 @@
 * Capacitors
 XCAPS L X F VSS fresma_capnet
 
-* Input side, one unit each, since 1 kOhm settles Cs well inside a phase
+* Input side
 XSIN VIN L P2 P2B VDD VSS fresma_tg
 XSREF VREF09 L P1 P1B VDD VSS fresma_tg
 
-* Feedback side, S_fo doubled because it sits inside the amplify loop
+* Feedback side, S_fo doubled inside the amplify loop
 XSFR F VREF09 P1 P1B VDD VSS fresma_tg
 XSFO1 F VOUT P2 P2B VDD VSS fresma_tg
 XSFO2 F VOUT P2 P2B VDD VSS fresma_tg
 
-* Auto-zero, doubled to stay under 300 Ohm at 0.6 V
+* Auto-zero, doubled for 300 Ohm at 0.6 V
 XSAZ1 X AZ P1E P1EB VDD VSS fresma_tg
 XSAZ2 X AZ P1E P1EB VDD VSS fresma_tg
 
