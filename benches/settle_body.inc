@@ -1,5 +1,5 @@
 * Settling testbench body
-.include ../spice/levels/fresma_core.spice
+.include core_fixture.inc
 
 * Sequence
 .param half={period/2}
@@ -33,20 +33,6 @@
 * Tighten reltol and cap the step loosely, letting the truncation error keep the step fine through the response and coarse in the hold
 .options reltol=1e-4
 
-* Supplies
-Vsup vsup 0 {vdd}
-Rsup vsup vdd 1
-
-* References and bias
-Vref06 ref06 0 0.6
-Rref06 ref06 vref06 100
-Vref09 ref09 0 0.9
-Rref09 ref09 vref09 100
-Ibias 0 ibias 10u
-Rbias ibias 0 10Meg
-Vfast fastsrc 0 {speed*vdd}
-Rfast fastsrc fast 1k
-
 * Clock, a discarded start period, four samples, the last amplify phase held
 Vclk clksrc 0 PWL(0 0
 + {half} 0 {half+1n} {vdd} {period} {vdd} {period+1n} 0
@@ -54,7 +40,6 @@ Vclk clksrc 0 PWL(0 0
 + {2*period+half} 0 {2*period+half+1n} {vdd} {3*period} {vdd} {3*period+1n} 0
 + {3*period+half} 0 {3*period+half+1n} {vdd} {4*period} {vdd} {4*period+1n} 0
 + {4*period+half} 0 {4*period+half+1n} {vdd} {fourth_fall} {vdd} {fourth_fall+1n} 0)
-Rclk clksrc clk 50
 
 * Input, moved in the middle of each reset phase
 Vin vinsrc 0 PWL(0 0.9
@@ -62,14 +47,6 @@ Vin vinsrc 0 PWL(0 0.9
 + {2*period+half/2} {vin1} {2*period+half/2+5n} {vin2}
 + {3*period+half/2} {vin2} {3*period+half/2+5n} {vin3}
 + {4*period+half/2} {vin3} {4*period+half/2+5n} {vin4})
-Rin vinsrc vin 2k
-
-* Device under test
-Xcore vdd 0 clk fast ibias vin vout vref06 vref09 ps psb fresma_core
-
-* Next stage, sampling on the core's own PS and PSB
-Xloadsw vout hold ps psb vdd 0 fresma_tg
-Xloadcap hold 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 * Force a time point every fine_step from the fourth amplify edge on
 * ngspice keeps one max step for a whole run, so this source only sets breakpoints and drives nothing.

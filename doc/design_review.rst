@@ -192,8 +192,8 @@ The split Miller capacitor and the series resistor R_az in the auto-zero path we
    * - SC3
      - After an overload the output stops at 1.69 V while NB holds about 0.49 V, and the next sample ends 1.7 mV away from the same sample after an in-range one.
      - medium
-     - Not fixed yet. The overload testbench must compare the next sample with the same input after an in-range sample.
-     - The overload testbench, which stands in signoff/pending.
+     - Not fixed, because the memory stays far below the function limit. The overload testbenches compare the sample after an overload with the same sample after an in-range one and print the difference as memory_mv: 1.384 mV at ss_hot and 0.107 mV at tt in fast mode, and 0.1 mV or less in slow mode (``signoff sim`` of overload_fast and overload_slow at tt, ss_hot and ff_cold on the extracted op-amp, on the tree of commit c31821a with the overload testbenches added).
+     - Rows overload_fast_settle, overload_fast_function, overload_slow_settle and overload_slow_function, and the stretch rows overload_fast_memory and overload_slow_memory.
    * - SC4
      - The trial R_az was ideal and did not move with the corners.
      - medium
