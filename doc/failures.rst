@@ -87,7 +87,14 @@ Slow tail from the bias line on the drawn op-amp
    The first extraction of the drawn op-amp settled in 97 ns at tt (``signoff sim`` of settle_fast), against 41 ns on the schematic. The output step coupled 6 mV into IBN through M6's gates and 167 fF of wiring, IBN recovered with a time constant near 30 ns through the bias diode, and the tail current moved the output by up to 2.8 mV on the way. Doubling the diode current to 80 uA in fast mode brought a trial with the same coupling to 57 ns at tt and 49 ns at ss_hot. Moving the OUT and IBN risers apart cut the coupling only to 161 fF, because most of it sits between M6's drain stripes and its gate fingers. The drawn op-amp now settles in 53.5 ns at tt and 67.9 ns at ff_hot (``make crossings`` at commit ede51e3).
 
 Slow-mode overshoot
-   In slow mode the output still overshoots after slewing (about 130 mV at tt and 200 mV at ff_cold in ``make crossings`` on the schematic netlists), because the tail current exceeds the Miller current while M6 slews the output, so N1 collapses and M7 turns off. The larger second stage helps, but the smaller amplify-phase Cc_a works against it. settle_slow still settles within 320 ns. Row overshoot_slow holds the overshoot to 50 mV and stands in signoff/pending.
+   In slow mode the output overshoots after slewing: 121.6 mV at tt and 193.6 mV at ff_cold on the schematic, 103.2 and 180.5 mV on the extracted op-amp. The first circuit's cause, N1 collapsing to 0.12 V, no longer holds. A waveform of settle_slow at ff_cold shows N1 bottoming at 0.35 V, 0.25 V under its resting level. X comes back to VREF06 37 ns after the edge while N1 is still 0.17 V low, so M7 stays off and M6 keeps slewing the output for another 10 ns, to 1.477 V. The first stage has only 50 uA to pull N1 back. Fast mode, with four times the current, overshoots by less than 1 mV. Four attempts were made, each a scratch copy of the blocks run with ``signoff sim`` on the schematics at commit c31821a (so without the extracted wiring), with the base figures from the same runs:
+
+   #. M6 at 10 units instead of 8: 90.5 mV at ff_cold in slow mode, and the fast-mode gain at ff_hot fell from 68.1 to 67.1 dB.
+   #. M6 at 12 units: 30.9 mV at ff_cold, met. It was rejected, because the fast-mode gain fell to 66.16 dB at ff_hot and to 60.7 dB at fs, 1.7 V, 70 C with high capacitors (63.7 dB before), and settle_fast grew from 56.7 to 62.4 ns at ss_hot. M7 at L 1.5 um to win the gain back gave 69.8 mV at ff_cold and broke pm_reset in slow mode (39.6 deg at ss_hot).
+   #. An lvt NMOS clamp from VDD onto N1, with its gate on VR (W 4 and 16 um) or on D1 (W 8 um): no change at all (121.5 to 121.8 mV at tt), which is how the waveform above was found.
+   #. A larger slow-mode bias from fresma_bias, with the op-amp unchanged: 30 uA gave 127.5 mV at ff_cold and 62.0 mV at tt (0.261 mA), and 40 uA gave 74.1 mV at ff_cold and 16.7 mV at tt, with the slow-mode supply current at 0.346 mA against 0.4 mA.
+
+   Closing it needs more second-stage current against the first stage without losing gain at the fs crossings, which means a longer and wider M6 or a cascoded output, a change to the drawn op-amp. Row overshoot_slow stands in signoff/pending. settle_slow still settles within 320 ns at every corner.
 
 Switch and clock generator
 --------------------------
