@@ -48,7 +48,12 @@ pending:
 
 check: test pending signoff
 
-.PHONY: layout layout_png
+.PHONY: ctrl layout layout_png
+
+# Run the controller through the flow and type its gate netlist into SPICE
+ctrl: venv
+	bash flow/ctrl_flow.sh
+	$(PYTHON) flow/gates_to_spice.py
 
 # Draw the op-amp into build/mag
 layout:

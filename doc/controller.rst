@@ -1,7 +1,7 @@
 Controller
 ==========
 
-The controller is not built yet. This page gives the behaviour it must have, so that its RTL, its testbench and the mode-change bench are written against one description.
+The controller sets the bias mode of the stage (FAST) from the asynchronous SPEED pin and tells the ADC which samples are valid (READY). It is written in SystemVerilog (rtl/fresma_ctrl.sv), placed and routed in the kit's standard cells by the stock OpenROAD flow, and its routed gate netlist is simulated as transistors with the core in the top level, spice/levels/fresma.spice.
 
 Ports
 -----
@@ -17,7 +17,7 @@ Ports
      - the stage clock (CLK), low in reset and high in amplify
    * - rst_n
      - input
-     - asynchronous reset, active low
+     - reset, active low, asserted asynchronously
    * - speed
      - input
      - the SPEED pin, asynchronous to clk
@@ -28,11 +28,126 @@ Ports
      - output
      - high while the samples at the output are valid
 
+The top level has the ports VDD VSS CLK SPEED RST_N IBIAS VIN VOUT VREF06 VREF09 READY PS PSB. It holds fresma_core and fresma_ctrl, which share CLK, and the controller drives the core's FAST.
+
 Operation
 ---------
 
-SPEED passes through a two-flop synchroniser on the rising edge of clk. FAST takes the synchronised value only at the start of a reset phase (the falling edge of clk), so that the bias never changes inside an amplify phase. After reset, READY stays low for a fixed count of clock periods, which covers the first sample after power-up, when X still holds an arbitrary charge.
+SPEED passes through two flip-flops on the rising edge of clk. FAST takes the value of the second one at a falling edge of clk, which starts a reset phase, so the bias never changes inside an amplify phase. FAST therefore follows SPEED 1.5 to 2.5 periods of the new clock after SPEED moves.
 
-The clock frequency follows the SPEED pin at once, while the bias follows FAST a few periods later. READY must therefore go low in the same clock period in which SPEED first differs from FAST (asynchronously, or from the first synchroniser stage), and stay low until the count that starts at the change of FAST has run out. Otherwise about two amplify phases of 100 ns run at the slow bias with READY high, and their samples are some 40 mV short of their final values.
+READY is held low for READY_PERIODS clock periods after every change of FAST. The count starts at the falling edge that moves FAST, and READY rises at the rising edge READY_PERIODS and a half periods later, at the start of an amplify phase. The ADC samples at the fall of CLK, so READY is steady whenever it is read, and the samples of the READY_PERIODS amplify phases that follow a change of FAST are all marked invalid.
 
-The count is set by the mode-change bench as the time the bias, the replica and the output need to settle after FAST changes. That bench must check every sample taken while READY is high, in both directions of the change.
+The clock changes rate at the moment SPEED changes, while the bias follows only when FAST moves (review case C1). READY is therefore pulled low by a gate as soon as SPEED differs from FAST, within a few gate delays and in the same clock period. At the next rising edge the first synchroniser stage clears the READY register, half a period before FAST can move, so the gate never sees both of its inputs switch at once. The count that starts at the change of FAST then keeps READY low. A SPEED pulse too short to reach the second flip-flop pulls READY low only while it lasts, and FAST does not move.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Register
+     - Clock edge
+     - Reset value
+     - Function
+   * - reset_pipe (2 bits)
+     - rising
+     - 0
+     - releases the reset of every other register
+   * - speed_meta, speed_sync
+     - rising
+     - 0
+     - two-stage synchroniser on SPEED
+   * - fast
+     - falling
+     - 0
+     - the FAST output
+   * - remaining
+     - falling
+     - READY_PERIODS
+     - periods left before READY may rise
+   * - ready_held
+     - rising
+     - 0
+     - READY before the gate with SPEED and FAST
+
+Reset
+-----
+
+RST_N low clears every register at once, so FAST and READY are low within a gate delay, whatever the clock does. The reset is released at the second rising edge of CLK after RST_N rises, so every register leaves reset in step with the clock. READY then stays low for READY_PERIODS periods. If SPEED is high, FAST rises two and a half periods after the release and the count starts again from there. The first sample after power-up, taken while X still holds an arbitrary charge, is covered in either case.
+
+The count
+---------
+
+The count is the parameter READY_PERIODS in rtl/fresma_ctrl.sv, now 8. The mode-change bench sets it as the time that the bias, the replica and the output need to settle after FAST changes, and it must check every sample taken while READY is high, in both directions of the change. After you change the count, run the flow and the netlist script again:
+
+.. code-block:: sh
+
+   bash flow/ctrl_flow.sh
+   python3 flow/gates_to_spice.py
+
+The gate netlist records the count that it was made with, and tests/test_ctrl.py fails while it differs from the RTL.
+
+Verification
+------------
+
+``bash rtl/ctrl_sim.sh`` compiles and runs two testbenches in Icarus and prints ``failures`` and ``unknown_outputs`` (rows ctrl_bench and ctrl_reset). It works in $SIGNOFF_DIR when that is set, and in build/ctrl/sim otherwise.
+
+The testbench rtl/fresma_ctrl_tb.sv holds a cycle-based reference model of the behaviour above and checks both outputs 0.2 ns after every clock edge, every change of SPEED and every change of RST_N. SPEED changes 400 times at seeded random times, from 1 ns to 12 us apart, so that changes land in either phase, inside the count and after it, and as pulses shorter than a period. The clock changes rate at once with SPEED, and RST_N is pulsed three times during the run. The run lasts 6000 clock periods and fails if fewer than 20 rises of FAST, falls of FAST, rises of READY or changes of SPEED with READY high were seen.
+
+The reset test rtl/fresma_ctrl_reset_tb.sv drives every input unknown, asserts the reset while the clock is still unknown, and then starts the clock with SPEED low in one controller and high in another. It counts every unknown output, sampled each nanosecond from the assertion of the reset on, and checks that both controllers end in their mode with READY high.
+
+The planted fault tests/faults/ready_ignores_speed.patch makes READY follow the count alone, as it would without case C1. The testbench reports 703 failures on it.
+
+tests/test_ctrl.py runs both testbenches, applies the fault to a copy and checks that it is caught, and runs both testbenches again on the gate netlist in spice/levels/fresma_ctrl.spice, read back into Verilog on the kit's functional cell models (zero delay).
+
+Implementation
+--------------
+
+flow/ctrl_flow.sh runs the stock OpenROAD-flow-scripts flow for sky130hd with flow/config.mk and the constraints flow/fresma_ctrl.sdc, keeping its output in $SIGNOFF_DIR or build/ctrl/flow. It then times the final database again in OpenROAD (flow/ctrl_timing.tcl) and prints ``violations`` (routing and antenna), ``setup_slack_ns`` and ``hold_slack_ns``. The flow repairs at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) views of the kit, which bracket the stage's supply and temperature range, and the constraints carry derates of 5% on cells and wires, early and late. Both corners use the one set of parasitics that the flow extracts at nominal RC.
+
+The clock is constrained at 200 ns, the fast-mode period, and the registers on the falling edge get half of it. SPEED and RST_N have no timing to the clock. Their paths are bounded to 30 ns from the pin, which leaves 10 ns from SPEED to READY after the 20 ns output delay, and they have no hold check.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Result
+     - Value
+   * - cells, without fill and taps
+     - 40, of which 10 registers
+   * - die
+     - 60 x 60 um
+   * - routing and antenna violations
+     - 0
+   * - worst setup slack
+     - 8.469 ns at the slow corner (the bound from SPEED to READY)
+   * - worst hold slack
+     - 0.158 ns at the fast corner
+   * - time of the flow
+     - 88 s on two cores
+
+Gate netlist
+------------
+
+flow/gates_to_spice.py reads the routed netlist, the placement and the extracted parasitics of the flow and writes spice/levels/fresma_ctrl.spice. Each cell becomes an instance of the kit's own subcircuit, with its supply and well pins on VDD and VSS, and each net carries its extracted wire capacitance to VSS. Fill and tap cells are left out, because their subcircuits in the kit hold no device. Note that the kit's cell netlists give their transistors no junction areas.
+
+Top level
+---------
+
+The top level simulates in ngspice with every block as transistors. It was run once at tt for 4.9 us, from a testbench that follows the bench conditions of the architecture but is not yet part of the project. SPEED was high from the start and RST_N was released at 0.25 us. The results below were read on a time step of up to 0.5 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Time
+   * - FAST rises
+     - 1.001 us, 0.7 ns after the fall of CLK
+   * - READY rises
+     - 2.701 us, 8.5 periods after FAST
+   * - SPEED falls, and CLK goes to 1.25 MHz
+     - 3.05 us
+   * - READY falls
+     - 0.3 ns after SPEED
+   * - FAST falls
+     - 4.601 us, 0.6 ns after the fall of CLK
+   * - sample held by the next stage before the change
+     - 0.6988 V, against 0.7 V
+
+The controller's 500 transistors triple the cost of a top-level transient. With the time step capped at 0.5 ns, one microsecond took about 36 s at tt on one thread (176 s for the run above), against about 10 s for the core alone with FAST driven from a source.

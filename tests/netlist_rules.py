@@ -14,9 +14,11 @@ PORTS = {
     "fresma_network": "VDD VSS VIN VOUT VREF09 X P1 P1B P1E P1EB P2 P2B",
     "fresma_stage": "VDD VSS VIN VOUT VREF06 VREF09 IBN P1 P1B P1E P1EB P2 P2B",
     "fresma_core": "VDD VSS CLK FAST IBIAS VIN VOUT VREF06 VREF09 PS PSB",
+    "fresma_ctrl": "VDD VSS CLK RST_N SPEED FAST READY",
+    "fresma": "VDD VSS CLK SPEED RST_N IBIAS VIN VOUT VREF06 VREF09 READY PS PSB",
 }
 
-LEVELS = ("fresma_network", "fresma_stage", "fresma_core")
+LEVELS = ("fresma_network", "fresma_stage", "fresma_core", "fresma_ctrl", "fresma")
 
 # Switch positions by the nets that they join, with the phase and its complement
 SWITCHES = {
@@ -29,7 +31,7 @@ SWITCHES = {
 }
 
 KIT_MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+", re.I)
-KIT_DEVICE = re.compile(r"sky130_fd_pr__\w+", re.I)
+KIT_DEVICE = re.compile(r"sky130_fd_(pr|sc_hd)__\w+", re.I)
 WIRE_ESTIMATE_MAX_F = 50e-15
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
