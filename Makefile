@@ -5,7 +5,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv stage corners crossings test signoff pending check clean
+.PHONY: all venv stage corners crossings plots datasheet_tables test signoff pending check clean
 
 all: stage
 
@@ -29,6 +29,15 @@ corners: layout venv
 crossings: layout venv
 	signoff sim benches/crossings.toml opamp_op opamp_gain loop_pm reset_pm clocks switch_ron settle_fast settle_slow noise --samples 0 --out build/sim/crossings -j $(JOBS) || echo "crossings: some rows miss, see the table"
 	$(PYTHON) benches/crossing_table.py build/sim/crossings/spec/values.csv --run "make crossings at commit $$(git rev-parse --short HEAD)" > doc/crossings.rst
+
+# Simulate the datasheet's curves at tt and ff_hot and draw them into doc/
+plots: layout venv
+	signoff sim signoff/fresma.toml settle_fast loop_pm reset_pm noise --corner tt,ff_hot --samples 0 --out build/sim/plots -j $(JOBS) || echo "plots: some rows miss, see above"
+	$(PYTHON) benches/datasheet_plots.py build/sim/plots doc --worst ff_hot
+
+# Type the datasheet's result tables from the last sign-off run of signoff/fresma.toml
+datasheet_tables: venv
+	$(PYTHON) benches/datasheet_tables.py build/signoff/fresma/spec/values.csv --run "$(RUN)" > doc/datasheet_tables.rst
 
 # Run the netlist tests
 test: venv

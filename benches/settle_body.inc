@@ -60,6 +60,9 @@ save clk vout hold ps vsup#branch
 echo "settling run, $&period s period, run to $&stop_time s"
 tran 0.1n $&stop_time 0 $&max_step
 
+* Keep the waveform for the datasheet
+wrdata settle_wave.txt v(clk) v(vout) v(hold)
+
 * Preset every measure, since a failed one keeps its old value
 foreach name edge4 fall1 fall2 fall3 fall4 sample1 sample2 sample3 sample4 mid1 mid2 mid3 mid4 out1 out2 out3 out4 early1 early2 early3 early4 held1 held2 held3 held4 out_final peak leave_time
   let $name = -1
