@@ -5,7 +5,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv stage corners crossings plots datasheet_tables test signoff pending check clean
+.PHONY: all venv stage corners crossings sweeps plots datasheet_tables test signoff pending check clean
 
 all: stage
 
@@ -34,6 +34,11 @@ crossings: layout venv
 plots: layout venv
 	signoff sim signoff/fresma.toml settle_fast loop_pm reset_pm noise --corner tt,ff_hot --samples 0 --out build/sim/plots -j $(JOBS) || echo "plots: some rows miss, see above"
 	$(PYTHON) benches/datasheet_plots.py build/sim/plots doc --worst ff_hot
+
+# Sweep the model over the input range and clock rate at every corner, outside CI, and draw its plots
+sweeps: layout venv
+	signoff sim model/sweeps.toml model_sweep --samples 0 --out build/sim/sweeps -j $(JOBS) || echo "sweeps: some corners failed, see build/sim/sweeps"
+	$(PYTHON) model/sweep_plots.py build/sim/sweeps doc
 
 # Type the datasheet's result tables from the last sign-off run of signoff/fresma.toml
 datasheet_tables: venv

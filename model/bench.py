@@ -1,0 +1,322 @@
+# Fresma model against the transistors
+
+import os
+import re
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+
+import fresma_model as model
+import noise
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+
+# Settling sequence of each mode: deck and clock period
+SEQUENCES = {1: ("settle_fast.spice", 200e-9), 0: ("settle_slow.spice", 800e-9)}
+MODES = {1: "fast", 0: "slow"}
+SAMPLES = 4
+PEDESTAL_SAMPLES = 3
+
+# The settling testbench holds its fourth amplify phase for 2 us
+HOLD = 2e-6
+
+TIMING = re.compile(r"^timing (\d): input (\S+) V, clock rise (\S+) s, amplify (\S+) s, clock fall (\S+) s, "
+                    r"sample (\S+) s, start (\S+) V$", re.M)
+SAMPLE = re.compile(r"^sample (\d): (\S+) V at the sampling instant", re.M)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# Decks
+
+def opening(title, header, netlist):
+    return [f"* {title}", f".include {header}", f".include {netlist}"]
+
+
+def gain_deck(header, netlist, speed):
+    return "\n".join(opening("Fresma model, op-amp DC curve", header, netlist) + [
+        f".include {BENCHES / 'opamp_gain.spice'}",
+        f".param speed={speed}",
+        "",
+        ".control",
+        "wrdata gain_curve.txt v(out) v(inn)",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def loop_deck(header, netlist, speed):
+    return "\n".join(opening("Fresma model, amplify loop", header, netlist) + [
+        f".include {BENCHES / 'loop_pm.spice'}",
+        f".param speed={speed}",
+        ".end",
+        "",
+    ])
+
+
+def slew_deck(header, netlist, speed, period):
+    half = period / 2
+    return "\n".join(opening("Fresma model, amplify-phase slew", header, netlist) + [
+        f".include {BENCHES / 'stage_loop.inc'}",
+        f".param speed={speed}",
+        "",
+        "* Sources shared with the loop benches",
+        "Vsupply supply 0 {vdd}",
+        "Vfast fastsource 0 {speed*vdd}",
+        "Vref06 ref06source 0 0.6",
+        "Vref09 ref09source 0 0.9",
+        "",
+        "* Step the input across its range and back, 5 ns edges",
+        f"Vinput inputsource 0 PWL(0 1.1 20n 1.1 25n 0.7 {20e-9 + half:.4g} 0.7 {25e-9 + half:.4g} 1.1)",
+        "",
+        "* Stage held in amplify, the op-amp output closed on its network",
+        "XSTAGE supply fastsource ref06source ref09source inputsource opout out x stage_loop reset=0",
+        "Vclose out opout 0",
+        "",
+        "* Start the output at 0.5 V through X",
+        "* The 1e9 H choke sets X at the operating point and keeps its charge through the run. "
+        "The 1e15 H of the AC benches stops a transient at its first step.",
+        "Bservo servo 0 V = 0.6 + 0.2*tanh(500*(v(out) - 0.5))",
+        "Lservo servo x 1e9",
+        "",
+        ".control",
+        "set num_threads=1",
+        "save v(out)",
+        f"tran {period / 10000:.4g} {20e-9 + 2 * half:.4g} 0 {period / 2000:.4g}",
+        "wrdata slew_wave.txt v(out)",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def sequence_deck(header, netlist, speed, inputs=None, period=None, wave=None):
+    """The settling testbench of a mode, with its inputs or clock period changed where asked."""
+    deck, _ = SEQUENCES[speed]
+    changes = []
+    if inputs is not None:
+        changes.append(".param " + " ".join(f"vin{index}={value:g}" for index, value in enumerate(inputs, 1)))
+    if period is not None:
+        changes.append(f".param period={period:.6g}")
+    after = [
+        ".control",
+        "* Time each sample's amplify phase",
+        "foreach k 1 2 3 4",
+        "  let rise_time = -1",
+        "  let amplify_time = -1",
+        "  let start_level = -1",
+        "  let from_time = $k*period + half - 2n",
+        "  meas tran rise_time when v(clk)=$&clk_mid rise=1 from=$&from_time > /dev/null",
+        "  meas tran amplify_time when v(xcore.p2)=$&clk_mid rise=1 from=$&from_time > /dev/null",
+        "  if amplify_time > 0",
+        "    meas tran start_level find v(vout) at=$&amplify_time > /dev/null",
+        "  end",
+        "  let shown_input = vin$k",
+        "  let shown_fall = fall$k",
+        "  let shown_sample = sample$k",
+        '  echo "timing $k: input $&shown_input V, clock rise $&rise_time s, amplify $&amplify_time s, '
+        'clock fall $&shown_fall s, sample $&shown_sample s, start $&start_level V"',
+        "end",
+    ]
+    if wave:
+        after.append(f"wrdata {wave} v(clk) v(vout) v(xcore.p2)")
+    after.append(".endc")
+    return "\n".join(opening("Fresma model, settling sequence", header, netlist) + [
+        ".control",
+        "save xcore.p2",
+        ".endc",
+        f".include {BENCHES / deck}",
+        *changes,
+        *after,
+        ".end",
+        "",
+    ])
+
+
+# Results
+
+def columns(path, count):
+    """Columns of a wrdata file, whose every vector comes with its own scale."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"ngspice wrote no {path.name}")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError:
+        raise BenchError(f"{path.name} holds a line that is not numbers") from None
+    if table.shape[1] != 2 * count or table.shape[0] < 10:
+        raise BenchError(f"{path.name} has {table.shape[1]} columns and {table.shape[0]} rows, not {2 * count} columns")
+    if not np.all(np.isfinite(table)):
+        raise BenchError(f"{path.name} holds a value that is not finite")
+    return table[:, 0], [table[:, 2 * index + 1] for index in range(count)]
+
+
+def read_curve(path):
+    _, (output, inverting_input) = columns(path, 2)
+    return model.GainCurve(output, inverting_input)
+
+
+def read_loop(path):
+    frequency, (decibels, degrees) = columns(path, 2)
+    return frequency, 10 ** (decibels / 20) * np.exp(1j * np.radians(degrees))
+
+
+def read_sequence(log, samples=SAMPLES):
+    """Inputs, edge times and outputs of the samples of one settling run."""
+    timings = {int(match[1]): [float(value) for value in match.groups()[1:]] for match in TIMING.finditer(log)}
+    outputs = {int(match[1]): float(match[2]) for match in SAMPLE.finditer(log)}
+    wanted = set(range(1, samples + 1))
+    if set(timings) != wanted or set(outputs) != wanted:
+        raise BenchError(f"the settling run timed samples {sorted(timings)} and sampled {sorted(outputs)}, not 1 to {samples}")
+    table = np.array([timings[index] + [outputs[index]] for index in sorted(wanted)])
+    if not np.all(np.isfinite(table)) or np.any(table <= 0):
+        raise BenchError("the settling run left an edge or a level unmeasured")
+    names = ("input", "rise", "amplify", "fall", "sample", "start", "output")
+    return dict(zip(names, table.T))
+
+
+def printed_figure(log, name):
+    match = re.search(rf"^{name} = (\S+)$", log, re.M)
+    try:
+        return float(match[1])
+    except (TypeError, ValueError):
+        raise BenchError(f"the settling run printed no {name}") from None
+
+
+# Block simulations
+
+def fresh(folder, name):
+    """Path of a result that a run is about to write, with any older copy removed."""
+    path = Path(folder) / name
+    path.unlink(missing_ok=True)
+    return path
+
+
+def characterise(header, netlist, folder, speed, capacitors):
+    """The model of one mode, with every parameter from the blocks at this corner."""
+    _, period = SEQUENCES[speed]
+    mode = MODES[speed]
+
+    # Read the op-amp curve
+    curve_file = fresh(folder, "gain_curve.txt")
+    noise.simulate(f"gain_{mode}", gain_deck(header, netlist, speed), folder)
+    curve = read_curve(curve_file)
+
+    # Fit the amplify loop at 0.9 V
+    loop_file = fresh(folder, "loop_0.9.txt")
+    log = noise.simulate(f"loop_{mode}", loop_deck(header, netlist, speed), folder)
+    if not re.search(r"^pm_deg = ", log, re.M):
+        raise BenchError("the loop bench printed no phase margin")
+    frequency, loop_gain = read_loop(loop_file)
+    loop, misfit = model.fit_loop(frequency, loop_gain)
+
+    # Time the slew in both directions
+    wave_file = fresh(folder, "slew_wave.txt")
+    noise.simulate(f"slew_{mode}", slew_deck(header, netlist, speed, period), folder)
+    time, (output,) = columns(wave_file, 1)
+    slew = model.slew_rates(time, output, period / 200)
+
+    # Run the stage with VIN at VREF09 for the pedestal and the clock edges
+    # Keep the fourth input off VREF09, because the testbench takes the static gain from samples 3 and 4.
+    log = noise.simulate(f"pedestal_{mode}", sequence_deck(header, netlist, speed, inputs=[model.VREF09] * PEDESTAL_SAMPLES), folder)
+    rest = read_sequence(log)
+    held = slice(0, PEDESTAL_SAMPLES)
+    if np.any(np.abs(rest["input"][held] - model.VREF09) > 1e-9):
+        raise BenchError("the pedestal run did not hold VIN at VREF09")
+    timing = model.Timing(clock_to_amplify=float(np.mean(rest["amplify"] - rest["rise"])),
+                          sample_delay=float(np.mean(rest["sample"] - rest["fall"])))
+    windows = rest["sample"] - rest["amplify"]
+    if np.any(np.abs(windows - sequence_windows(timing, period)) > 0.1e-9):
+        raise BenchError("the settling testbench's amplify phases no longer last half a period, and 2 us for the fourth")
+    stage = model.Stage(capacitors, curve, loop, slew, timing, start=float(np.mean(rest["start"])))
+    stage = replace(stage, pedestal=model.pedestal(rest["output"][held], stage, windows[held]))
+
+    # Report the parameters
+    print(f"{mode} mode: op-amp gain {20 * np.log10(curve.least_gain()):.1f} dB least over 0.5 to 1.3 V, "
+          f"unity-gain level {curve.reset_level():.5f} V, finite-gain error "
+          f"{100 * model.gain_error(curve.gain_at(0.9), capacitors.beta):.3f} % at 0.9 V")
+    print(f"{mode} mode: loop crossover {model.measured_crossover(frequency, loop_gain) / 1e6:.2f} MHz "
+          f"measured, {loop.crossover / 1e6:.2f} MHz fitted; K {loop.bandwidth / 2e6 / np.pi:.2f} MHz, "
+          f"second pole {loop.pole / 2e6 / np.pi:.2f} MHz, zero {loop.zero / 2e6 / np.pi:.2f} MHz, fit rms {misfit:.3f}")
+    print(f"{mode} mode: slew {slew.rise / 1e6:.1f} V/us rising and {slew.fall / 1e6:.1f} V/us falling; "
+          f"CLK to P2 {timing.clock_to_amplify * 1e9:.3f} ns, sampling delay {timing.sample_delay * 1e9:.3f} ns, "
+          f"output {stage.start:.4f} V as amplify starts")
+    print(f"{mode} mode: pedestal {stage.pedestal * 1e3:.3f} mV, from samples "
+          + ", ".join(f"{value:.5f}" for value in rest["output"][held]) + " V at VIN = VREF09")
+    return stage, windows
+
+
+def sequence_windows(timing, period):
+    """Amplify windows of the four samples of the settling testbench at a clock period."""
+    return timing.window(np.array([period] * (SAMPLES - 1) + [2 * HOLD]))
+
+
+def capacitors_and_noise(header, netlist, folder, temp_c):
+    parts, circuit = noise.estimate(header, netlist, folder, temp_c)
+    capacitors = model.Capacitors(sampling=circuit["Cs"], feedback=circuit["Cf"], node=circuit["C_X"])
+    print(f"capacitors (pF): Cs {capacitors.sampling * 1e12:.4f}, Cf {capacitors.feedback * 1e12:.4f}, "
+          f"C_X {capacitors.node * 1e12:.4f}; feedback factor {capacitors.beta:.4f}")
+    referred, output = model.sampling_noise(parts, capacitors)
+    print(f"sampling noise (estimate from .noise plus kT/C): {referred * 1e6:.1f} uVrms at the input, "
+          f"{output * 1e6:.1f} uVrms at the output")
+    return capacitors, (referred, output)
+
+
+def compare(header, netlist, folder, speed, stage, windows, period=None, wave=None):
+    """Model and transistors over the settling sequence of one mode, at its own clock or another."""
+    mode = MODES[speed]
+    name = f"sequence_{mode}" if period is None else f"sequence_{mode}_{1e-6 / period:g}mhz"
+    log = noise.simulate(name, sequence_deck(header, netlist, speed, period=period, wave=wave), folder)
+    circuit = read_sequence(log)
+    modelled = model.end_of_phase(circuit["input"], stage, windows)
+    for index, (vin, ours, theirs) in enumerate(zip(circuit["input"], modelled, circuit["output"]), 1):
+        print(f"{mode} sample {index}{'' if period is None else f' at {1e-6 / period:g} MHz'}: VIN {vin:.3f} V, "
+              f"model {ours:.5f} V, transistors {theirs:.5f} V, difference {(ours - theirs) * 1e3:+.3f} mV")
+    settled = model.static_output(circuit["input"][-1], stage.capacitors, stage.curve)[0]
+    modelled_settle = stage.timing.clock_to_amplify + model.settling_time(stage.start, settled, stage.loop, stage.slew)
+    return {
+        "inputs": circuit["input"],
+        "modelled": modelled,
+        "measured": circuit["output"],
+        "end_error": model.largest_distance(modelled, circuit["output"]),
+        "model_settle": modelled_settle,
+        "circuit_settle": printed_figure(log, "settle_ns") * 1e-9 if period is None else None,
+    }
+
+
+def environment():
+    try:
+        return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                float(os.environ["SIGNOFF_TEMP"]), os.environ.get("SIGNOFF_CORNER", ""))
+    except (KeyError, ValueError) as error:
+        raise BenchError(f"the model bench needs the sign-off environment: {error}") from None
+
+
+def main():
+    try:
+        folder, header, netlist, temp_c, corner = environment()
+        print(f"model at {corner}, {temp_c:g} C, fast mode: parameters from block simulations, "
+              "compared with the transistors' settling sequence", flush=True)
+        capacitors, _ = capacitors_and_noise(header, netlist, folder, temp_c)
+        stage, windows = characterise(header, netlist, folder, 1, capacitors)
+        result = compare(header, netlist, folder, 1, stage, windows)
+    except (BenchError, model.ModelError, noise.NoiseError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        return 1
+
+    # Print the figures
+    print(f"pedestal_mv = {stage.pedestal * 1e3:.4f}")
+    print(f"model_settle_ns = {result['model_settle'] * 1e9:.3f}")
+    print(f"circuit_settle_ns = {result['circuit_settle'] * 1e9:.3f}")
+    print(f"end_error_mv = {result['end_error'] * 1e3:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

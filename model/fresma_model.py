@@ -1,0 +1,392 @@
+# Fresma error model
+
+from dataclasses import dataclass, replace
+
+import numpy as np
+from scipy import interpolate, linalg, optimize
+
+import noise
+
+VREF09 = 0.9
+NOMINAL_GAIN = 2.0
+
+# 0.1% of the 0.8 V step of the settling rows
+BAND = 0.8e-3
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+# Parameters
+
+@dataclass(frozen=True)
+class Capacitors:
+    """Cs, Cf and the whole capacitance C_X on the summing node, in F."""
+    sampling: float
+    feedback: float
+    node: float
+
+    @property
+    def gain(self):
+        return self.sampling / self.feedback
+
+    @property
+    def beta(self):
+        return self.feedback / self.node
+
+
+@dataclass(frozen=True)
+class Loop:
+    """Amplify loop gain T(s) = K (1 + s/z) / (s (1 + s/p2)) above the dominant pole, in rad/s."""
+    bandwidth: float
+    pole: float
+    zero: float
+
+    def gain(self, frequency):
+        s = 2j * np.pi * np.asarray(frequency, dtype=float)
+        return self.bandwidth * (1 + s / self.zero) / (s * (1 + s / self.pole))
+
+    @property
+    def crossover(self):
+        """Frequency in Hz where |T| falls through 1."""
+        low, high = self.bandwidth / (2 * np.pi) / 1e3, self.bandwidth / (2 * np.pi) * 1e3
+        return optimize.brentq(lambda f: abs(self.gain(f)) - 1, low, high, xtol=1e-3)
+
+
+@dataclass(frozen=True)
+class Slew:
+    """Output slew rates in V/s."""
+    rise: float
+    fall: float
+
+
+@dataclass(frozen=True)
+class Timing:
+    """Delays from the 50% points of CLK to the start of amplify (P2 at 50%) and to the sampling instant, in s."""
+    clock_to_amplify: float
+    sample_delay: float
+
+    def window(self, period):
+        """Time from the start of amplify to the sampling instant at a clock period."""
+        window = np.asarray(period, dtype=float) / 2 - self.clock_to_amplify + self.sample_delay
+        if np.any(window <= 0):
+            raise ModelError(f"no amplify window left at a period of {np.min(period) * 1e9:.1f} ns")
+        return window
+
+
+class GainCurve:
+    """Op-amp inverting input against output, from a DC sweep with INP at VREF06."""
+
+    def __init__(self, output, inverting_input):
+        output = np.asarray(output, dtype=float)
+        inverting_input = np.asarray(inverting_input, dtype=float)
+        if output.ndim != 1 or output.shape != inverting_input.shape or output.size < 8:
+            raise ModelError("the op-amp curve needs eight points or more, as pairs of output and input")
+        if not (np.all(np.isfinite(output)) and np.all(np.isfinite(inverting_input))):
+            raise ModelError("the op-amp curve holds a value that is not finite")
+        order = np.argsort(output)
+        output, inverting_input = output[order], inverting_input[order]
+        if np.any(np.diff(output) <= 0):
+            raise ModelError("the op-amp curve repeats an output level")
+        if np.any(np.diff(inverting_input) >= 0):
+            raise ModelError("the op-amp curve is not monotonic: its input must fall as its output rises")
+        self.output = output
+        self.inverting_input = inverting_input
+        self.spline = interpolate.CubicSpline(output, inverting_input)
+        self.slope = self.spline.derivative()
+
+    @property
+    def span(self):
+        return float(self.output[0]), float(self.output[-1])
+
+    def input_at(self, vout):
+        low, high = self.span
+        vout = np.asarray(vout, dtype=float)
+        if np.any(vout < low) or np.any(vout > high):
+            raise ModelError(f"output beyond the op-amp curve's {low:.3f} to {high:.3f} V")
+        return self.spline(vout)
+
+    def gain_at(self, vout):
+        """Incremental gain dVout/dVin at an output level."""
+        self.input_at(vout)
+        return -1 / self.slope(np.asarray(vout, dtype=float))
+
+    def least_gain(self, low=0.5, high=1.3):
+        levels = np.linspace(low, high, 161)
+        return float(np.min(self.gain_at(levels)))
+
+    def reset_level(self):
+        """Output, and X, of the op-amp closed in unity gain by S_az."""
+        low, high = self.span
+
+        def offset(level):
+            return float(self.spline(level)) - level
+
+        if offset(low) * offset(high) > 0:
+            raise ModelError("the op-amp curve holds no unity-gain level")
+        return optimize.brentq(offset, low, high, xtol=1e-10)
+
+
+@dataclass(frozen=True)
+class Stage:
+    capacitors: Capacitors
+    curve: GainCurve
+    loop: Loop
+    slew: Slew
+    timing: Timing
+    start: float
+    pedestal: float = 0.0
+
+
+# Static transfer
+
+def ideal_output(vin, gain=NOMINAL_GAIN):
+    return VREF09 - gain * (np.asarray(vin, dtype=float) - VREF09)
+
+
+def gain_error(open_loop_gain, beta):
+    """Relative shortfall of the closed-loop gain, 1 / (1 + A beta)."""
+    return 1 / (1 + open_loop_gain * beta)
+
+
+def static_output(vin, capacitors, curve):
+    """Settled output from the charge kept on X.
+
+    Cf (V - VREF09) = -Cs (VIN - VREF09) + C_X (INN(V) - X0), where X0 is the
+    unity-gain level frozen on X and INN(V) the op-amp input that holds V.
+    """
+    reset = curve.reset_level()
+    low, high = curve.span
+
+    def balance(level, vin):
+        return (capacitors.feedback * (level - VREF09) + capacitors.sampling * (vin - VREF09)
+                - capacitors.node * (float(curve.spline(level)) - reset))
+
+    found = []
+    for vin in np.atleast_1d(np.asarray(vin, dtype=float)):
+        if balance(low, vin) * balance(high, vin) > 0:
+            raise ModelError(f"VIN of {vin:.4f} V drives the output beyond the op-amp curve")
+        found.append(optimize.brentq(balance, low, high, args=(vin,), xtol=1e-10))
+    return np.array(found)
+
+
+# Settling
+
+def slew_time(step, rate):
+    return abs(step) / rate
+
+
+class Settling:
+    """The slew-limited amplify loop, stepped exactly in time.
+
+    The loop integrates its error at K, no faster than the slew rates, and the second pole
+    and the zero act on the integrator's output w: y = (p2/z) w + (1 - p2/z) q, dq/dt = p2 (w - q).
+    """
+
+    def __init__(self, start, target, loop, slew):
+        if min(loop.bandwidth, loop.pole, loop.zero, slew.rise, slew.fall) <= 0:
+            raise ModelError("the loop and slew parameters must be positive")
+        self.start, self.target = np.broadcast_arrays(np.atleast_1d(np.asarray(start, dtype=float)),
+                                                      np.atleast_1d(np.asarray(target, dtype=float)))
+        self.loop, self.slew = loop, slew
+        self.ratio = loop.pole / loop.zero
+        self.system = np.array([[-loop.bandwidth * self.ratio, -loop.bandwidth * (1 - self.ratio)],
+                                [loop.pole, -loop.pole]])
+
+        # Step finely against the loop's demand, which moves at up to K p2/z times the slew rate
+        # Both kinds of step are exact, so only the switch between slewing and the linear loop needs the fine step.
+        self.step = 0.02 / (loop.bandwidth * max(1.0, self.ratio))
+
+    def output(self, state):
+        integrated, lagged = state
+        return self.ratio * integrated + (1 - self.ratio) * lagged
+
+    def advance(self, state, interval, transition=None):
+        """State after interval, exact in the linear loop and exact while slewing."""
+        integrated, lagged = state
+        demand = self.loop.bandwidth * (self.target - self.output(state))
+        rate = np.clip(demand, -self.slew.fall, self.slew.rise)
+        slewing = rate != demand
+
+        # Step the linear loop about its final state
+        if transition is None:
+            transition = linalg.expm(self.system * interval)
+        offset = integrated - self.target, lagged - self.target
+        linear = (self.target + transition[0, 0] * offset[0] + transition[0, 1] * offset[1],
+                  self.target + transition[1, 0] * offset[0] + transition[1, 1] * offset[1])
+
+        # Ramp w at the slew rate, with q following through the second pole
+        lag = rate / self.loop.pole
+        ramp_integrated = integrated + rate * interval
+        ramp_lagged = ramp_integrated - lag + (lagged - integrated + lag) * np.exp(-self.loop.pole * interval)
+
+        return (np.where(slewing, ramp_integrated, linear[0]), np.where(slewing, ramp_lagged, linear[1]))
+
+    def trajectory(self, step, count):
+        """Output at 0, step, ... count steps, a row for each start and target."""
+        transition = linalg.expm(self.system * step)
+        state = (self.start.copy(), self.start.copy())
+        found = np.empty((self.start.size, count + 1))
+        found[:, 0] = self.output(state)
+        for index in range(1, count + 1):
+            state = self.advance(state, step, transition)
+            found[:, index] = self.output(state)
+        return found
+
+    def at(self, time):
+        """Output at rising times, a row for each start and target."""
+        time = np.atleast_1d(np.asarray(time, dtype=float))
+        if time.ndim != 1 or np.any(time < 0) or np.any(np.diff(time) < 0):
+            raise ModelError("response times must start at 0 or later and rise")
+        transition = linalg.expm(self.system * self.step)
+        state = (self.start.copy(), self.start.copy())
+        now = 0.0
+        found = np.empty((self.start.size, time.size))
+        for index, wanted in enumerate(time):
+            for _ in range(int((wanted - now) / self.step)):
+                if self.quiet(state):
+                    break
+                state = self.advance(state, self.step, transition)
+                now += self.step
+            if wanted > now:
+                state, now = self.advance(state, wanted - now), wanted
+            found[:, index] = self.output(state)
+        return found
+
+    def quiet(self, state):
+        """True once no state is near enough the slew limit that the linear loop could reach it again."""
+        # Allow a hundredfold transient growth, far above what these two-pole loops show
+        offset = np.maximum(np.abs(state[0] - self.target), np.abs(state[1] - self.target))
+        return bool(np.all(100 * self.loop.bandwidth * max(1.0, self.ratio) * offset < min(self.slew.rise, self.slew.fall)))
+
+
+def response(time, start, target, loop, slew):
+    """Output of the slew-limited amplify loop at the given times, a row for each start and target."""
+    return Settling(start, target, loop, slew).at(time)
+
+
+def settling_time(start, target, loop, slew, band=BAND):
+    """Time after which the output stays within band of its final value."""
+    settling = Settling(start, target, loop, slew)
+    span = 30 * (1 / loop.bandwidth + 1 / loop.pole + 1 / loop.zero) + slew_time(target - start, min(slew.rise, slew.fall))
+    step = min(settling.step, span / 10000)
+    count = int(np.ceil(span / step))
+    distance = np.abs(settling.trajectory(step, count)[0] - target) - band
+    outside = np.flatnonzero(distance > 0)
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last == count:
+        raise ModelError("the loop does not settle within its span")
+    return float(step * (last + distance[last] / (distance[last] - distance[last + 1])))
+
+
+# End of the amplify phase
+
+def end_of_phase(vin, stage, window):
+    """Sampled output: settled level, what the loop has left at the sampling instant, and the pedestal."""
+    vin = np.atleast_1d(np.asarray(vin, dtype=float))
+    window = np.broadcast_to(np.asarray(window, dtype=float), vin.shape)
+    settled = static_output(vin, stage.capacitors, stage.curve)
+    times, index = np.unique(window, return_inverse=True)
+    late = response(times, stage.start, settled, stage.loop, stage.slew)
+    return late[np.arange(vin.size), index.ravel()] + stage.pedestal
+
+
+def pedestal(measured, stage, window):
+    """Sampled output at VIN = VREF09 that the loop model leaves unexplained (S_az charge and clock feedthrough)."""
+    measured = np.atleast_1d(np.asarray(measured, dtype=float))
+    if measured.size == 0 or not np.all(np.isfinite(measured)):
+        raise ModelError("the pedestal run gave no finite sample")
+    modelled = end_of_phase(np.full(measured.shape, VREF09), replace(stage, pedestal=0.0), window)
+    return float(np.mean(measured - modelled))
+
+
+def largest_distance(modelled, measured):
+    modelled = np.atleast_1d(np.asarray(modelled, dtype=float))
+    measured = np.atleast_1d(np.asarray(measured, dtype=float))
+    if modelled.shape != measured.shape or modelled.size == 0:
+        raise ModelError(f"{modelled.size} modelled samples against {measured.size} measured")
+    if not (np.all(np.isfinite(modelled)) and np.all(np.isfinite(measured))):
+        raise ModelError("a sample is not finite")
+    return float(np.max(np.abs(modelled - measured)))
+
+
+# Sampling noise
+
+def sampling_noise(parts, capacitors):
+    """Input-referred and output rms noise of a sample, from the parts of the noise estimate."""
+    if not parts or not all(np.isfinite(value) and value >= 0 for value in parts.values()):
+        raise ModelError("the noise estimate gave no parts, or a part that is not a finite rms")
+    total = noise.input_referred(parts)
+    return total, total * capacitors.gain
+
+
+# Parameters from block simulations
+
+def measured_crossover(frequency, loop_gain):
+    """Last frequency where the measured |T| falls through 1, in Hz."""
+    magnitude = np.log(np.abs(loop_gain))
+    falls = np.flatnonzero((magnitude[:-1] >= 0) & (magnitude[1:] < 0))
+    if falls.size == 0:
+        raise ModelError("the loop gain never falls through 1")
+    last = falls[-1]
+    share = magnitude[last] / (magnitude[last] - magnitude[last + 1])
+    return float(np.exp(np.log(frequency[last]) + share * np.log(frequency[last + 1] / frequency[last])))
+
+
+def fit_loop(frequency, loop_gain, reach=2.0):
+    """Loop fitted as T0 (1 + s/z) / ((1 + s/p1)(1 + s/p2)) up to reach times the crossover.
+
+    Returns the loop, with K = T0 p1, and the rms of the fit's log error.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != loop_gain.shape or frequency.size < 20:
+        raise ModelError("the loop gain needs twenty points or more on one frequency grid")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(loop_gain))):
+        raise ModelError("the loop gain holds a value that is not finite")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0) or np.any(loop_gain == 0):
+        raise ModelError("the loop gain needs a rising, positive frequency grid and no zero gain")
+    crossover = measured_crossover(frequency, loop_gain)
+    inside = frequency <= reach * crossover
+    if np.count_nonzero(inside) < 20:
+        raise ModelError("fewer than twenty loop-gain points below the fitted band's top")
+    s = 2j * np.pi * frequency[inside]
+    measured = loop_gain[inside]
+
+    def shape(logs):
+        dc, first, second, zero = np.exp(logs)
+        return dc * (1 + s / zero) / ((1 + s / first) * (1 + s / second))
+
+    def misfit(logs):
+        error = np.log(shape(logs) / measured)
+        return np.concatenate([error.real, error.imag])
+
+    dc = abs(measured[0])
+    guess = np.log([dc, 2 * np.pi * crossover / dc, 4 * np.pi * crossover, 2 * np.pi * crossover])
+    fitted = optimize.least_squares(misfit, guess, x_scale=1.0, xtol=1e-12, ftol=1e-12, max_nfev=2000)
+    if not fitted.success:
+        raise ModelError(f"the loop fit failed: {fitted.message}")
+    dc, first, second, zero = np.exp(fitted.x)
+    rms = float(np.sqrt(np.mean(fitted.fun ** 2)))
+    return Loop(bandwidth=dc * first, pole=second, zero=zero), rms
+
+
+def slew_rates(time, output, width):
+    """Steepest rise and fall of an output, each averaged over width."""
+    time = np.asarray(time, dtype=float)
+    output = np.asarray(output, dtype=float)
+    if time.ndim != 1 or time.shape != output.shape or time.size < 10:
+        raise ModelError("a slew transient needs ten points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(output))) or np.any(np.diff(time) <= 0):
+        raise ModelError("a slew transient holds a value that is not finite, or its time does not rise")
+    if time[-1] - time[0] < 4 * width:
+        raise ModelError("the slew transient is too short for its averaging width")
+    grid = np.linspace(time[0], time[-1] - width, int(20 * (time[-1] - time[0]) / width))
+    slope = (np.interp(grid + width, time, output) - np.interp(grid, time, output)) / width
+    rise, fall = float(slope.max()), float(-slope.min())
+    if rise <= 0 or fall <= 0:
+        raise ModelError("the slew transient lacks a rising or a falling edge")
+    return Slew(rise=rise, fall=fall)
