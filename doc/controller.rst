@@ -75,7 +75,7 @@ RST_N low clears every register at once, so FAST and READY are low within a gate
 The count
 ---------
 
-The count is the parameter READY_PERIODS in rtl/fresma_ctrl.sv, now 8. The mode-change bench sets it as the time that the bias, the replica and the output need to settle after FAST changes, and it must check every sample taken while READY is high, in both directions of the change. After you change the count, run the flow and the netlist script again:
+The count is the parameter READY_PERIODS in rtl/fresma_ctrl.sv, now 4. It was set from the testbench mode_change, which changes SPEED both ways with the clock and checks every sample taken while READY is high. At every corner the bias line and the replica gate were within 1 mV by the first sample after FAST moved, and only that first sample could miss the function limit (33.2 mV at the sampling instant after FAST rose at ss_hot, 2.8 mV one sample later, in ``signoff sim`` runs of mode_change at the five corners on the tree with which the count of 4 was committed). One period is therefore needed, and 4 leave three spare while keeping the slow-mode outage short. The row mode_change_count holds the count that the gate netlist gives to 4. After you change the count, run the flow and the netlist script again:
 
 .. code-block:: sh
 
@@ -110,17 +110,17 @@ The clock is constrained at 200 ns, the fast-mode period, and the registers on t
    * - Result
      - Value
    * - cells, without fill and taps
-     - 40, of which 10 registers
+     - 35, of which 9 registers
    * - die
      - 60 x 60 um
    * - routing and antenna violations
      - 0
    * - worst setup slack
-     - 8.469 ns at the slow corner (the bound from SPEED to READY)
+     - 8.462 ns at the slow corner (the bound from SPEED to READY)
    * - worst hold slack
-     - 0.158 ns at the fast corner
+     - 0.161 ns at the fast corner
    * - time of the flow
-     - 88 s on two cores
+     - 94 s on two cores, with the netlist script (``make ctrl``)
 
 Gate netlist
 ------------
@@ -130,24 +130,23 @@ flow/gates_to_spice.py reads the routed netlist, the placement and the extracted
 Top level
 ---------
 
-The top level simulates in ngspice with every block as transistors. It was run once at tt for 4.9 us, from a testbench that follows the bench conditions of the architecture but is not yet part of the project. SPEED was high from the start and RST_N was released at 0.25 us. The results below were read on a time step of up to 0.5 ns.
+The top level simulates in ngspice with every block as transistors. Two testbenches run it at every corner:
 
 .. list-table::
    :header-rows: 1
 
-   * - Event
-     - Time
-   * - FAST rises
-     - 1.001 us, 0.7 ns after the fall of CLK
-   * - READY rises
-     - 2.701 us, 8.5 periods after FAST
-   * - SPEED falls, and CLK goes to 1.25 MHz
-     - 3.05 us
-   * - READY falls
-     - 0.3 ns after SPEED
-   * - FAST falls
-     - 4.601 us, 0.6 ns after the fall of CLK
-   * - sample held by the next stage before the change
-     - 0.6988 V, against 0.7 V
+   * - Testbench
+     - What it does
+     - Rows
+   * - mode_change
+     - Runs fast, slow and fast again, with SPEED and the clock's rate changing together, and VIN alternating about 0.9 V so that a stale sample is off by at least 320 mV. Every sample taken with READY high is compared with 0.9 - 2 (VIN - 0.9) as the next stage holds it.
+     - mode_change_error, mode_change_checked, mode_change_count, and mode_change_instant (stretch)
+   * - power_up
+     - Ramps the supply, the references, the clock and SPEED from 0 over 2 us, with X starting at 0.4 V and RST_N released at 2.25 us. Every sample with READY high, and every fall of CLK with READY high while the supply ramps, must be within 20 mV.
+     - power_up_invalid
 
-The controller's 500 transistors triple the cost of a top-level transient. With the time step capped at 0.5 ns, one microsecond took about 36 s at tt on one thread (176 s for the run above), against about 10 s for the core alone with FAST driven from a source.
+The held sample includes the next stage's own switch pedestal, which adds 10 to 25 mV at outputs near 1.26 V, so the row mode_change_error has less margin than the stage itself. mode_change_instant gives the same samples read at the sampling instant.
+
+The flip-flops of the gate netlist need ``.options chgtol=1e-16`` in every top-level testbench. With ngspice's default charge tolerance the simulator stepped over whole clock edges, and the count jumped (from 4 to 6, or from 8 to 0) and FAST moved a period early. The option costs about 2.5 times the run time, about 7 minutes for mode_change at tt on one thread.
+
+A short count is caught by these testbenches only where it matters to the stage. In scratch copies, a count of 2 that does not restart when FAST moves gave one invalid sample in power_up at ss_hot (21.7 mV with READY high) and 24.58 mV in mode_change, and a count of 1 with RST_N released during the ramp gave one invalid sample at tt. A count of 1 with the reset released after the ramp passes, because one period is all that the stage needs.

@@ -129,3 +129,6 @@ Settling time moved with the time step
 
 Loop level read from the AC plot
    The loop benches first read the output level from the AC plot, which gave the AC magnitude (73 V). Each sweep now has an `op` before it.
+
+Flip-flops that switched on the wrong edge
+   The first top-level runs of the mode-change testbench counted wrongly: the count jumped from 4 to 6 or from 8 to 0, and FAST moved one or two periods early, at ff_hot and ff_cold. ngspice's default charge tolerance let it step over a whole clock edge of the standard-cell flip-flops. ``.options chgtol=1e-16`` in mode_change and power_up fixed it at every corner, at about 2.5 times the run time. method=gear did not help. The figures of those first runs were discarded.
