@@ -72,22 +72,27 @@ Everything that is not met or not built stands in signoff/pending, which `make c
 
 ## Set-up
 
-You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Magic, netgen, KLayout with its Python module in `$PYTHON_EXE`, and the sign-off command `signoff`, which this project needs as its sign-off tool. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending, so the design is not signed off yet.
+You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Magic, netgen, KLayout with its Python module in `$PYTHON_EXE`, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, and the sign-off command `signoff`, which this project needs as its sign-off tool. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending, so the design is not signed off yet.
 
-    python3 -m venv build/venv && build/venv/bin/pip install -r requirements.txt
-    make check PYTHON=build/venv/bin/python
+    make
+    make check
 
-The first command installs the Python packages. The second runs the tests, prints signoff/pending, draws the op-amp (`make layout`, about a second) and runs `signoff run` on every configuration in signoff/. `make stage` simulates the whole stage at tt in both modes, `make corners` runs every bench at every corner outside sign-off, and `make crossings` runs every block's testbench at the crossing corners of benches/crossings.toml and writes doc/crossings.rst. JOBS limits the parallel runs. `make check` took 443 s on eight cores, in a fresh clone through .ci/run at commit a030d98.
+`make` draws the op-amp, installs the Python packages into build/venv and simulates the whole stage at tt in both modes, printing its figures (a few minutes). `make check` installs the same, runs the tests, prints signoff/pending and runs `signoff run` on every configuration in signoff/. JOBS limits the parallel runs (`make check JOBS=4`); it defaults to every core.
+
+Other targets run what CI does not: `make corners` runs every testbench at every corner, `make crossings` runs the block testbenches at the crossing corners and writes doc/crossings.rst, `make sweeps` sweeps the model over the input range and clock rate and draws its plots, `make plots` draws the datasheet's curves, `make ctrl` runs the controller through OpenROAD and types its gate netlist into SPICE, and `make layout_png` draws the layout picture.
 
 ## Files
 
-| Folder | Contents |
-|---|---|
-| spice/ | the five blocks, one subcircuit a file |
-| spice/levels/ | the capacitor network with its switches, the stage and the core, included by the benches |
-| benches/ | ngspice testbenches, the crossing configuration and its table script |
-| model/ | the noise estimate (noise.py), run by bench noise |
-| layout/ | the op-amp's Magic script and the script of its picture |
-| signoff/ | the sign-off configurations, the locked limits and the pending list |
-| tests/ | netlist, noise and table tests, their cases, and the planted faults |
-| doc/ | the design review, the design failures, the crossing table, the controller's description and the layout picture |
+| Block or part | Files | Testbenches | Rows |
+|---|---|---|---|
+| op-amp | spice/fresma_opamp.spice, layout/fresma_opamp.tcl | opamp_gain, opamp_op, offset, loop_pm, reset_pm | gain, pm, pm_reset, pm_reset_mismatch, offset_sigma, opamp_m5_margin, opamp_mz_overdrive, opamp_replica_margin, opamp_m6_margin, and the op-amp's own configuration signoff/fresma_opamp.toml |
+| bias bank | spice/fresma_bias.spice | settle_fast, settle_slow | current_fast, current_slow |
+| clock generator | spice/fresma_clkgen.spice | clocks | clock_gap_rise, clock_gap_fall, clock_p1e_lead, clock_sample_margin, clock_to_p2 |
+| switch | spice/fresma_tg.spice | switch_ron | switch_ron_az, switch_ron_fo, switch_ron_in |
+| capacitor network | spice/fresma_capnet.spice, spice/levels/fresma_network.spice | noise, loop_pm, reset_pm | noise |
+| stage and core | spice/levels/fresma_stage.spice, spice/levels/fresma_core.spice | settle_fast, settle_slow, overload_fast, overload_slow | settle_fast, settle_fast_tt, settle_fast_mismatch, settle_slow, function_fast, function_fast_tt, function_slow, gain_error_fast, gain_error_slow, overshoot_slow, the overload rows |
+| controller | rtl/fresma_ctrl.sv, flow/, spice/levels/fresma_ctrl.spice (generated) | ctrl_sim, ctrl_flow | ctrl_bench, ctrl_reset, ctrl_violations, ctrl_setup, ctrl_hold |
+| top level | spice/levels/fresma.spice | mode_change, power_up | the mode-change and power-up rows |
+| model | model/fresma_model.py, model/noise.py | model, noise | model_agreement, noise |
+
+The testbenches are in benches/, with their fixtures (core_fixture.inc, opamp_fixture.inc, stage_loop.inc) and the scripts of the crossing table and the datasheet. tests/ holds the pytest suites, their cases and the planted faults, signoff/ the configurations, the locked limits and the pending list, and doc/ the datasheet, the controller's description, the design review, the design failures, the crossing table and the plots.
