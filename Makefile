@@ -42,6 +42,7 @@ sweeps: layout venv
 
 # Type the datasheet's result tables from the last sign-off run of signoff/fresma.toml
 datasheet_tables: venv
+	@test -n "$(RUN)" || { echo "datasheet_tables: name the run, for example RUN=\"the CI run at commit abc1234\"" >&2; exit 1; }
 	$(PYTHON) benches/datasheet_tables.py build/signoff/fresma/spec/values.csv --run "$(RUN)" > doc/datasheet_tables.rst
 
 # Run the netlist tests

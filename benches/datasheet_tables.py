@@ -1,12 +1,12 @@
 """Datasheet result tables from a signoff run's values table."""
 
 import argparse
-import csv
 import re
 import sys
 import tomllib
 from pathlib import Path
 
+import crossing_table
 from crossing_table import holds, margin
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -25,6 +25,7 @@ SOURCES = {
     "overload_fast": "extracted",
     "overload_slow": "extracted",
     "mode_change": "extracted",
+    "power_up": "extracted",
     "clocks": "schematic",
     "switch_ron": "schematic",
     "noise": "model",
@@ -51,28 +52,16 @@ def rows_of(*configs):
 def read_values(path):
     """{(row, corner, mode): [values]} from a values.csv, failing on anything unreadable."""
     found = {}
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise SystemExit(f"{path}: not a values table (columns row, where, value)")
-        for record in reader:
-            if record["value"] == "":
-                continue
-            try:
-                value = float(record["value"])
-            except ValueError:
-                raise SystemExit(f"{path}: row {record['row']} at {record['where']} holds {record['value']!r}") from None
-            where = record["where"]
+    for name, entries in crossing_table.read_values(path).items():
+        for where, value in entries:
             if where.startswith(CORNERS) and ", sigma of" in where:
                 corner, mode = where.split(",")[0], ""
             else:
                 match = WHERE.match(where)
                 if match is None:
-                    raise SystemExit(f"{path}: row {record['row']} has an unreadable place {where!r}")
+                    raise SystemExit(f"{path}: row {name} has an unreadable place {where!r}")
                 corner, mode = match["corner"], MODES.get(match["mode"] or "", "")
-            found.setdefault((record["row"], corner, mode), []).append(value)
-    if not found:
-        raise SystemExit(f"{path}: no figure at all")
+            found.setdefault((name, corner, mode), []).append(value)
     return found
 
 

@@ -1,0 +1,166 @@
+Fresma datasheet
+================
+
+Fresma is a switched-capacitor sampling stage with a gain of minus two for SKY130 at 1.7 to 1.9 V and 0 to 70 C. It follows the electrode multiplexer of a wearable biopotential chip and hands each channel to the ADC within one multiplexer slot. At the end of every amplify phase its output is
+
+.. code-block:: text
+
+   VOUT = VREF09 - 2 (VIN - VREF09)
+
+so that an input from 0.7 to 1.1 V gives an output from 1.3 to 0.5 V. The stage auto-zeroes its op-amp in every reset phase, so the op-amp's offset and low-frequency noise do not reach the output. The SPEED pin selects fast mode (5 MHz clock, 64 electrodes) or slow mode (1.25 MHz clock at a quarter of the bias, 16 electrodes).
+
+The IP is delivered as hand-written SPICE on the kit's devices, with the op-amp drawn in Magic and the controller in SystemVerilog, placed and routed in the kit's sky130_fd_sc_hd cells.
+
+Pins
+----
+
+The top level is the subcircuit ``fresma`` in spice/levels/fresma.spice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.7 to 1.9 V
+   * - CLK
+     - input
+     - stage clock, low in reset and high in amplify, 50% duty cycle
+   * - SPEED
+     - input
+     - high for fast mode, asynchronous to CLK
+   * - RST_N
+     - input
+     - reset of the controller, active low
+   * - IBIAS
+     - input
+     - bias current into the pin
+   * - VIN
+     - input
+     - signal from the multiplexer, moved only while CLK is low
+   * - VREF06, VREF09
+     - input
+     - 0.6 V (the op-amp's input level) and 0.9 V (the signal reference)
+   * - VOUT
+     - output
+     - the sample, valid at the sampling instant
+   * - PS, PSB
+     - output
+     - the next stage's sampling phase and its complement
+   * - READY
+     - output
+     - high while the samples at VOUT are valid
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - supply
+     - 1.7 to 1.9 V
+   * - temperature
+     - 0 to 70 C
+   * - clock
+     - 5 MHz in fast mode, 1.25 MHz in slow mode, edges of about 1 ns
+   * - IBIAS
+     - 10 uA
+   * - input range
+     - 0.7 to 1.1 V, from a source of up to 2 kOhm
+   * - output load
+     - the next stage's sampling switch and 1 pF
+
+The references must come from sources of about 100 Ohm or less. VIN must be settled before CLK rises and must not move while CLK is high.
+
+Timing
+------
+
+Each clock period has a reset phase (CLK low) and an amplify phase (CLK high). The clock generator derives the switch phases from CLK with non-overlap gaps (rows clock_gap_rise and clock_gap_fall), so the amplify phase starts a few nanoseconds after CLK rises (row clock_to_p2). The settling rows count from CLK's edge, so this delay is part of them. The output settles in the amplify phase and is sampled by the next stage on PS and PSB.
+
+The sampling instant is PS's fall, a fraction of a nanosecond after the 50% point of CLK's fall (figure sample_delay_ns of bench clocks). The stage's own amplify switches open only after the next stage's switch is fully off (row clock_sample_margin), because their charge would otherwise move the sample by tens of millivolts. Your next stage must therefore sample on PS and PSB rather than on CLK. Between samples the output drops to about 0.6 V while the op-amp is auto-zeroed.
+
+Mode changes and READY
+----------------------
+
+The controller synchronises SPEED and changes the bias (FAST) only at the start of a reset phase. The clock's rate must follow SPEED at once. READY goes low as soon as SPEED differs from FAST and stays low for READY_PERIODS clock periods after FAST changes, so the samples taken while the bias, the replica and the output settle are marked invalid. After RST_N is released, READY also stays low for the count, which covers the first sample after power-up, when the summing node still holds an arbitrary charge. The controller is described in doc/controller.rst.
+
+Using the IP
+------------
+
+Include the top level and give the simulator the kit's models and the cells of the library (spice/*.spice and the kit's sky130_fd_sc_hd subcircuits):
+
+.. code-block:: spice
+
+   .include spice/levels/fresma.spice
+   Xstage vdd vss clk speed rst_n ibias vin vout vref06 vref09 ready ps psb fresma
+
+The op-amp's layout is drawn by ``make layout`` into build/mag. The other blocks are schematics with estimated wire loads. The testbenches under benches/ show every pin driven as the results below assume: CLK through 50 Ohm with 1 ns edges, VIN through 2 kOhm with 5 ns edges, the references through 100 Ohm, and IBIAS with 10 MOhm beside it.
+
+Results
+-------
+
+.. include:: datasheet_tables.rst
+
+Figures not met
+---------------
+
+Three figures are not met. Each stands in signoff/pending with its best figure, and the attempts made on each are in doc/failures.rst.
+
+* The input-referred noise estimate (row noise) misses 200 uVrms at every corner. The op-amp's noise in the amplify phase and the kT/C of the 0.6 pF units keep it high.
+* In slow mode the output overshoots after the 0.8 V step by more than the project's own limit of 50 mV (row overshoot_slow), worst at ff_cold. The sample still settles well within the settling row.
+* The op-amp's DC gain misses 66 dB in fast mode at fs, 1.7 V, 70 C, a crossing outside the five sign-off corners (doc/crossings.rst).
+
+Curves
+------
+
+.. figure:: settling.png
+
+   The output in the fast-mode amplify phase of the step from 0.5 to 1.3 V, at tt and ff_hot (settle_fast, from ``make plots`` on the tree of commit 99105ed, the circuit committed here).
+
+.. figure:: settling_band.png
+
+   The same step against its final value, with the 0.8 mV band of the settling rows (the same run).
+
+.. figure:: loops.png
+
+   Loop gain and phase of the amplify loop (output at 0.9 V) and the reset loop at tt, in both modes (loop_pm and reset_pm, the same run).
+
+.. figure:: noise_density.png
+
+   Output noise density at tt in the reset and amplify phases, split into the op-amp with its bias and the rest (noise, the same run).
+
+Model
+-----
+
+The Python model in model/fresma_model.py gives the end-of-phase output from the stage's equations. The settled output comes from the charge balance on the summing node with the op-amp's DC curve, which carries the finite-gain error 1/(1 + A beta). The approach to it follows the amplify loop, T(s) = K (1 + s/z) / (s (1 + s/p2)), limited by the op-amp's rising and falling slew rates. A constant pedestal holds the charge that S_az and its dummy leave on the summing node, and the sampling noise comes from the noise estimate. The model takes every parameter from block simulations that its testbench (model/bench.py, bench model) makes at the same corner: the gain curve from opamp_gain, the loop from loop_pm, the slew rates from a transient of the stage held in amplify, the capacitors, beta and the noise from the noise estimate, and the pedestal from a settling run with VIN at VREF09. The same testbench then runs the settling sequence on the transistors and prints end_error_mv, the largest distance between the model and the transistors' sample over the four samples (row model_agreement, at most 1 mV).
+
+The model assumes that every reset phase settles completely. This holds at the two specified clock rates, but at faster clocks part of the previous sample stays on the summing node, and the model is then optimistic. The model's settling time is printed beside the transistors' (model_settle_ns and circuit_settle_ns) and gates nothing, because the slow creep at the ff corners is not in the model.
+
+.. figure:: model_agreement.png
+
+   The model minus the transistors for every sample of the settling sequence, at the five corners in both modes (bench model_sweep of ``make sweeps``, run on the tree of commit 96f30a6 with the model added).
+
+.. figure:: sweep_input.png
+
+   The model's end-of-phase error against 0.9 - 2 (VIN - 0.9) over the input range, at the five corners in both modes (the same run).
+
+.. figure:: sweep_clock.png
+
+   The model's end-of-phase error over clock rates from 1 to 8 MHz (the same run).
+
+.. figure:: model_agreement_clock.png
+
+   The largest distance between the model and the transistors at each clock rate (the same run). It stays under 1 mV up to 5 MHz in fast mode and at 1.25 MHz in slow mode, and grows beyond, where the reset phase no longer settles.
+
+Layout
+------
+
+.. figure:: fresma_opamp_layout.png
+
+   The op-amp with its compensation, 157.9 by 147.3 um, drawn by layout/fresma_opamp.tcl from the kit's device generators (``make layout_png``).
+
+The op-amp passes DRC in KLayout and Magic and LVS in netgen, and its extracted netlist (capacitance only) stands in every simulation that holds it.

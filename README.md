@@ -11,6 +11,7 @@ so an input from 0.7 to 1.1 V gives an output from 1.3 to 0.5 V.
 ## Block diagram
 
     CLK ───> fresma_clkgen ───> P1E, P1, P2, PS and complements ───> every switch, PS/PSB to the next stage
+    SPEED, RST_N ──> fresma_ctrl (gates) ──> FAST, READY
     FAST ──> fresma_bias (x4 in fast mode) ──> IBN ──> fresma_opamp
     IBIAS ─┘
 
@@ -27,6 +28,8 @@ The op-amp is a two-stage Miller amplifier with an lvt PMOS input pair. Its null
 
 ## Ports of fresma_core
 
+The top level, fresma in spice/levels/fresma.spice, adds the controller: SPEED in place of FAST, RST_N, and the READY output. Its pins are in the datasheet.
+
 | Pin | Direction | Level or current |
 |---|---|---|
 | VDD, VSS | supply | 1.7 to 1.9 V |
@@ -42,33 +45,33 @@ The next stage must sample VOUT on PS and PSB. The sampling instant is PS's fall
 
 ## Results
 
-The extracted column comes from the CI run of `signoff run signoff/fresma.toml` at commit a030d98, which simulates the drawn op-amp from its extracted layout (capacitance only) and the other blocks from their schematics with junction areas and estimated wire loads. The schematic column comes from `signoff sim signoff/fresma.toml` with `--schematic` on every testbench at commit ede51e3, where the op-amp testbenches still drew their bias from the bias bank. Both name the worst of the five corners: tt (1.8 V, 27 C), ss_hot (1.7 V, 70 C), ss_cold (1.7 V, 0 C), ff_hot (1.9 V, 70 C) and ff_cold (1.9 V, 0 C). The crossing corners are in doc/crossings.rst. In the same CI run the op-amp's own configuration (signoff/fresma_opamp.toml) passed DRC in KLayout and Magic, LVS (49 devices and 8 ports), extraction and its gain row (68.1 dB worst, at ff_hot in fast mode), and its planted well-strap fault was caught by LVS.
+The figures come from the CI run of `signoff run signoff/fresma.toml` at commit db03cb1 (.ci/run in a fresh clone, 1595 s), which simulates the drawn op-amp from its extracted layout (capacitance only), the other blocks from their schematics with junction areas and estimated wire loads, and the controller from its routed gate netlist. The worst column is the worst of the five corners: tt (1.8 V, 27 C), ss_hot (1.7 V, 70 C), ss_cold (1.7 V, 0 C), ff_hot (1.9 V, 70 C) and ff_cold (1.9 V, 0 C). In the same run the op-amp's own configuration (signoff/fresma_opamp.toml) passed DRC in KLayout and Magic, LVS, extraction and its gain row, and all four planted faults were caught. The datasheet (doc/datasheet.rst) gives every row at every corner in both modes, and doc/crossings.rst the crossing corners.
 
-| Figure | Limit | tt, extracted | Worst, extracted | Worst, schematic | Status |
-|---|---|---|---|---|---|
-| Settling, fast mode (settle_fast) | 80 ns | 53.5 ns | 67.9 ns at ff_hot | 56.7 ns at ss_hot | met |
-| Settling, fast mode, 30 mismatch samples at ss_hot (settle_fast_mismatch) | 80 ns | | 54.6 ns | 57.7 ns | met |
-| Reset-loop margin, 30 mismatch samples at ss_hot (pm_reset_mismatch) | 55 deg min | | 85.7 deg, slow | 90.3 deg, slow | met |
-| Settling, slow mode (settle_slow) | 320 ns | 142.4 ns | 158.8 ns at ss_hot | 128.9 ns at ss_cold | met |
-| End-of-phase error, fast mode (function_fast) | 20 mV | 1.7 mV | 8.7 mV at ff_hot | 8.7 mV at ff_hot | met |
-| End-of-phase error, slow mode (function_slow) | 20 mV | 1.7 mV | 8.5 mV at ff_hot | 8.6 mV at ff_hot | met |
-| Op-amp DC gain, both modes (gain) | 66 dB min | 70.4 dB (slow) | 68.1 dB at ff_hot, fast | 68.0 dB at ff_hot, fast | met, missed at the fs crossings |
-| Amplify-loop phase margin (pm) | 55 deg min | 87.8 deg (slow) | 82.3 deg at ff_cold, slow | 81.1 deg at ff_cold, slow | met |
-| Reset-loop phase margin (pm_reset) | 55 deg min | 88.4 deg (fast) | 84.7 deg at ff_cold, fast | 83.6 deg at ff_cold, fast | met |
-| Input-referred noise, estimate (noise) | 200 uVrms | 264.9 uVrms | 308.7 uVrms at ff_hot | 317.6 uVrms at ff_hot | missed, see signoff/pending |
-| Supply current, fast mode (current_fast) | 1.2 mA | 0.688 mA | tt only | 0.688 mA | met |
-| Supply current, slow mode (current_slow) | 0.4 mA | 0.176 mA | tt only | 0.176 mA | met |
-| Static gain error, fast mode | reported | -0.071 % | -0.102 % at ff_hot | -0.084 % | reported |
-| Op-amp offset sigma, 30 samples (stretch) | 3 mV | 1.66 mV | tt only | 1.53 mV at tt | met |
-| Slow-mode overshoot (overshoot_slow) | 50 mV | 103.2 mV | 180.5 mV at ff_cold | 193.6 mV at ff_cold | missed, see signoff/pending |
-| Model against transistors (model_agreement) | 1 mV | | | | not built |
-| Controller rows | | | | | not built |
+| Figure | Limit | tt | Worst | Status |
+|---|---|---|---|---|
+| Settling, fast mode (settle_fast) | 80 ns | 53.5 ns | 67.9 ns at ff_hot | met |
+| Settling, fast mode, 30 mismatch samples at ss_hot (settle_fast_mismatch) | 80 ns | | 54.6 ns | met |
+| Settling, slow mode (settle_slow) | 320 ns | 142.4 ns | 158.8 ns at ss_hot | met |
+| End-of-phase error, fast mode (function_fast) | 20 mV | 1.7 mV | 8.7 mV at ff_hot | met |
+| End-of-phase error, slow mode (function_slow) | 20 mV | 1.7 mV | 8.5 mV at ff_hot | met |
+| Op-amp DC gain, both modes (gain) | 66 dB min | 70.4 dB (slow) | 68.1 dB at ff_hot, fast | met, missed at the fs crossings |
+| Amplify-loop phase margin (pm) | 55 deg min | 87.8 deg (slow) | 82.3 deg at ff_cold, slow | met |
+| Reset-loop phase margin (pm_reset) | 55 deg min | 88.4 deg (fast) | 84.7 deg at ff_cold, fast | met |
+| Reset-loop margin, 30 mismatch samples at ss_hot (pm_reset_mismatch) | 55 deg min | | 85.7 deg, slow | met |
+| Input-referred noise, estimate (noise) | 200 uVrms | 264.9 uVrms | 308.7 uVrms at ff_hot | missed, see signoff/pending |
+| Supply current, fast mode (current_fast) | 1.2 mA | 0.688 mA | tt only | met |
+| Supply current, slow mode (current_slow) | 0.4 mA | 0.176 mA | tt only | met |
+| Model against transistors (model_agreement) | 1 mV | 0.12 mV | 0.53 mV at ss_hot | met |
+| Samples with READY high across mode changes (mode_change_error) | 20 mV | 14.7 mV | 18.0 mV at ff_cold | met |
+| Invalid samples with READY high after power-up (power_up_invalid) | 0 | 0 | 0 | met |
+| Settling after an overload, fast mode (overload_fast_settle) | 80 ns | 57.4 ns | 67.9 ns at ff_hot | met |
+| Controller testbench and reset test (ctrl_bench, ctrl_reset) | 0 | 0 and 0 | | met |
+| Routed controller: violations, setup and hold slack (ctrl_violations, ctrl_setup, ctrl_hold) | 0, 0 ns, 0 ns | 0, 8.46 ns, 0.16 ns | worst of slow and fast | met |
+| Slow-mode overshoot (overshoot_slow) | 50 mV | 103.2 mV | 180.5 mV at ff_cold | missed, see signoff/pending |
+| Static gain error, fast mode | reported | -0.071 % | -0.102 % at ff_hot | reported |
+| Op-amp offset sigma, 30 samples (stretch) | 3 mV | 1.66 mV | tt only | met |
 
-The noise figure is an estimate from .noise plus kT/C, because ngspice has no periodic noise analysis. The bench noise runs .noise on the stage held in reset and in amplify, integrates the op-amp's densities under the auto-zero weight, adds the kT/C frozen on X when S_az opens and the kT/C sampled on Cs, and refers the sum to the input.
-
-The project's own rows hold the block budgets, and every one of them is met at the five corners: tail M5 margin 227.2 mV, MZ overdrive 102.0 mV and replica margin 101.4 mV at ss_cold, M6 margin 265.5 mV at ss_hot, non-overlap gaps of 1.76 and 1.80 ns at ff_cold, P1E lead 0.86 ns, sampling margin 0.56 ns, CLK to P2 5.03 ns at ss_hot, and switch on-resistances of 254, 417 and 834 Ohm (CI run above).
-
-Everything that is not met or not built stands in signoff/pending, which `make check` prints.
+The noise figure is an estimate from .noise plus kT/C, because ngspice has no periodic noise analysis. The project's own rows on the block budgets, the clock generator, the switches and the overload recovery are all met at the five corners, with their figures in the datasheet. Everything that is not met or not built stands in signoff/pending, which `make check` prints.
 
 ## Set-up
 
@@ -77,7 +80,7 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Magic, netgen, KLayout with 
     make
     make check
 
-`make` draws the op-amp, installs the Python packages into build/venv and simulates the whole stage at tt in both modes, printing its figures (a few minutes). `make check` installs the same, runs the tests, prints signoff/pending and runs `signoff run` on every configuration in signoff/. JOBS limits the parallel runs (`make check JOBS=4`); it defaults to every core.
+`make` draws the op-amp, installs the Python packages into build/venv and simulates the whole stage at tt in both modes, printing its figures (a few minutes). `make check` installs the same, runs the tests, prints signoff/pending and runs `signoff run` on every configuration in signoff/. It took 1595 s on eight cores, in a fresh clone through .ci/run at commit db03cb1. JOBS limits the parallel runs (`make check JOBS=4`); it defaults to every core.
 
 Other targets run what CI does not: `make corners` runs every testbench at every corner, `make crossings` runs the block testbenches at the crossing corners and writes doc/crossings.rst, `make sweeps` sweeps the model over the input range and clock rate and draws its plots, `make plots` draws the datasheet's curves, `make ctrl` runs the controller through OpenROAD and types its gate netlist into SPICE, and `make layout_png` draws the layout picture.
 
