@@ -29,18 +29,24 @@ def columns(path, count):
     return table[:, 0], [table[:, 2 * index + 1] for index in range(count)]
 
 
+def step(folder, corner):
+    """Time from the 50% point of the CLK edge that starts the fourth amplify phase, and VOUT."""
+    time, (clock, output, held) = columns(folder / "spec" / "settle_fast" / corner / "settle_wave.txt", 3)
+    high = clock > clock.max() / 2
+    rises = np.flatnonzero(~high[:-1] & high[1:])
+    if len(rises) < 5:
+        raise SystemExit(f"settle_fast at {corner}: {len(rises)} clock edges, not 5")
+    return time - time[rises[4]], output
+
+
 def settling(folder, corners, out):
-    """Output in the fourth amplify phase, from the 50% point of its CLK edge."""
+    """Output in the fourth amplify phase, whole and against its final value."""
+    steps = {corner: step(folder, corner) for corner in corners}
+
     figure, axis = plt.subplots(figsize=SIZE)
-    for corner in corners:
-        time, (clock, output, held) = columns(folder / "spec" / "settle_fast" / corner / "settle_wave.txt", 3)
-        high = clock > clock.max() / 2
-        rises = np.flatnonzero(~high[:-1] & high[1:])
-        if len(rises) < 5:
-            raise SystemExit(f"settle_fast at {corner}: {len(rises)} clock edges, not 5")
-        edge = time[rises[4]]
-        window = (time > edge - 20e-9) & (time < edge + 200e-9)
-        axis.plot((time[window] - edge) * 1e9, output[window], label=f"VOUT, {corner}")
+    for corner, (time, output) in steps.items():
+        window = (time > -20e-9) & (time < 200e-9)
+        axis.plot(time[window] * 1e9, output[window], label=f"VOUT, {corner}")
     axis.set_xlabel("time from the CLK edge that starts the amplify phase (ns)")
     axis.set_ylabel("V")
     axis.set_title("Fast-mode step from 0.5 to 1.3 V (settle_fast)")
@@ -50,13 +56,10 @@ def settling(folder, corners, out):
 
     # Zoom into the 0.1% band
     figure, axis = plt.subplots(figsize=SIZE)
-    for corner in corners:
-        time, (clock, output, held) = columns(folder / "spec" / "settle_fast" / corner / "settle_wave.txt", 3)
-        high = clock > clock.max() / 2
-        edge = time[np.flatnonzero(~high[:-1] & high[1:])[4]]
-        window = (time > edge) & (time < edge + 1000e-9)
+    for corner, (time, output) in steps.items():
+        window = (time > 0) & (time < 1000e-9)
         final = output[window][-1]
-        axis.plot((time[window] - edge) * 1e9, (output[window] - final) * 1e3, label=corner)
+        axis.plot(time[window] * 1e9, (output[window] - final) * 1e3, label=corner)
     axis.axhline(0.8, color="gray", linestyle="--")
     axis.axhline(-0.8, color="gray", linestyle="--")
     axis.set_ylim(-5, 5)
