@@ -104,6 +104,8 @@ flow/ctrl_flow.sh runs the stock OpenROAD-flow-scripts flow for sky130hd with fl
 
 The clock is constrained at 200 ns, the fast-mode period, and the registers on the falling edge get half of it. SPEED and RST_N have no timing to the clock. Their paths are bounded to 30 ns from the pin, which leaves 10 ns from SPEED to READY after the 20 ns output delay, and they have no hold check.
 
+The results below come from ``make ctrl`` with the count of 4, on the tree of commit db03cb1. The CI run at that commit printed the same violations and slacks.
+
 .. list-table::
    :header-rows: 1
 
