@@ -15,11 +15,11 @@ Etail tailcopy 0 xdut.tail 0 1
 En1 n1copy 0 xdut.n1 0 1
 Evz vzcopy 0 xdut.vz 0 1
 Eout outcopy 0 out 0 1
-XP5 tailcopy ibn vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=104 ad=30.16 as=30.16 pd=208.6 ps=208.6
+XP5 tailcopy ibn vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=156 ad=45.24 as=45.24 pd=312.58 ps=312.58
 * MZ carries no DC current, so its copy has drain and source on N1.
-XPZ n1copy vzcopy n1copy 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XP10 vzcopy ibn vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=65 ad=18.85 as=18.85 pd=130.6 ps=130.6
-XP6 outcopy ibn vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=260 ad=75.4 as=75.4 pd=520.6 ps=520.6
+XPZ n1copy vzcopy n1copy 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XP10 vzcopy ibn vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=97.5 ad=28.275 as=28.275 pd=195.58 ps=195.58
+XP6 outcopy ibn vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=390 ad=113.1 as=113.1 pd=780.58 ps=780.58
 
 .control
 set num_threads=1

@@ -234,24 +234,20 @@ def deck(title, header, netlist, body, analyses, reference_ac=""):
     ])
 
 
-def reset_deck(header, netlist):
+def reset_deck(header, netlist, cs_share, cf_share):
+    """Reset phase, read as the charge on X over C_X: v(x) less the shares of L and F that Cs and Cf carry."""
     body = "\n".join([
         "* Stage in reset, S_az closed",
         "XSTAGE supply fastsource ref06source ref09source inputsource out out x stage_loop reset=1",
         "",
-        "* Read the corner's MIM area density and width offset",
-        "Vmimarea mimarea 0 {sw_cap_mim_ca*1e15}",
-        "Vmimwidth mimwidth 0 {sw_cap_mim_dw*1e6}",
+        "* Read the charge on X, because above a few tens of MHz L and F follow X through Cs and Cf and that moves no charge",
+        f"Echarge charge 0 POLY(3) x 0 xstage.xnetwork.l 0 xstage.xnetwork.f 0 0 1 {-cs_share:.6g} {-cf_share:.6g}",
     ])
     analyses = "\n".join([
         "op",
         "let level = v(x)",
-        "let area = v(mimarea)",
-        "let width = v(mimwidth)",
         'echo "level: $&level"',
-        'echo "mim_area: $&area"',
-        'echo "mim_width: $&width"',
-        f"noise v(x) Vref06 dec {POINTS_PER_DECADE} {START_HZ:g} {STOP_HZ:g} 1",
+        f"noise v(charge) Vref06 dec {POINTS_PER_DECADE} {START_HZ:g} {STOP_HZ:g} 1",
         "setplot noise1",
         "write reset_noise.raw",
     ])
@@ -268,11 +264,19 @@ def amplify_deck(header, netlist):
         "* Feed X through 1e15 H, so that the servo sets the DC level and is inert and silent above 1 Hz.",
         f"Bservo servo 0 V = 0.6 + 0.2*tanh(500*(v(out) - {OUTPUT_LEVEL}))",
         "Lservo servo x 1e15",
+        "",
+        "* Read the corner's MIM area density and width offset",
+        "Vmimarea mimarea 0 {sw_cap_mim_ca*1e15}",
+        "Vmimwidth mimwidth 0 {sw_cap_mim_dw*1e6}",
     ])
     analyses = "\n".join([
         "op",
         "let level = v(out)",
+        "let area = v(mimarea)",
+        "let width = v(mimwidth)",
         'echo "level: $&level"',
+        'echo "mim_area: $&area"',
+        'echo "mim_width: $&width"',
         f"ac lin 1 {BETA_HZ:g} {BETA_HZ:g}",
         "let beta = real(v(x)/v(out))",
         'echo "beta: $&beta"',
@@ -314,23 +318,22 @@ def estimate(header, netlist, folder, temp_c):
     if missing:
         raise NoiseError(f"the sign-off netlist lacks {', '.join(missing)}, which the bench's cell list must name")
 
-    reset_log = simulate("reset", reset_deck(header, netlist), folder)
-    amplify_log = simulate("amplify", amplify_deck(header, netlist), folder)
-
-    # Check the operating points
-    reset_level = printed(reset_log, "level")
-    amplify_level = printed(amplify_log, "level")
-    if abs(reset_level - 0.6) > 0.05 or abs(amplify_level - OUTPUT_LEVEL) > 0.01:
-        raise NoiseError(f"operating point off: X at {reset_level:.4f} V in reset, output at {amplify_level:.4f} V in amplify")
-
     # Take Cs and Cf from the netlist, and the rest of X from the feedback factor
-    capacitors = capnet_capacitors(Path(netlist).read_text(), printed(reset_log, "mim_area") * 1e-15, printed(reset_log, "mim_width"))
+    amplify_log = simulate("amplify", amplify_deck(header, netlist), folder)
+    capacitors = capnet_capacitors(Path(netlist).read_text(), printed(amplify_log, "mim_area") * 1e-15, printed(amplify_log, "mim_width"))
     cs, cf = capacitors["Cs"], capacitors["Cf"]
     beta = printed(amplify_log, "beta")
     node = cf / beta if beta > 0 else float("nan")
     if not (cs + cf < node < 2 * (cs + cf)):
         raise NoiseError(f"feedback factor {beta:.4f} gives C_X of {node * 1e12:.3f} pF against Cs + Cf of {(cs + cf) * 1e12:.3f} pF")
     gain = cs / cf
+    reset_log = simulate("reset", reset_deck(header, netlist, cs / node, cf / node), folder)
+
+    # Check the operating points
+    reset_level = printed(reset_log, "level")
+    amplify_level = printed(amplify_log, "level")
+    if abs(reset_level - 0.6) > 0.05 or abs(amplify_level - OUTPUT_LEVEL) > 0.01:
+        raise NoiseError(f"operating point off: X at {reset_level:.4f} V in reset, output at {amplify_level:.4f} V in amplify")
 
     # Integrate the two phases
     frequency, reset_amplifier, _ = split_density(read_raw(Path(folder) / "reset_noise.raw"))

@@ -4,9 +4,15 @@
 * Input diode
 XMI IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
+* Gate filter, 51 kOhm and 2 pF
+* Keep the input diode's noise off IBN above about 2 MHz, because the mirror copies it eight times into the op-amp's tail and load.
+XRG IBIAS GF VSS sky130_fd_pr__res_xhigh_po_0p35 l=7
+XCG1 GF VSS sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XCG2 GF VSS sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+
 * Slow-mode units, always on
-XMO0 IBN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMO1 IBN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMO0 IBN GF VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMO1 IBN GF VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Fast-mode units
 XMO2 IBN NFAST VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -18,8 +24,8 @@ XMO7 IBN NFAST VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=10 ad=2.9 as=2.9 pd=20.58 p
 
 * Gate switch
 * Switch the mirror gates rather than the drains, so that IBN keeps its full compliance.
-XMG IBIAS FAST NFAST VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMGP IBIAS FASTB NFAST VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMG GF FAST NFAST VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMGP GF FASTB NFAST VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMK NFAST FASTB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * FAST inverter

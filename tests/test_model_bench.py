@@ -129,10 +129,10 @@ def timing(inputs, outputs):
 
 
 if deck == "reset.sp":
-    print("level: 0.6\\nmim_area: 2\\nmim_width: 0.15")
+    print("level: 0.6")
     shutil.copy(os.path.join(cases, "noise_small.raw"), "reset_noise.raw")
 elif deck == "amplify.sp":
-    print("level: 0.9\\nbeta: 0.27")
+    print("level: 0.9\\nbeta: 0.27\\nmim_area: 2\\nmim_width: 0.15")
     shutil.copy(os.path.join(cases, "noise_small.raw"), "amplify_noise.raw")
 elif deck == "gain_fast.sp" and broken != "gain":
     output = np.arange(0.48, 1.3201, 0.02)

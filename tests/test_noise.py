@@ -38,8 +38,8 @@ def test_mim_unit_is_0p6_pf():
 
 def test_capnet_gives_cs_of_two_units():
     found = noise.capnet_capacitors((ROOT / "spice" / "fresma_capnet.spice").read_text(), TT_AREA, TT_OFFSET)
-    assert found["Cf"] == pytest.approx(0.6e-12, rel=2e-3)
-    assert found["Cs"] == pytest.approx(1.2e-12, rel=2e-3)
+    assert found["Cf"] == pytest.approx(1.0e-12, rel=2e-3)
+    assert found["Cs"] == pytest.approx(2.0e-12, rel=2e-3)
 
 
 def test_capnet_with_one_unit_of_cs_is_caught():
@@ -153,8 +153,8 @@ def run_script(tmp_path, output):
     simulator.write_text(f"""#!/bin/sh
 echo 'Using SPARSE 1.3 as Direct Linear Solver'
 case "$2" in
-  reset.sp) printf 'level: 0.6\\nmim_area: 2\\nmim_width: 0.15\\n'; raw=reset_noise.raw ;;
-  amplify.sp) printf 'level: 0.9\\nbeta: 0.27\\n'; raw=amplify_noise.raw ;;
+  reset.sp) printf 'level: 0.6\\n'; raw=reset_noise.raw ;;
+  amplify.sp) printf 'level: 0.9\\nbeta: 0.27\\nmim_area: 2\\nmim_width: 0.15\\n'; raw=amplify_noise.raw ;;
 esac
 {write}
 """)
@@ -182,6 +182,12 @@ def test_script_prints_the_sum_of_its_parts(tmp_path):
              weighted / 2, noise.integrate_density(frequency, rest) / 2]
     assert figure == pytest.approx(1e6 * np.sqrt(sum(part ** 2 for part in parts)), rel=1e-3)
     assert len(re.findall(r"(?m)^\w+ = ", done.stdout)) == 1
+
+    # Check that the reset deck reads the charge on X with the shares of Cs and Cf
+    deck = (tmp_path / "run" / "reset.sp").read_text()
+    shares = re.search(r"^Echarge charge 0 POLY\(3\) x 0 \S+\.l 0 \S+\.f 0 0 1 (\S+) (\S+)$", deck, re.M)
+    assert [float(shares[1]), float(shares[2])] == pytest.approx([-cs / node, -found["Cf"] / node], rel=1e-4)
+    assert "noise v(charge) Vref06" in deck
 
 
 @pytest.mark.parametrize("output", ["missing", "garbled"])
