@@ -75,7 +75,7 @@ RST_N low clears every register at once, so FAST and READY are low within a gate
 The count
 ---------
 
-The count is the parameter READY_PERIODS in rtl/fresma_ctrl.sv, now 4. It was set from the testbench mode_change, which changes SPEED both ways with the clock and checks every sample taken while READY is high. At every corner the bias line and the replica gate were within 1 mV by the first sample after FAST moved, and only that first sample could miss the function limit (33.2 mV at the sampling instant after FAST rose at ss_hot, 2.8 mV one sample later, in ``signoff sim`` runs of mode_change at the five corners on the tree with which the count of 4 was committed). One period is therefore needed, and 4 leave three spare while keeping the slow-mode outage short. The row mode_change_count holds the count that the gate netlist gives to 4. After you change the count, run the flow and the netlist script again:
+The count is the parameter READY_PERIODS in rtl/fresma_ctrl.sv, now 4. It was set from the testbench mode_change, which changes SPEED both ways with the clock and checks every sample taken while READY is high. At every corner the bias line and the replica gate were within 1 mV by the first sample after FAST moved, and only that first sample could miss the function limit (33.2 mV at the sampling instant after FAST rose at ss_hot, 2.8 mV one sample later, in ``signoff sim`` runs of mode_change at the five corners on the tree with which the count of 4 was committed). One period is therefore needed, and 4 leave three spare while keeping the slow-mode outage short. The filter later added to the bias bank's mirror gates slows the bias line: after FAST rises it comes within 1 mV of its final level only at the fourth or fifth sample (ss_hot and ff_cold, schematic runs of mode_change on the resized op-amp), but every sample from the second on was within the function limit at the sampling instant, so the count of 4 stands. The row mode_change_count holds the count that the gate netlist gives to 4. After you change the count, run the flow and the netlist script again:
 
 .. code-block:: sh
 

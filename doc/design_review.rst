@@ -182,8 +182,8 @@ The split Miller capacitor and the series resistor R_az in the auto-zero path we
    * - SC1
      - The noise estimate stays above 200 uVrms (283 uVrms at ff_hot on the trial). R_az filters the op-amp noise frozen on X, but the amplify-phase op-amp noise grows with the smaller Cc_a, and the four other terms alone come to 219 uVrms.
      - high
-     - Not fixed. The attempts are in the design failure notes.
-     - Row noise, which stands in signoff/pending.
+     - Fixed later by resizing the op-amp, Cu of 1 pF, a filter on the bias bank's mirror gates and the charge reading of the noise estimate (design failure notes, Noise far above its budget).
+     - Row noise.
    * - SC2
      - R_az puts resistance on the op-amp side of S_az, so more of its channel charge lands on X. The output pedestal reached 22.2 mV at fs, 1.7 V, 70 C with high capacitors.
      - high
@@ -209,3 +209,68 @@ The split Miller capacitor and the series resistor R_az in the auto-zero path we
      - high
      - As D2.
      - As D2.
+
+Review of the NMOS-input op-amp (not landed)
+--------------------------------------------
+
+To meet the noise row, an op-amp with an lvt NMOS input pair at VREF09, cascodes, a PMOS lvt mirror, a PMOS second stage and a poly nulling resistor was built on a branch, drawn, and reviewed before it would land, by a reader who took no part in it and worked the cases in schematic runs. It met the noise row (185.2 uVrms at ff_hot on its extracted layout) and removed the slow-mode overshoot, but it was not landed, because of case N10. The findings that still bear on the landed circuit are kept here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 28 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - N1
+     - M4's Vsd equals M7's Vsg, so at fs and ff, 1.7 V, 70 C the mirror sits near its saturation edge and the fast-mode gain falls to 58.6 dB at 1.3 V output.
+     - high
+     - Not landed. The landed op-amp keeps its own crossing miss (row crossing_gain).
+     - opamp_gain at the crossings.
+   * - N2
+     - The falling output step is slewed by a fixed M6 sink and was timed only in the review's own decks.
+     - low
+     - Not landed.
+     - Review decks only.
+   * - N3
+     - With a fixed poly nulling resistor, the zero sits in the right half-plane in slow mode (1/gm7 near 690 Ohm against 413 Ohm at ff_cold), leaving 58.8 deg in the reset loop.
+     - medium
+     - Not landed. The landed op-amp keeps the replica-biased nulling MOS.
+     - reset_pm.
+   * - N4
+     - With X at 0.9 V the lvt PMOS half of S_az carries most of the charge, and a half-size dummy left the output 29.6 mV low at ff_hot.
+     - high
+     - Not landed. S_az at three units with a full dummy gave 0.6 to 4.9 mV.
+     - function_fast at every corner.
+   * - N5
+     - After an overload the filtered M6 gate line leaves a 1.9 mV memory.
+     - low
+     - Not landed.
+     - overload_fast.
+   * - N6
+     - The filtered M6 gate line settles with a time constant near 190 ns after a change of SPEED and still moves 1.5 to 3 mV from sample to sample.
+     - low
+     - Not landed.
+     - mode_change.
+   * - N7
+     - No stuck state at power-up.
+     - low
+     - None needed.
+     - power_up.
+   * - N8
+     - The charge reading of the reset phase is right. The 29 kOhm res_xhigh_po has no noise in ngspice, about 3 uVrms at the input.
+     - low
+     - The charge reading landed with the resized op-amp.
+     - noise, and the noise tests.
+   * - N9
+     - Removing VREF06 changes the top level's pin list and breaks instances written to the datasheet.
+     - medium
+     - Not landed. The pins are unchanged.
+     - The netlist port tests.
+   * - N10
+     - The specification names the amplifier: inputs at a 0.6 V reference, a PMOS input pair, an NMOS common-source second stage and a triode-MOS nulling resistor biased from a replica. The change replaces each of these.
+     - high
+     - The change was not landed. The noise row was met instead within the specified amplifier.
+     - This review.

@@ -72,13 +72,66 @@ Op-amp gain at the fs crossings
    The lvt PMOS threshold falls to about 0.23 V at fs, 1.7 V, 70 C, so the pair's Vsd (VREF06 plus its Vsg, less M7's Vgs) shrinks and its output conductance triples. The fast-mode gain stays near 63.6 dB there against 66 dB. The attempts in the table above and a longer M6 (L 2.5 to 3 um, about 1 dB) did not close it without losing settling. It stands in signoff/pending.
 
 Noise far above its budget
-   The noise estimate of the first circuit was 341 to 427 uVrms over the five corners (``signoff sim`` of bench noise, schematic netlists), against 200 uVrms. The op-amp's noise frozen on X was about twice its budget, because X keeps the op-amp's noise out to a few hundred MHz, and the NMOS mirror, whose gm exceeded the pair's, was the largest source. Three attempts were made, each in trial runs of bench noise at tt and ff_hot:
+   The noise estimate of the first circuit was 341 to 427 uVrms over the five corners (``signoff sim`` of bench noise, schematic netlists), against 200 uVrms. The op-amp's noise frozen on X was about twice its budget, because X keeps the op-amp's noise out to a few hundred MHz, and the NMOS mirror, whose gm exceeded the pair's, was the largest source. Five attempts were made, the first three in trial runs of bench noise at tt and ff_hot:
 
    #. Cu 0.75 pF, Cc 3 pF and every op-amp width scaled by 1.25, the plan's own remedy: 334 uVrms at tt and 392 uVrms at ff_hot.
    #. The phase-switched Miller capacitor with a 3 kOhm resistor in series with S_az, which filters the op-amp's noise before S_az freezes it, and the mirror at L 2 um: about 266 uVrms at tt. This is the circuit that landed.
    #. As the second, with the mirror at W/L 25/4, a 6 kOhm resistor and Cc_a 1.6 pF: 208 uVrms at tt and 243 uVrms at ff_hot. It was rejected, because pm_reset fell to 53.6 deg at ff_cold and the mirror's Vgs pushed M1 into triode at fs, 1.7 V, 70 C.
 
-   The remaining gap is the amplify-phase op-amp noise, which grows as Cc_a shrinks for speed, and the kT/C terms, which come to about 107 uVrms at tt with Cu of 0.6 pF. The row stands in signoff/pending with its figure.
+   #. An op-amp with an lvt NMOS input pair at VREF09, cascodes and a high-overdrive PMOS mirror, on a branch that did not land: 160.8 uVrms at tt and 185.2 uVrms at ff_hot on its extracted layout. It departed from the specification's amplifier (design review, case N10), so it was dropped.
+   #. The specified amplifier, resized, with the steps below (trial runs of ``signoff sim`` of noise, settle_fast and the loop testbenches on scratch copies of the schematics, at tt unless a corner is named). This closed the row.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Step
+        - noise
+        - Other figures
+        - Outcome
+      * - the reset phase read as charge on X instead of v(X)
+        - 255.4 uVrms, 305.3 at ff_hot
+        - the same circuit (270.8 and 317.6 before)
+        - kept: above a few tens of MHz L and F follow X through Cs and Cf, which moves no charge
+      * - Cu 0.75 pF
+        - 236.8 uVrms
+        - settle_fast 47.3 ns
+        - kept, then grown
+      * - mirror as nfet_01v8_lvt, W 10 L 2
+        - 209.8 uVrms
+        - the lower threshold leaves room for a larger overdrive
+        - kept, then lengthened
+      * - M6's gate on its own 29 kOhm and 1 pF filter
+        - 214.1 uVrms
+        - settle_fast 50.5 ns
+        - rejected
+      * - tail 300 uA, Cc_a 1.8 pF, Cc_b 7.8 pF, nothing else scaled
+        - 212.1 uVrms
+        - settle_fast 58.7 ns
+        - rejected
+      * - mirror at L 3 um
+        - 197.9 uVrms
+        -
+        - kept
+      * - every op-amp width and current 1.5 times, Cc_a 1.8 pF, Cc_b 7.8 pF, Cu 1 pF
+        - 167.6 uVrms, 196.3 at ff_hot
+        - settle_fast 68.9 ns at ss_hot, 1.0 mA at ss_hot
+        - kept, too slow
+      * - mirror at L 4 um
+        - 163.7 uVrms, 199.5 at ff_hot
+        - settle_fast 103 ns at fs, 1.7 V, 70 C with high capacitors, gain 61.0 dB there
+        - rejected, the mirror's Vgs squeezes the pair
+      * - a 51 kOhm, 2 pF filter on the bias bank's mirror gates
+        - 164.9 uVrms, 191.5 at ff_hot
+        - the input diode had been the largest source at ff_hot
+        - kept
+      * - Cc_a 1.5 pF
+        - 168.2 uVrms, 195.6 at ff_hot
+        - settle_fast 62.5 ns at ss_hot and 68.6 ns at fs, 1.7 V, 70 C with high capacitors
+        - landed, with M11 narrowed for MZ's overdrive
+      * - the pair twice as wide, or the bias diode at 6 units
+        - 172.2 uVrms; 191.9 at ff_hot
+        -
+        - rejected
 
 Pedestal at fs with the auto-zero resistor
    With the resistor in series with S_az, the output pedestal reached 22.2 mV at fs, 1.7 V, 70 C with high capacitors (``make crossings`` on the schematic netlists), against the 20 mV function rows. The lvt PMOS of S_az conducts strongly at fs, and its channel charge now lands mostly on X. A shorter resistor barely helped (20.8 mV at 1.7 kOhm), and an NMOS-only S_az flipped the sign (16.5 mV at ff_cold). An antiphase dummy switch, shorted on X, brought the trial to 13.7 mV at that crossing.
@@ -87,14 +140,16 @@ Slow tail from the bias line on the drawn op-amp
    The first extraction of the drawn op-amp settled in 97 ns at tt (``signoff sim`` of settle_fast), against 41 ns on the schematic. The output step coupled 6 mV into IBN through M6's gates and 167 fF of wiring, IBN recovered with a time constant near 30 ns through the bias diode, and the tail current moved the output by up to 2.8 mV on the way. Doubling the diode current to 80 uA in fast mode brought a trial with the same coupling to 57 ns at tt and 49 ns at ss_hot. Moving the OUT and IBN risers apart cut the coupling only to 161 fF, because most of it sits between M6's drain stripes and its gate fingers. The drawn op-amp now settles in 53.5 ns at tt and 67.9 ns at ff_hot (``make crossings`` at commit ede51e3).
 
 Slow-mode overshoot
-   In slow mode the output overshoots after slewing: 121.6 mV at tt and 193.6 mV at ff_cold on the schematic, 103.2 and 180.5 mV on the extracted op-amp. The first circuit's cause, N1 collapsing to 0.12 V, no longer holds. A waveform of settle_slow at ff_cold shows N1 bottoming at 0.35 V, 0.25 V under its resting level. X comes back to VREF06 37 ns after the edge while N1 is still 0.17 V low, so M7 stays off and M6 keeps slewing the output for another 10 ns, to 1.477 V. The first stage has only 50 uA to pull N1 back. Fast mode, with four times the current, overshoots by less than 1 mV. Four attempts were made, each a scratch copy of the blocks run with ``signoff sim`` on the schematics at commit c31821a (so without the extracted wiring), with the base figures from the same runs:
+   In slow mode the output overshoots after slewing: 121.6 mV at tt and 193.6 mV at ff_cold on the schematic, 103.2 and 180.5 mV on the extracted op-amp. The first circuit's cause, N1 collapsing to 0.12 V, no longer holds. A waveform of settle_slow at ff_cold shows N1 bottoming at 0.35 V, 0.25 V under its resting level. X comes back to VREF06 37 ns after the edge while N1 is still 0.17 V low, so M7 stays off and M6 keeps slewing the output for another 10 ns, to 1.477 V. The first stage has only 50 uA to pull N1 back. Fast mode, with four times the current, overshoots by less than 1 mV. Five attempts were made. The first four were scratch copies of the blocks run with ``signoff sim`` on the schematics at commit c31821a (so without the extracted wiring), with the base figures from the same runs:
 
    #. M6 at 10 units instead of 8: 90.5 mV at ff_cold in slow mode, and the fast-mode gain at ff_hot fell from 68.1 to 67.1 dB.
    #. M6 at 12 units: 30.9 mV at ff_cold, met. It was rejected, because the fast-mode gain fell to 66.16 dB at ff_hot and to 60.7 dB at fs, 1.7 V, 70 C with high capacitors (63.7 dB before), and settle_fast grew from 56.7 to 62.4 ns at ss_hot. M7 at L 1.5 um to win the gain back gave 69.8 mV at ff_cold and broke pm_reset in slow mode (39.6 deg at ss_hot).
    #. An lvt NMOS clamp from VDD onto N1, with its gate on VR (W 4 and 16 um) or on D1 (W 8 um): no change at all (121.5 to 121.8 mV at tt), which is how the waveform above was found.
    #. A larger slow-mode bias from fresma_bias, with the op-amp unchanged: 30 uA gave 127.5 mV at ff_cold and 62.0 mV at tt (0.261 mA), and 40 uA gave 74.1 mV at ff_cold and 16.7 mV at tt, with the slow-mode supply current at 0.346 mA against 0.4 mA.
 
-   Closing it needs more second-stage current against the first stage without losing gain at the fs crossings, which means a longer and wider M6 or a cascoded output, a change to the drawn op-amp. Row overshoot_slow stands in signoff/pending. settle_slow still settles within 320 ns at every corner.
+   #. The op-amp resized for the noise row (the entry above) keeps the first stage against the second in the same ratio: 88.4 mV at tt and 161.8 mV at ff_cold on the schematic.
+
+   Closing it needs more second-stage current against the first stage without losing gain at the fs crossings, which means a longer and wider M6 or a cascoded output. An NMOS-input op-amp with the output resting at 0.9 V removed it (0.14 mV at ff_cold), but departed from the specification's amplifier (design review, case N10). Row overshoot_slow stands in signoff/pending. settle_slow still settles within 320 ns at every corner.
 
 Switch and clock generator
 --------------------------
