@@ -2,7 +2,7 @@
 
 # Set device types
 set pfet sky130_fd_pr__pfet_01v8_lvt
-set mirror_type sky130_fd_pr__nfet_01v8
+set mirror_type sky130_fd_pr__nfet_01v8_lvt
 set m7_type sky130_fd_pr__nfet_01v8
 set m9_type sky130_fd_pr__nfet_01v8
 set m11_type sky130_fd_pr__nfet_01v8_lvt
@@ -14,28 +14,30 @@ set switch_n_type sky130_fd_pr__nfet_01v8_lvt
 # The script adds fingers where w/nf exceeds finger_max, which keeps every diffusion within 15 um of a tap (LU.3).
 set finger_max 26.0
 set device(MB)  [dict create type $pfet units 8 w 26 l 1 nf 2]
-set device(M5)  [dict create type $pfet units 5 w 104 l 1 nf 8]
-set device(M6)  [dict create type $pfet units 8 w 260 l 2 nf 10]
-set device(M10) [dict create type $pfet units 1 w 65 l 1 nf 5]
-set device(M1)  [dict create type $pfet units 4 w 25 l 1 nf 2]
-set device(M2)  [dict create type $pfet units 4 w 25 l 1 nf 2]
-set device(M3)  [dict create type $mirror_type units 2 w 25 l 2 nf 2]
-set device(M4)  [dict create type $mirror_type units 2 w 25 l 2 nf 2]
-set device(M7)  [dict create type $m7_type units 4 w 49.6 l 1 nf 2]
-set device(M9)  [dict create type $m9_type units 1 w 12.4 l 1 nf 2]
-set device(M11) [dict create type $m11_type units 1 w 6 l 1 nf 1]
-set device(MZ)  [dict create type $mz_type units 1 w 10 l 0.5 nf 2]
+set device(M5)  [dict create type $pfet units 5 w 156 l 1 nf 8]
+set device(M6)  [dict create type $pfet units 8 w 390 l 2 nf 15 drain_metal 0.5]
+set device(M10) [dict create type $pfet units 1 w 97.5 l 1 nf 5]
+set device(M1)  [dict create type $pfet units 4 w 37.5 l 1 nf 2]
+set device(M2)  [dict create type $pfet units 4 w 37.5 l 1 nf 2]
+set device(M3)  [dict create type $mirror_type units 2 w 15 l 3 nf 2]
+set device(M4)  [dict create type $mirror_type units 2 w 15 l 3 nf 2]
+set device(M7)  [dict create type $m7_type units 4 w 74.4 l 1 nf 3]
+set device(M9)  [dict create type $m9_type units 1 w 18.6 l 1 nf 2]
+set device(M11) [dict create type $m11_type units 1 w 7.5 l 1 nf 1]
+set device(MZ)  [dict create type $mz_type units 1 w 15 l 0.5 nf 2]
 set device(MSN) [dict create type $switch_n_type units 1 w 4 l 0.15 nf 1]
 set device(MSP) [dict create type $pfet units 1 w 20 l 0.35 nf 2]
 
 # Split M6 over two rows
+# M6 has its gate contacts at the bottom, drain metal1 only in the top drain_metal um and its OUT track
+# above the diffusion, because metal beside or over its IBN gates couples every output step into IBN.
 set m6_rows 2
 
 # Set Miller capacitor units
 # Cc_a joins NC (top plate) to OUT, Cc_b joins NC to NB.
 set cca_units 2
-set cca_side 17.1
-set ccb_units 4
+set cca_side 19.22
+set ccb_units 6
 set ccb_side 25.35
 
 # List source, drain and gate nets
@@ -151,7 +153,7 @@ proc read_geometry {} {
         set rects [dict get $cell rects]
         set shapes [dict create]
         dict set shapes abut [map_rect [dict get $use box] $transform $scale $top_scale]
-        foreach layer {ndiffc pdiffc polycont mimcapcontact via3} {
+        foreach layer {ndiffc pdiffc viali polycont mimcapcontact via3} {
             set mapped {}
             if {[dict exists $rects $layer]} {
                 foreach rect [dict get $rects $layer] {
@@ -161,6 +163,22 @@ proc read_geometry {} {
             dict set shapes $layer [lsort -real -index 0 $mapped]
         }
         dict set shapes stripes [concat [dict get $shapes ndiffc] [dict get $shapes pdiffc]]
+
+        # Find the metal1 span of each stripe
+        set spans {}
+        foreach stripe [dict get $shapes stripes] {
+            lassign $stripe x0 y0 x1 y1
+            set xc [expr {($x0 + $x1) / 2.0}]
+            set span [list $y0 $y1]
+            foreach via [dict get $shapes viali] {
+                lassign $via vx0 vy0 vx1 vy1
+                if {$vx0 < $xc && $xc < $vx1 && $vy0 < $y1 && $y0 < $vy1} {
+                    set span [list $vy0 $vy1]
+                }
+            }
+            lappend spans $span
+        }
+        dict set shapes metal $spans
         set geometry($inst) $shapes
     }
 }
@@ -213,9 +231,17 @@ proc place_row {row x y items} {
         }
         set finger [on_grid [expr {[dict get $size w] / double($nf)}]]
         set topc [expr {$side eq "top"}]
+
+        # Trim the drain metal from the top down
+        # The generator calls the odd stripes sources, so viasrc sets the drain metal here.
+        set trim {}
+        if {[dict exists $size drain_metal]} {
+            set trim [list viasrc -[format %.1f [expr {100.0 * [dict get $size drain_metal] / $finger}]]]
+        }
+
         box_um $x $y $x $y
         magic::gencell sky130::$type $inst w $finger l [dict get $size l] nf $nf m 1 \
-            guard 0 topc $topc botc [expr {!$topc}]
+            guard 0 topc $topc botc [expr {!$topc}] {*}$trim
         lassign [instance list abutment $inst] ax0 ay0 ax1 ay1
         set x [expr {$ax1 * $::grid + $::device_gap}]
         set previous $type
@@ -273,20 +299,21 @@ proc item_nets {inst} {
 }
 
 # Draw source and drain tracks
-# Nets share a track height only where their spans do not overlap.
+# Nets share a track height only where their spans do not overlap. Nets in lift(row) run above the
+# diffusion instead, clear of the gates, and their stripes reach them on metal1.
 proc draw_tracks {row} {
-    global row_items segments reach
+    global row_items segments reach lift
     set stripes {}
     set span [dict create]
     set row_top -1e9
     foreach inst $row_items($row) {
         lassign [item_nets $inst] source drain gate
         set index 0
-        foreach stripe [dict get $::geometry($inst) stripes] {
+        foreach stripe [dict get $::geometry($inst) stripes] metal [dict get $::geometry($inst) metal] {
             set net [expr {$index % 2 ? $drain : $source}]
             lassign $stripe x0 y0 x1 y1
             set xc [expr {($x0 + $x1) / 2.0}]
-            lappend stripes [list $net $xc $y0 $y1]
+            lappend stripes [list $net $xc {*}$metal]
             dict lappend span $net $xc
             set row_top [expr {max($row_top, $y1)}]
             incr index
@@ -305,20 +332,30 @@ proc draw_tracks {row} {
     dict for {net xs} $span {
         lappend intervals [list $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
     }
+    set lifted {}
+    if {[info exists lift($row)]} {
+        set lifted $lift($row)
+    }
     set ends {}
+    set above 0
     set track [dict create]
     foreach interval [lsort -real -index 1 $intervals] {
         lassign $interval net x0 x1
-        set k 0
-        while {$k < [llength $ends] && [lindex $ends $k] > $x0 - 1.0} {
-            incr k
-        }
-        if {$k == [llength $ends]} {
-            lappend ends $x1
+        if {$net in $lifted} {
+            set y [expr {$row_top + $::track_first + $above * $::track_pitch}]
+            incr above
         } else {
-            lset ends $k $x1
+            set k 0
+            while {$k < [llength $ends] && [lindex $ends $k] > $x0 - 1.0} {
+                incr k
+            }
+            if {$k == [llength $ends]} {
+                lappend ends $x1
+            } else {
+                lset ends $k $x1
+            }
+            set y [expr {$row_top - $::track_first - $k * $::track_pitch}]
         }
-        set y [expr {$row_top - $::track_first - $k * $::track_pitch}]
         dict set track $net $y
         paint_rect metal2 [expr {$x0 - 0.3}] [expr {$y - 0.2}] [expr {$x1 + 0.3}] [expr {$y + 0.2}]
         lappend segments [list $net [expr {$x0 - 0.3}] [expr {$x1 + 0.3}] $y]
@@ -329,8 +366,10 @@ proc draw_tracks {row} {
     foreach stripe $stripes {
         lassign $stripe net xc y0 y1
         set y [dict get $track $net]
-        if {$y < $y0 + 0.25} {
-            error "row $row: track for $net at $y um misses a stripe ($y0 to $y1 um); widen the fingers or cut the tracks"
+        if {$net in $lifted} {
+            paint_rect metal1 [expr {$xc - 0.115}] [expr {$y1 - 0.1}] [expr {$xc + 0.115}] $y
+        } elseif {$y < $y0 + 0.25 || $y > $y1 - 0.25} {
+            error "row $row: track for $net at $y um misses the metal of a stripe ($y0 to $y1 um)"
         }
         via_at via1 $xc $y 0.26
     }
@@ -509,7 +548,7 @@ proc shape {inst layer} {
 
 # Build the cell
 proc build {} {
-    global top device m6_rows cca_units cca_side ccb_units ccb_side row_items ring reach segments risers geometry
+    global top device m6_rows cca_units cca_side ccb_units ccb_side row_items ring reach lift segments risers geometry
 
     file mkdir build/mag
     cd build/mag
@@ -569,9 +608,10 @@ proc build {} {
     for {set r 0} {$r < $m6_rows} {incr r} {
         set items {}
         foreach inst [lrange $units(M6) [expr {$r * $per_row}] [expr {($r + 1) * $per_row - 1}]] {
-            lappend items [list $inst M6 top]
+            lappend items [list $inst M6 bottom]
         }
         set row_plan(b[expr {$r + 2}]) $items
+        set lift(b[expr {$r + 2}]) OUT
         lappend load_rows b[expr {$r + 2}]
         lappend load_bands load$r b[expr {$r + 2}]
     }
@@ -685,13 +725,18 @@ proc build {} {
     }
 
     # Keep OUT and IBN apart
-    # IBN rises left of the first OUT stripe of M6 and OUT right of the last IBN gate, so neither
-    # riser crosses the other net's metal2. Both bypass the nudge, which ignores height.
+    # IBN rises left of the first OUT stripe of M6, and OUT just right of the M6 rows, inside their rings.
+    # Neither riser then crosses the other net's metal2 or runs along an IBN gate, whose poly edges
+    # couple to a metal3 strip above them. Both bypass the nudge, which ignores height.
     set first [lindex $units(M6) 0]
     lassign [lindex [dict get $geometry($first) stripes] 1] dx0 dy0 dx1 dy1
     lassign [lindex [dict get $geometry($first) polycont] 0] gx0 gy0 gx1 gy1
     set riser_x(IBN) [expr {($dx0 + $dx1 + $gx0 + $gx1) / 4.0 - 0.3}]
-    set riser_x(OUT) [expr {[lindex $box(bank) 2] - 1.0}]
+    lassign [rows_extent $load_rows] lx0 ly0 lx1 ly1
+    set riser_x(OUT) [expr {$lx1 + 0.6}]
+    if {[lindex $box(bank) 2] > $riser_x(OUT) - 1.0} {
+        error "the bank is as wide as the M6 rows, so the OUT riser would run over its gates"
+    }
     set switch_nb_x [expr {[lindex $box(sp) 0] + 1.0}]
     set switch_out_x [expr {[lindex $box(sp) 2] - 1.0}]
 
@@ -833,6 +878,17 @@ proc build {} {
             }
         }
         incr index
+    }
+
+    # Name the internal nets that testbenches probe
+    foreach net {TAIL D1 N1 NC VZ VR NB} {
+        set riser [lsearch -inline -index 0 $risers $net]
+        if {$riser eq ""} {
+            error "no riser to label $net on"
+        }
+        lassign $riser riser_net x y0 y1
+        box_um [expr {$x - 0.1}] [expr {$y1 - 0.45}] [expr {$x + 0.1}] [expr {$y1 - 0.25}]
+        label $net FreeSans 0.2um 0 0 0 c metal3
     }
 
     # Write the cell

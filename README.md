@@ -24,7 +24,7 @@ so an input from 0.7 to 1.1 V gives an output from 1.3 to 0.5 V.
                                        ├── S_az (P1E) ── AZ ── R_az (3.4 kOhm) ─┘
                                        └── S_az dummy (P1EB), shorted on X
 
-The op-amp is a two-stage Miller amplifier with an lvt PMOS input pair. Its nulling resistor is an lvt NMOS in triode whose gate comes from a replica biased from the second-stage PMOS line, so the left-half-plane zero follows gm7 when FAST changes the bias by four. The Miller capacitor is split by phase: Cc_a (1.2 pF) is always in place, and Cc_b (5.2 pF) is switched in by P1, so the unity-gain reset loop is compensated without slowing the amplify loop. R_az band-limits the op-amp's noise on X before S_az opens, and the dummy takes back the charge that S_az leaves on X.
+The op-amp is a two-stage Miller amplifier with an lvt PMOS input pair. Its nulling resistor is an lvt NMOS in triode whose gate comes from a replica biased from the second-stage PMOS line, so the left-half-plane zero follows gm7 when FAST changes the bias by four. The Miller capacitor is split by phase: Cc_a (1.5 pF) is always in place, and Cc_b (7.8 pF) is switched in by P1, so the unity-gain reset loop is compensated without slowing the amplify loop. R_az band-limits the op-amp's noise on X before S_az opens, and the dummy takes back the charge that S_az leaves on X. The unit capacitor Cu is 1 pF, and the bias bank filters its mirror gates, both for the noise row.
 
 ## Ports of fresma_core
 
