@@ -8,7 +8,7 @@ Rref06 vref06 inp 100
 
 * Bias current, as the bias bank sinks it in each mode
 * Feed IBN from the testbench, so that the op-amp's own rows hold on the drawn op-amp alone.
-Ibn ibn 0 {20u + 60u*speed}
+Ibn ibn 0 {30u + 90u*speed}
 Rbn ibn 0 10Meg
 
 * Op-amp, INN left to the testbench

@@ -13,7 +13,7 @@ set switch_n_type sky130_fd_pr__nfet_01v8_lvt
 # Each unit is one schematic instance of width w (um), drawn as nf fingers of w/nf.
 # The script adds fingers where w/nf exceeds finger_max, which keeps every diffusion within 15 um of a tap (LU.3).
 set finger_max 26.0
-set device(MB)  [dict create type $pfet units 8 w 26 l 1 nf 2]
+set device(MB)  [dict create type $pfet units 12 w 26 l 1 nf 2]
 set device(M5)  [dict create type $pfet units 5 w 156 l 1 nf 8]
 set device(M6)  [dict create type $pfet units 8 w 390 l 2 nf 15 drain_metal 0.5]
 set device(M10) [dict create type $pfet units 1 w 97.5 l 1 nf 5]

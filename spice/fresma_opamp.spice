@@ -2,7 +2,7 @@
 .subckt fresma_opamp VDD VSS INP INN OUT IBN P1 P1B
 
 * Bias diode
-* Run 80 uA through it in fast mode, so that IBN recovers within the settling window from the kick
+* Run 120 uA through it in fast mode, so that IBN recovers within the settling window from the kick
 * that the output step couples in through M6's gates.
 XMBA IBN IBN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=26 ad=7.54 as=7.54 pd=52.58 ps=52.58
 XMBB IBN IBN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=26 ad=7.54 as=7.54 pd=52.58 ps=52.58
@@ -12,6 +12,10 @@ XMBE IBN IBN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=26 ad=7.54 as=7.54 pd=52.
 XMBF IBN IBN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=26 ad=7.54 as=7.54 pd=52.58 ps=52.58
 XMBG IBN IBN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=26 ad=7.54 as=7.54 pd=52.58 ps=52.58
 XMBH IBN IBN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=26 ad=7.54 as=7.54 pd=52.58 ps=52.58
+XMBI IBN IBN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=26 ad=7.54 as=7.54 pd=52.58 ps=52.58
+XMBJ IBN IBN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=26 ad=7.54 as=7.54 pd=52.58 ps=52.58
+XMBK IBN IBN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=26 ad=7.54 as=7.54 pd=52.58 ps=52.58
+XMBL IBN IBN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=26 ad=7.54 as=7.54 pd=52.58 ps=52.58
 
 * Tail M5, 300 uA
 XM5A TAIL IBN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=156 ad=45.24 as=45.24 pd=312.58 ps=312.58
