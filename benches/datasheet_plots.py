@@ -102,10 +102,11 @@ def densities(folder, corner, out):
     figure, axis = plt.subplots(figsize=SIZE)
     for phase in ("reset", "amplify"):
         frequency, amplifier, rest = noise.split_density(noise.read_raw(folder / "spec" / "noise" / corner / f"{phase}_noise.raw"))
-        axis.loglog(frequency, amplifier * 1e9, label=f"op-amp and bias, {phase}")
-        axis.loglog(frequency, rest * 1e9, linestyle="--", label=f"switches and sources, {phase}")
+        where = "charge on X over C_X" if phase == "reset" else "output"
+        axis.loglog(frequency, amplifier * 1e9, label=f"op-amp and bias, {phase} ({where})")
+        axis.loglog(frequency, rest * 1e9, linestyle="--", label=f"switches and sources, {phase} ({where})")
     axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("output density (nV/sqrt(Hz))")
+    axis.set_ylabel("density (nV/sqrt(Hz))")
     axis.set_title(f"Noise density at {corner} (noise, .noise)")
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=8)

@@ -105,12 +105,16 @@ Results
 
 .. include:: datasheet_tables.rst
 
+Noise estimate
+--------------
+
+ngspice has no periodic noise analysis, so the noise row is an estimate from .noise plus kT/C (model/noise.py, bench noise). It runs .noise on the stage held in reset and in amplify at the corner and adds five parts in quadrature, each referred to the input: the op-amp's noise frozen on X when S_az opens, the switch kT/C frozen on X, the kT/C sampled on Cs, the op-amp's noise in the amplify phase, and the source and switches in the amplify phase. The op-amp's parts are weighted by 1 - cos(2 pi f T) with T half a clock period, because the auto-zero subtracts what the two phases share. The reset phase is read as the charge on X over C_X, v(X) - (Cs v(L) + Cf v(F)) / C_X, because above a few tens of MHz L and F follow X through Cs and Cf, which moves no charge. The bench's own source resistance (2 kOhm) and the next stage's switch are counted in the last part.
+
 Figures not met
 ---------------
 
-Three figures are not met. Each stands in signoff/pending with its best figure, and the attempts made on each are in doc/failures.rst.
+Two figures are not met. Each stands in signoff/pending with its best figure, and the attempts made on each are in doc/failures.rst.
 
-* The input-referred noise estimate (row noise) misses 200 uVrms at every corner. The op-amp's noise in the amplify phase and the kT/C of the 0.6 pF units keep it high.
 * In slow mode the output overshoots after the 0.8 V step by more than the project's own limit of 50 mV (row overshoot_slow), worst at ff_cold. The sample still settles well within the settling row.
 * The op-amp's DC gain misses 66 dB in fast mode at fs, 1.7 V, 70 C, a crossing outside the five sign-off corners (doc/crossings.rst).
 
@@ -131,7 +135,7 @@ Curves
 
 .. figure:: noise_density.png
 
-   Output noise density at tt in the reset and amplify phases, split into the op-amp with its bias and the rest (noise, the same run).
+   Noise density at tt in the reset phase (charge on X over C_X) and the amplify phase (output), split into the op-amp with its bias and the rest (noise, the same run).
 
 Model
 -----

@@ -69,7 +69,7 @@ Settling at ss_hot and the phase-switched Miller capacitor
         - rejected, a slow tail from the bias line (see below)
 
 Op-amp gain at the fs crossings
-   The lvt PMOS threshold falls to about 0.23 V at fs, 1.7 V, 70 C, so the pair's Vsd (VREF06 plus its Vsg, less M7's Vgs) shrinks and its output conductance triples. The fast-mode gain stays near 63.6 dB there against 66 dB. The attempts in the table above and a longer M6 (L 2.5 to 3 um, about 1 dB) did not close it without losing settling. It stands in signoff/pending.
+   The lvt PMOS threshold falls to about 0.23 V at fs, 1.7 V, 70 C, so the pair's Vsd (VREF06 plus its Vsg, less M7's Vgs) shrinks and its output conductance triples. The fast-mode gain stays near 63.6 dB there against 66 dB. The attempts in the table above and a longer M6 (L 2.5 to 3 um, about 1 dB) did not close it without losing settling. The op-amp resized for the noise row gives 63.05 dB there (``make crossings`` at commit 334a70c). Its lvt mirror at L 3 um takes the largest overdrive that the pair's Vsd allows, and at L 4 um the gain fell to 61.0 dB and the settling at that crossing to 103 ns. It stands in signoff/pending.
 
 Noise far above its budget
    The noise estimate of the first circuit was 341 to 427 uVrms over the five corners (``signoff sim`` of bench noise, schematic netlists), against 200 uVrms. The op-amp's noise frozen on X was about twice its budget, because X keeps the op-amp's noise out to a few hundred MHz, and the NMOS mirror, whose gm exceeded the pair's, was the largest source. Five attempts were made, the first three in trial runs of bench noise at tt and ff_hot:
@@ -138,6 +138,8 @@ Pedestal at fs with the auto-zero resistor
 
 Slow tail from the bias line on the drawn op-amp
    The first extraction of the drawn op-amp settled in 97 ns at tt (``signoff sim`` of settle_fast), against 41 ns on the schematic. The output step coupled 6 mV into IBN through M6's gates and 167 fF of wiring, IBN recovered with a time constant near 30 ns through the bias diode, and the tail current moved the output by up to 2.8 mV on the way. Doubling the diode current to 80 uA in fast mode brought a trial with the same coupling to 57 ns at tt and 49 ns at ss_hot. Moving the OUT and IBN risers apart cut the coupling only to 161 fF, because most of it sits between M6's drain stripes and its gate fingers. The drawn op-amp now settles in 53.5 ns at tt and 67.9 ns at ff_hot (``make crossings`` at commit ede51e3).
+
+   The op-amp resized for the noise row has an M6 half as wide again, and its first extraction settled in 81.9 ns at ff_hot (``signoff sim`` of settle_fast on the extracted op-amp), with 134.7 fF from OUT to IBN even after M6's gate contacts were moved away from its drains. Running 120 uA through a bias diode of 12 units instead of 80 uA through 8, with the mirror ratios unchanged, brought it to 41.2 ns at ff_hot and 62.1 ns at ss_hot, for 40 uA more supply current in fast mode (1.028 mA at tt).
 
 Slow-mode overshoot
    In slow mode the output overshoots after slewing: 121.6 mV at tt and 193.6 mV at ff_cold on the schematic, 103.2 and 180.5 mV on the extracted op-amp. The first circuit's cause, N1 collapsing to 0.12 V, no longer holds. A waveform of settle_slow at ff_cold shows N1 bottoming at 0.35 V, 0.25 V under its resting level. X comes back to VREF06 37 ns after the edge while N1 is still 0.17 V low, so M7 stays off and M6 keeps slewing the output for another 10 ns, to 1.477 V. The first stage has only 50 uA to pull N1 back. Fast mode, with four times the current, overshoots by less than 1 mV. Five attempts were made. The first four were scratch copies of the blocks run with ``signoff sim`` on the schematics at commit c31821a (so without the extracted wiring), with the base figures from the same runs:
