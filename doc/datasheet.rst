@@ -123,7 +123,7 @@ Curves
 
 .. figure:: settling.png
 
-   The output in the fast-mode amplify phase of the step from 0.5 to 1.3 V, at tt and ff_hot (settle_fast, from ``make plots`` on the tree of commit 99105ed, the circuit committed here).
+   The output in the fast-mode amplify phase of the step from 0.5 to 1.3 V, at tt and ff_hot (settle_fast, from ``make plots`` at commit 10692ac, the circuit committed here).
 
 .. figure:: settling_band.png
 
@@ -146,7 +146,7 @@ The model assumes that every reset phase settles completely. This holds at the t
 
 .. figure:: model_agreement.png
 
-   The model minus the transistors for every sample of the settling sequence, at the five corners in both modes (bench model_sweep of ``make sweeps``, run on the tree of commit 96f30a6 with the model added).
+   The model minus the transistors for every sample of the settling sequence, at the five corners in both modes (bench model_sweep of ``make sweeps``, run on the tree of commit 96f30a6 with the model added, on the op-amp before its resize for the noise row, and not rerun since).
 
 .. figure:: sweep_input.png
 
