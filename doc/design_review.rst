@@ -68,7 +68,7 @@ Severity is high where a binding row would fail outright, medium where a row los
      - SPEED rises in slow mode with READY high and CLK moves to 5 MHz at once. The synchroniser and the wait for a reset phase leave about two amplify phases of 100 ns at the slow bias, which needs about 190 ns, so the ADC takes samples some 40 mV short while READY is still high.
      - high
      - The controller must pull READY low as soon as SPEED differs from FAST, and keep it low until the count after the change of FAST has run out. The mode-change bench must check every sample taken while READY is high.
-     - The case was confirmed at the stage level by running the fast settling bench with the slow bias (``signoff sim signoff/fresma.toml settle_fast --corner tt --at speed=0`` at commit fe0a872, schematic netlists). The fourth sample ends its 100 ns amplify phase at 1.562 V against 1.305 V final (function_mv 262 mV), worse than the review's estimate, because the slow-bias output overshoots after slewing. The controller now pulls READY low through a gate as soon as SPEED differs from FAST (doc/controller.rst), and the logic fault tests/faults/ready_ignores_speed.patch, which removes that gate, is caught by ctrl_bench. The mode-change testbench checks every sample taken with READY high in both directions: rows mode_change_error (18.0 mV worst, at ff_cold), mode_change_checked and mode_change_count, in the CI run at commit db03cb1 (extracted op-amp, controller from its routed gates).
+     - The case was confirmed at the stage level by running the fast settling bench with the slow bias (``signoff sim signoff/fresma.toml settle_fast --corner tt --at speed=0`` at commit fe0a872, schematic netlists). The fourth sample ends its 100 ns amplify phase at 1.562 V against 1.305 V final (function_mv 262 mV), worse than the review's estimate, because the slow-bias output overshoots after slewing. The controller now pulls READY low through a gate as soon as SPEED differs from FAST (doc/controller.rst), and the logic fault tests/faults/ready_ignores_speed.patch, which removes that gate, is caught by ctrl_bench. The mode-change testbench checks every sample taken with READY high in both directions: rows mode_change_error (17.6 mV worst, at ff_cold), mode_change_checked and mode_change_count, in the CI run at commit 0cf9083 (extracted op-amp, controller from its routed gates).
 
 Review of the first circuit
 ---------------------------

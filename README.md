@@ -45,33 +45,33 @@ The next stage must sample VOUT on PS and PSB. The sampling instant is PS's fall
 
 ## Results
 
-The figures come from the CI run of `signoff run signoff/fresma.toml` at commit db03cb1 (.ci/run in a fresh clone, 1595 s), which simulates the drawn op-amp from its extracted layout (capacitance only), the other blocks from their schematics with junction areas and estimated wire loads, and the controller from its routed gate netlist. The worst column is the worst of the five corners: tt (1.8 V, 27 C), ss_hot (1.7 V, 70 C), ss_cold (1.7 V, 0 C), ff_hot (1.9 V, 70 C) and ff_cold (1.9 V, 0 C). In the same run the op-amp's own configuration (signoff/fresma_opamp.toml) passed DRC in KLayout and Magic, LVS, extraction and its gain row, and all four planted faults were caught. The datasheet (doc/datasheet.rst) gives every row at every corner in both modes, and doc/crossings.rst the crossing corners.
+The figures come from the CI run of `signoff run signoff/fresma.toml` at commit 0cf9083 (.ci/run in a fresh clone, 1471 s), which simulates the drawn op-amp from its extracted layout (capacitance only), the other blocks from their schematics with junction areas and estimated wire loads, and the controller from its routed gate netlist. The worst column is the worst of the five corners: tt (1.8 V, 27 C), ss_hot (1.7 V, 70 C), ss_cold (1.7 V, 0 C), ff_hot (1.9 V, 70 C) and ff_cold (1.9 V, 0 C). In the same run the op-amp's own configuration (signoff/fresma_opamp.toml) passed DRC in KLayout and Magic, LVS, extraction and its gain row, and all four planted faults were caught. The datasheet (doc/datasheet.rst) gives every row at every corner in both modes, and doc/crossings.rst the crossing corners.
 
 | Figure | Limit | tt | Worst | Status |
 |---|---|---|---|---|
-| Settling, fast mode (settle_fast) | 80 ns | 53.5 ns | 67.9 ns at ff_hot | met |
-| Settling, fast mode, 30 mismatch samples at ss_hot (settle_fast_mismatch) | 80 ns | | 54.6 ns | met |
-| Settling, slow mode (settle_slow) | 320 ns | 142.4 ns | 158.8 ns at ss_hot | met |
-| End-of-phase error, fast mode (function_fast) | 20 mV | 1.7 mV | 8.7 mV at ff_hot | met |
-| End-of-phase error, slow mode (function_slow) | 20 mV | 1.7 mV | 8.5 mV at ff_hot | met |
-| Op-amp DC gain, both modes (gain) | 66 dB min | 70.4 dB (slow) | 68.1 dB at ff_hot, fast | met, missed at the fs crossings |
-| Amplify-loop phase margin (pm) | 55 deg min | 87.8 deg (slow) | 82.3 deg at ff_cold, slow | met |
-| Reset-loop phase margin (pm_reset) | 55 deg min | 88.4 deg (fast) | 84.7 deg at ff_cold, fast | met |
-| Reset-loop margin, 30 mismatch samples at ss_hot (pm_reset_mismatch) | 55 deg min | | 85.7 deg, slow | met |
-| Input-referred noise, estimate (noise) | 200 uVrms | 264.9 uVrms | 308.7 uVrms at ff_hot | missed, see signoff/pending |
-| Supply current, fast mode (current_fast) | 1.2 mA | 0.688 mA | tt only | met |
-| Supply current, slow mode (current_slow) | 0.4 mA | 0.176 mA | tt only | met |
-| Model against transistors (model_agreement) | 1 mV | 0.12 mV | 0.53 mV at ss_hot | met |
-| Samples with READY high across mode changes (mode_change_error) | 20 mV | 14.7 mV | 18.0 mV at ff_cold | met |
+| Settling, fast mode (settle_fast) | 80 ns | 48.1 ns | 62.1 ns at ss_hot | met |
+| Settling, fast mode, 30 mismatch samples at ss_hot (settle_fast_mismatch) | 80 ns | | 62.7 ns | met |
+| Settling, slow mode (settle_slow) | 320 ns | 116.3 ns | 121.1 ns at ff_hot | met |
+| End-of-phase error, fast mode (function_fast) | 20 mV | 1.4 mV | 5.6 mV at ff_hot | met |
+| End-of-phase error, slow mode (function_slow) | 20 mV | 1.5 mV | 5.7 mV at ff_hot | met |
+| Op-amp DC gain, both modes (gain) | 66 dB min | 71.4 dB (slow) | 68.6 dB at ff_hot, fast | met, missed at the fs crossings |
+| Amplify-loop phase margin (pm) | 55 deg min | 88.2 deg (slow) | 82.7 deg at ff_cold, slow | met |
+| Reset-loop phase margin (pm_reset) | 55 deg min | 78.2 deg (fast) | 73.3 deg at ff_cold, fast | met |
+| Reset-loop margin, 30 mismatch samples at ss_hot (pm_reset_mismatch) | 55 deg min | | 83.4 deg | met |
+| Input-referred noise, estimate (noise) | 200 uVrms | 163.2 uVrms | 189.3 uVrms at ff_hot | met |
+| Supply current, fast mode (current_fast) | 1.2 mA | 1.028 mA | tt only | met |
+| Supply current, slow mode (current_slow) | 0.4 mA | 0.263 mA | tt only | met |
+| Model against transistors (model_agreement) | 1 mV | 0.03 mV | 0.12 mV at ff_hot | met |
+| Samples with READY high across mode changes (mode_change_error) | 20 mV | 14.9 mV | 17.6 mV at ff_cold | met |
 | Invalid samples with READY high after power-up (power_up_invalid) | 0 | 0 | 0 | met |
-| Settling after an overload, fast mode (overload_fast_settle) | 80 ns | 57.4 ns | 67.9 ns at ff_hot | met |
+| Settling after an overload, fast mode (overload_fast_settle) | 80 ns | 48.5 ns | 61.8 ns at ss_hot | met |
 | Controller testbench and reset test (ctrl_bench, ctrl_reset) | 0 | 0 and 0 | | met |
 | Routed controller: violations, setup and hold slack (ctrl_violations, ctrl_setup, ctrl_hold) | 0, 0 ns, 0 ns | 0, 8.46 ns, 0.16 ns | worst of slow and fast | met |
-| Slow-mode overshoot (overshoot_slow) | 50 mV | 103.2 mV | 180.5 mV at ff_cold | missed, see signoff/pending |
-| Static gain error, fast mode | reported | -0.071 % | -0.102 % at ff_hot | reported |
-| Op-amp offset sigma, 30 samples (stretch) | 3 mV | 1.66 mV | tt only | met |
+| Slow-mode overshoot (overshoot_slow) | 50 mV | 62.7 mV | 136.6 mV at ff_cold | missed, see signoff/pending |
+| Static gain error, fast mode | reported | -0.076 % | -0.093 % at ff_hot | reported |
+| Op-amp offset sigma, 30 samples (stretch) | 3 mV | 1.55 mV | tt only | met |
 
-The noise figure is an estimate from .noise plus kT/C, because ngspice has no periodic noise analysis. The project's own rows on the block budgets, the clock generator, the switches and the overload recovery are all met at the five corners, with their figures in the datasheet. Everything that is not met or not built stands in signoff/pending, which `make check` prints.
+The noise figure is an estimate from .noise plus kT/C, because ngspice has no periodic noise analysis (the datasheet's section Noise estimate). The project's own rows on the block budgets, the clock generator, the switches and the overload recovery are all met at the five corners, with their figures in the datasheet. Everything that is not met or not built stands in signoff/pending, which `make check` prints.
 
 ## Set-up
 
@@ -80,7 +80,7 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Magic, netgen, KLayout with 
     make
     make check
 
-`make` draws the op-amp, installs the Python packages into build/venv and simulates the whole stage at tt in both modes, printing its figures (a few minutes). `make check` installs the same, runs the tests, prints signoff/pending and runs `signoff run` on every configuration in signoff/. It took 1595 s on eight cores, in a fresh clone through .ci/run at commit db03cb1. JOBS limits the parallel runs (`make check JOBS=4`); it defaults to every core.
+`make` draws the op-amp, installs the Python packages into build/venv and simulates the whole stage at tt in both modes, printing its figures (a few minutes). `make check` installs the same, runs the tests, prints signoff/pending and runs `signoff run` on every configuration in signoff/. It took 1471 s on eight cores, in a fresh clone through .ci/run at commit 0cf9083. JOBS limits the parallel runs (`make check JOBS=4`); it defaults to every core.
 
 Other targets run what CI does not: `make corners` runs every testbench at every corner, `make crossings` runs the block testbenches at the crossing corners and writes doc/crossings.rst, `make sweeps` sweeps the model over the input range and clock rate and draws its plots, `make plots` draws the datasheet's curves, `make ctrl` runs the controller through OpenROAD and types its gate netlist into SPICE, and `make layout_png` draws the layout picture.
 
