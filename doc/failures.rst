@@ -142,7 +142,7 @@ Slow tail from the bias line on the drawn op-amp
    The op-amp resized for the noise row has an M6 half as wide again, and its first extraction settled in 81.9 ns at ff_hot (``signoff sim`` of settle_fast on the extracted op-amp), with 134.7 fF from OUT to IBN even after M6's gate contacts were moved away from its drains. Running 120 uA through a bias diode of 12 units instead of 80 uA through 8, with the mirror ratios unchanged, brought it to 41.2 ns at ff_hot and 62.1 ns at ss_hot, for 40 uA more supply current in fast mode (1.028 mA at tt).
 
 Slow-mode overshoot
-   In slow mode the output overshoots after slewing: 121.6 mV at tt and 193.6 mV at ff_cold on the schematic, 103.2 and 180.5 mV on the extracted op-amp. The first circuit's cause, N1 collapsing to 0.12 V, no longer holds. A waveform of settle_slow at ff_cold shows N1 bottoming at 0.35 V, 0.25 V under its resting level. X comes back to VREF06 37 ns after the edge while N1 is still 0.17 V low, so M7 stays off and M6 keeps slewing the output for another 10 ns, to 1.477 V. The first stage has only 50 uA to pull N1 back. Fast mode, with four times the current, overshoots by less than 1 mV. Five attempts were made. The first four were scratch copies of the blocks run with ``signoff sim`` on the schematics at commit c31821a (so without the extracted wiring), with the base figures from the same runs:
+   In slow mode the output overshoots after slewing: 121.6 mV at tt and 193.6 mV at ff_cold on the schematic, 103.2 and 180.5 mV on the extracted op-amp. The first circuit's cause, N1 collapsing to 0.12 V, no longer holds. A waveform of settle_slow at ff_cold shows N1 bottoming at 0.35 V, 0.25 V under its resting level. X comes back to VREF06 37 ns after the edge while N1 is still 0.17 V low, so M7 stays off and M6 keeps slewing the output for another 10 ns, to 1.477 V. The first stage has only 50 uA to pull N1 back. Fast mode, with four times the current, overshoots by less than 1 mV. Six attempts were made. The first four were scratch copies of the blocks run with ``signoff sim`` on the schematics at commit c31821a (so without the extracted wiring), with the base figures from the same runs:
 
    #. M6 at 10 units instead of 8: 90.5 mV at ff_cold in slow mode, and the fast-mode gain at ff_hot fell from 68.1 to 67.1 dB.
    #. M6 at 12 units: 30.9 mV at ff_cold, met. It was rejected, because the fast-mode gain fell to 66.16 dB at ff_hot and to 60.7 dB at fs, 1.7 V, 70 C with high capacitors (63.7 dB before), and settle_fast grew from 56.7 to 62.4 ns at ss_hot. M7 at L 1.5 um to win the gain back gave 69.8 mV at ff_cold and broke pm_reset in slow mode (39.6 deg at ss_hot).
@@ -150,6 +150,7 @@ Slow-mode overshoot
    #. A larger slow-mode bias from fresma_bias, with the op-amp unchanged: 30 uA gave 127.5 mV at ff_cold and 62.0 mV at tt (0.261 mA), and 40 uA gave 74.1 mV at ff_cold and 16.7 mV at tt, with the slow-mode supply current at 0.346 mA against 0.4 mA.
 
    #. The op-amp resized for the noise row (the entry above) keeps the first stage against the second in the same ratio: 88.4 mV at tt and 161.8 mV at ff_cold on the schematic.
+   #. On the resized op-amp, a larger slow-mode bias from fresma_bias (4 or 5 of its 12 units instead of 3): 82.8 mV at ff_cold with 0.349 mA, and 38.4 mV with 0.433 mA, against the 0.4 mA of the slow-mode current row (``signoff sim`` of settle_slow at ff_cold on the extracted op-amp, scratch copies of the bias bank at commit 0cf9083).
 
    Closing it needs more second-stage current against the first stage without losing gain at the fs crossings, which means a longer and wider M6 or a cascoded output. An NMOS-input op-amp with the output resting at 0.9 V removed it (0.14 mV at ff_cold), but departed from the specification's amplifier (design review, case N10). Row overshoot_slow stands in signoff/pending. settle_slow still settles within 320 ns at every corner.
 
