@@ -108,7 +108,7 @@ Results
 Noise estimate
 --------------
 
-ngspice has no periodic noise analysis, so the noise row is an estimate from .noise plus kT/C (model/noise.py, bench noise). It runs .noise on the stage held in reset and in amplify at the corner and adds five parts in quadrature, each referred to the input: the op-amp's noise frozen on X when S_az opens, the switch kT/C frozen on X, the kT/C sampled on Cs, the op-amp's noise in the amplify phase, and the source and switches in the amplify phase. The op-amp's parts are weighted by 1 - cos(2 pi f T) with T half a clock period, because the auto-zero subtracts what the two phases share. The reset phase is read as the charge on X over C_X, v(X) - (Cs v(L) + Cf v(F)) / C_X, because above a few tens of MHz L and F follow X through Cs and Cf, which moves no charge. The bench's own source resistance (2 kOhm) and the next stage's switch are counted in the last part.
+ngspice has no periodic noise analysis, so the noise row is an estimate from .noise plus kT/C (model/noise.py, bench noise). It runs .noise on the stage held in reset and in amplify at the corner and adds five parts in quadrature, each referred to the input: the op-amp's noise frozen on X when S_az opens, the switch kT/C frozen on X, the kT/C sampled on Cs, the op-amp's noise in the amplify phase, and the source and switches in the amplify phase. The op-amp's parts are weighted by 1 - cos(2 pi f T) with T half a clock period, because the auto-zero subtracts what the two phases share. The reset phase is read as the charge on X over C_X, v(X) - (Cs v(L) + Cf v(F)) / C_X, because at high frequency S_ref and S_fr no longer hold L and F, which then follow X through Cs and Cf and move no charge. The bench's own source resistance (2 kOhm) and the next stage's switch are counted in the last part.
 
 Figures not met
 ---------------

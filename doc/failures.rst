@@ -91,7 +91,7 @@ Noise far above its budget
       * - the reset phase read as charge on X instead of v(X)
         - 255.4 uVrms, 305.3 at ff_hot
         - the same circuit (270.8 and 317.6 before)
-        - kept: above a few tens of MHz L and F follow X through Cs and Cf, which moves no charge
+        - kept: at high frequency S_ref and S_fr no longer hold L and F, which follow X through Cs and Cf and move no charge
       * - Cu 0.75 pF
         - 236.8 uVrms
         - settle_fast 47.3 ns

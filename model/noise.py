@@ -240,7 +240,7 @@ def reset_deck(header, netlist, cs_share, cf_share):
         "* Stage in reset, S_az closed",
         "XSTAGE supply fastsource ref06source ref09source inputsource out out x stage_loop reset=1",
         "",
-        "* Read the charge on X, because above a few tens of MHz L and F follow X through Cs and Cf and that moves no charge",
+        "* Read the charge on X, because at high frequency S_ref and S_fr no longer hold L and F, which follow X through Cs and Cf and move no charge",
         f"Echarge charge 0 POLY(3) x 0 xstage.xnetwork.l 0 xstage.xnetwork.f 0 0 1 {-cs_share:.6g} {-cf_share:.6g}",
     ])
     analyses = "\n".join([

@@ -5,7 +5,7 @@
 XMI IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Gate filter, 51 kOhm and 2 pF
-* Keep the input diode's noise off IBN above about 2 MHz, because the mirror copies it eight times into the op-amp's tail and load.
+* Keep the input diode's noise off IBN above about 1 MHz, because the mirror copies it twelve times in fast mode into the op-amp's tail and load.
 XRG IBIAS GF VSS sky130_fd_pr__res_xhigh_po_0p35 l=7
 XCG1 GF VSS sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 XCG2 GF VSS sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
