@@ -8,13 +8,15 @@ Rref06 vref06 inp 100
 
 * Bias current, as the bias bank sinks it in each mode
 * Feed IBN from the testbench, so that the op-amp's own rows hold on the drawn op-amp alone.
-Ibn ibn 0 {30u + 90u*speed}
+Ibn ibn 0 {10u + 30u*speed}
 Rbn ibn 0 10Meg
+Ibo ibo 0 {9u + 27u*speed}
+Rbo ibo 0 10Meg
 
 * Op-amp, INN left to the testbench
 * Hold the phase inputs in reset, with the reset-phase Miller cap switched in.
 * In amplify NB floats, and the DC solution then fails at some crossings.
 Vp1 p1 0 {vdd}
 Vp1b p1b 0 0
-Xdut vdd 0 inp inn out ibn p1 p1b fresma_opamp
+Xdut vdd 0 inp inn out ibn ibo p1 p1b fresma_opamp
 Cload out 0 2p

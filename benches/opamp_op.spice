@@ -8,28 +8,32 @@
 Vtarget target 0 0.9
 Bservo inn 0 V = 0.6 + 0.2*tanh(5000*(v(out) - v(target)))
 
-* Probe copies of M5, MZ, M10 and M6
+* Probe copies of M5, M1, MZ, M10 and M6
 * The extracted op-amp renames its devices, so copies of them are held at the op-amp's own node voltages
 * and read instead. They draw their current from the bench's sources, not from the op-amp.
 Etail tailcopy 0 xdut.tail 0 1
+Ed1 d1copy 0 xdut.d1 0 1
 En1 n1copy 0 xdut.n1 0 1
 Evz vzcopy 0 xdut.vz 0 1
 Eout outcopy 0 out 0 1
 XP5 tailcopy ibn vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=156 ad=45.24 as=45.24 pd=312.58 ps=312.58
+XP1 d1copy inn tailcopy vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=37.5 ad=10.875 as=10.875 pd=75.58 ps=75.58
 * MZ carries no DC current, so its copy has drain and source on N1.
 XPZ n1copy vzcopy n1copy 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XP10 vzcopy ibn vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=97.5 ad=28.275 as=28.275 pd=195.58 ps=195.58
-XP6 outcopy ibn vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=390 ad=113.1 as=113.1 pd=780.58 ps=780.58
+XP6 outcopy ibo vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=150 ad=43.5 as=43.5 pd=300.58 ps=300.58
 
 .control
 set num_threads=1
 
-* Check the tail, the nulling MOS and the replica at 0.9 V
+* Check the tail, the pair, the nulling MOS and the replica at 0.9 V
 op
 let m5_margin_mv = 1000*(abs(@m.xp5.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xp5.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let pair_margin_mv = 1000*(abs(@m.xp1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xp1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let mz_overdrive_mv = 1000*(@m.xpz.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xpz.msky130_fd_pr__nfet_01v8_lvt[vth])
 let replica_margin_mv = 1000*(abs(@m.xp10.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xp10.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 echo "m5_margin_mv = $&m5_margin_mv"
+echo "pair_margin_mv = $&pair_margin_mv"
 echo "mz_overdrive_mv = $&mz_overdrive_mv"
 echo "replica_margin_mv = $&replica_margin_mv"
 

@@ -8,7 +8,7 @@ Rsupply supply vdd 1
 Ibias 0 ibias 10u
 Rbias ibias 0 10Meg
 Rfast fastsource fast 1k
-XBIAS vdd 0 ibias fast ibn fresma_bias
+XBIAS vdd 0 ibias fast ibn ibo fresma_bias
 Rref06 ref06source vref06 100
 Rref09 ref09source vref09 100
 Rinput inputsource vin 2k
@@ -22,7 +22,7 @@ Vp2 p2 0 {(1-reset)*vdd}
 Vp2b p2b 0 {reset*vdd}
 
 * Place the op-amp and the stage's own network
-XOPAMP vdd 0 vref06 x opout ibn p1 p1b fresma_opamp
+XOPAMP vdd 0 vref06 x opout ibn ibo p1 p1b fresma_opamp
 XNETWORK vdd 0 vin out vref09 x p1 p1b p1e p1eb p2 p2b fresma_network
 
 * Add the next stage

@@ -1,5 +1,5 @@
 * Fresma bias bank
-.subckt fresma_bias VDD VSS IBIAS FAST IBN
+.subckt fresma_bias VDD VSS IBIAS FAST IBN IBO
 
 * Input diode
 XMI IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -11,20 +11,16 @@ XCG1 GF VSS sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 XCG2 GF VSS sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 
 * Slow-mode units, always on
-XMO0 IBN GF VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMO1 IBN GF VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMO2 IBN GF VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMN0 IBN GF VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMP0 IBO GF VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=9 ad=2.61 as=2.61 pd=19.58 ps=19.58
 
 * Fast-mode units
-XMO3 IBN NFAST VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMO4 IBN NFAST VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMO5 IBN NFAST VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMO6 IBN NFAST VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMO7 IBN NFAST VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMO8 IBN NFAST VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMO9 IBN NFAST VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMO10 IBN NFAST VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMO11 IBN NFAST VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMN1 IBN NFAST VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMN2 IBN NFAST VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMN3 IBN NFAST VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMP1 IBO NFAST VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=9 ad=2.61 as=2.61 pd=19.58 ps=19.58
+XMP2 IBO NFAST VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=9 ad=2.61 as=2.61 pd=19.58 ps=19.58
+XMP3 IBO NFAST VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=9 ad=2.61 as=2.61 pd=19.58 ps=19.58
 
 * Gate switch
 * Switch the mirror gates rather than the drains, so that IBN keeps its full compliance.

@@ -1,5 +1,5 @@
 * Fresma two-stage op-amp
-.subckt fresma_opamp VDD VSS INP INN OUT IBN P1 P1B
+.subckt fresma_opamp VDD VSS INP INN OUT IBN IBO P1 P1B
 
 * Bias diode
 * Run 120 uA through it in fast mode, so that IBN recovers within the settling window from the kick
@@ -8,14 +8,6 @@ XMBA IBN IBN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=26 ad=7.54 as=7.54 pd=52.
 XMBB IBN IBN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=26 ad=7.54 as=7.54 pd=52.58 ps=52.58
 XMBC IBN IBN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=26 ad=7.54 as=7.54 pd=52.58 ps=52.58
 XMBD IBN IBN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=26 ad=7.54 as=7.54 pd=52.58 ps=52.58
-XMBE IBN IBN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=26 ad=7.54 as=7.54 pd=52.58 ps=52.58
-XMBF IBN IBN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=26 ad=7.54 as=7.54 pd=52.58 ps=52.58
-XMBG IBN IBN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=26 ad=7.54 as=7.54 pd=52.58 ps=52.58
-XMBH IBN IBN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=26 ad=7.54 as=7.54 pd=52.58 ps=52.58
-XMBI IBN IBN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=26 ad=7.54 as=7.54 pd=52.58 ps=52.58
-XMBJ IBN IBN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=26 ad=7.54 as=7.54 pd=52.58 ps=52.58
-XMBK IBN IBN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=26 ad=7.54 as=7.54 pd=52.58 ps=52.58
-XMBL IBN IBN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=26 ad=7.54 as=7.54 pd=52.58 ps=52.58
 
 * Tail M5, 300 uA
 XM5A TAIL IBN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=156 ad=45.24 as=45.24 pd=312.58 ps=312.58
@@ -26,14 +18,14 @@ XM5E TAIL IBN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=156 ad=45.24 as=45.24 pd
 
 * Input pair, 150 um2 a side
 * Tie the pair's own n-well to TAIL, because a well on VDD puts M5 in triode at ss_cold.
-XM1A D1 INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt L=1 W=37.5 ad=10.875 as=10.875 pd=75.58 ps=75.58
-XM1B D1 INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt L=1 W=37.5 ad=10.875 as=10.875 pd=75.58 ps=75.58
-XM1C D1 INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt L=1 W=37.5 ad=10.875 as=10.875 pd=75.58 ps=75.58
-XM1D D1 INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt L=1 W=37.5 ad=10.875 as=10.875 pd=75.58 ps=75.58
-XM2A N1 INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt L=1 W=37.5 ad=10.875 as=10.875 pd=75.58 ps=75.58
-XM2B N1 INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt L=1 W=37.5 ad=10.875 as=10.875 pd=75.58 ps=75.58
-XM2C N1 INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt L=1 W=37.5 ad=10.875 as=10.875 pd=75.58 ps=75.58
-XM2D N1 INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt L=1 W=37.5 ad=10.875 as=10.875 pd=75.58 ps=75.58
+XM1A D1 INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=37.5 ad=10.875 as=10.875 pd=75.58 ps=75.58
+XM1B D1 INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=37.5 ad=10.875 as=10.875 pd=75.58 ps=75.58
+XM1C D1 INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=37.5 ad=10.875 as=10.875 pd=75.58 ps=75.58
+XM1D D1 INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=37.5 ad=10.875 as=10.875 pd=75.58 ps=75.58
+XM2A N1 INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=37.5 ad=10.875 as=10.875 pd=75.58 ps=75.58
+XM2B N1 INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=37.5 ad=10.875 as=10.875 pd=75.58 ps=75.58
+XM2C N1 INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=37.5 ad=10.875 as=10.875 pd=75.58 ps=75.58
+XM2D N1 INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=37.5 ad=10.875 as=10.875 pd=75.58 ps=75.58
 
 * Mirror load
 * lvt at L 3 um, for the largest overdrive the pair's Vsd allows at fs, 1.7 V, 70 C, because its noise is the op-amp's largest.
@@ -42,15 +34,18 @@ XM3B D1 D1 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=3 W=15 ad=4.35 as=4.35 pd=30.58
 XM4A N1 D1 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=3 W=15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XM4B N1 D1 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=3 W=15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
-* Output load M6, 540 uA
-XM6A OUT IBN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=390 ad=113.1 as=113.1 pd=780.58 ps=780.58
-XM6B OUT IBN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=390 ad=113.1 as=113.1 pd=780.58 ps=780.58
-XM6C OUT IBN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=390 ad=113.1 as=113.1 pd=780.58 ps=780.58
-XM6D OUT IBN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=390 ad=113.1 as=113.1 pd=780.58 ps=780.58
-XM6E OUT IBN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=390 ad=113.1 as=113.1 pd=780.58 ps=780.58
-XM6F OUT IBN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=390 ad=113.1 as=113.1 pd=780.58 ps=780.58
-XM6G OUT IBN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=390 ad=113.1 as=113.1 pd=780.58 ps=780.58
-XM6H OUT IBN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=390 ad=113.1 as=113.1 pd=780.58 ps=780.58
+* Output load M6, 540 uA, on its own line
+XM6A OUT IBO VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=150 ad=43.5 as=43.5 pd=300.58 ps=300.58
+XM6B OUT IBO VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=150 ad=43.5 as=43.5 pd=300.58 ps=300.58
+XM6C OUT IBO VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=150 ad=43.5 as=43.5 pd=300.58 ps=300.58
+XM6D OUT IBO VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=150 ad=43.5 as=43.5 pd=300.58 ps=300.58
+XM6E OUT IBO VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=150 ad=43.5 as=43.5 pd=300.58 ps=300.58
+XM6F OUT IBO VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=150 ad=43.5 as=43.5 pd=300.58 ps=300.58
+
+* Output bias diode, 36 uA
+XMOA IBO IBO VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=30 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMOB IBO IBO VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=30 ad=8.7 as=8.7 pd=60.58 ps=60.58
+
 
 * Common source M7
 XM7A OUT N1 VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=74.4 ad=21.576 as=21.576 pd=149.38 ps=149.38

@@ -6,13 +6,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 PORTS = {
-    "fresma_opamp": "VDD VSS INP INN OUT IBN P1 P1B",
-    "fresma_bias": "VDD VSS IBIAS FAST IBN",
+    "fresma_opamp": "VDD VSS INP INN OUT IBN IBO P1 P1B",
+    "fresma_bias": "VDD VSS IBIAS FAST IBN IBO",
     "fresma_clkgen": "VDD VSS CLK P1 P1B P1E P1EB P2 P2B PS PSB",
     "fresma_tg": "A B EN ENB VDD VSS",
     "fresma_capnet": "L X F VSS",
     "fresma_network": "VDD VSS VIN VOUT VREF09 X P1 P1B P1E P1EB P2 P2B",
-    "fresma_stage": "VDD VSS VIN VOUT VREF06 VREF09 IBN P1 P1B P1E P1EB P2 P2B",
+    "fresma_stage": "VDD VSS VIN VOUT VREF06 VREF09 IBN IBO P1 P1B P1E P1EB P2 P2B",
     "fresma_core": "VDD VSS CLK FAST IBIAS VIN VOUT VREF06 VREF09 PS PSB",
     "fresma_ctrl": "VDD VSS CLK RST_N SPEED FAST READY",
     "fresma": "VDD VSS CLK SPEED RST_N IBIAS VIN VOUT VREF06 VREF09 READY PS PSB",
