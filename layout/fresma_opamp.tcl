@@ -1,435 +1,335 @@
 # Fresma op-amp layout
 
-# Set device types
-set pfet sky130_fd_pr__pfet_01v8_lvt
-set mirror_type sky130_fd_pr__nfet_01v8_lvt
-set m7_type sky130_fd_pr__nfet_01v8
-set m9_type sky130_fd_pr__nfet_01v8
-set m11_type sky130_fd_pr__nfet_01v8_lvt
-set mz_type sky130_fd_pr__nfet_01v8_lvt
-set switch_n_type sky130_fd_pr__nfet_01v8_lvt
-
-# Set unit sizes from spice/fresma_opamp.spice
-# Each unit is one schematic instance of width w (um), drawn as nf fingers of w/nf.
-# The script adds fingers where w/nf exceeds finger_max, which keeps every diffusion within 15 um of a tap (LU.3).
-set finger_max 26.0
-set device(MB)  [dict create type $pfet units 12 w 26 l 1 nf 2]
-set device(M5)  [dict create type $pfet units 5 w 156 l 1 nf 8]
-set device(M6)  [dict create type $pfet units 8 w 390 l 2 nf 15 drain_metal 0.5]
-set device(M10) [dict create type $pfet units 1 w 97.5 l 1 nf 5]
-set device(M1)  [dict create type $pfet units 4 w 37.5 l 1 nf 2]
-set device(M2)  [dict create type $pfet units 4 w 37.5 l 1 nf 2]
-set device(M3)  [dict create type $mirror_type units 2 w 15 l 3 nf 2]
-set device(M4)  [dict create type $mirror_type units 2 w 15 l 3 nf 2]
-set device(M7)  [dict create type $m7_type units 4 w 74.4 l 1 nf 3]
-set device(M9)  [dict create type $m9_type units 1 w 18.6 l 1 nf 2]
-set device(M11) [dict create type $m11_type units 1 w 7.5 l 1 nf 1]
-set device(MZ)  [dict create type $mz_type units 1 w 15 l 0.5 nf 2]
-set device(MSN) [dict create type $switch_n_type units 1 w 4 l 0.15 nf 1]
-set device(MSP) [dict create type $pfet units 1 w 20 l 0.35 nf 2]
-
-# Split M6 over two rows
-# M6 has its gate contacts at the bottom, drain metal1 only in the top drain_metal um and its OUT track
-# above the diffusion, because metal beside or over its IBN gates couples every output step into IBN.
-set m6_rows 2
-
-# Set Miller capacitor units
-# Cc_a joins NC (top plate) to OUT, Cc_b joins NC to NB.
-set cca_units 2
-set cca_side 19.22
-set ccb_units 6
-set ccb_side 25.35
-
-# List source, drain and gate nets
-# Sources take the even stripes of a unit, counted from the left, and drains the odd ones.
-set nets(MB)  {VDD IBN IBN}
-set nets(M5)  {VDD TAIL IBN}
-set nets(M6)  {VDD OUT IBN}
-set nets(M10) {VDD VZ IBN}
-set nets(M1)  {TAIL D1 INN}
-set nets(M2)  {TAIL N1 INP}
-set nets(M3)  {VSS D1 D1}
-set nets(M4)  {VSS N1 D1}
-set nets(M7)  {VSS OUT N1}
-set nets(M9)  {VSS VR VR}
-set nets(M11) {VR VZ VZ}
-set nets(MZ)  {NC N1 VZ}
-set nets(MSN) {OUT NB P1}
-set nets(MSP) {OUT NB P1B}
-set nets(dummy) {TAIL TAIL TAIL}
-
-# Set spacing (um)
-set device_gap 0.6
-set type_gap 1.2
-set row_gap 2.0
-set ring_margin 1.3
-set band_gap 3.0
-set cc_gap 4.0
-set cc_stack_gap 2.0
-set cc_column_gap 2.0
-set switch_gap 2.0
-set track_first 0.7
-set track_pitch 1.0
-set riser_pitch 1.2
-
 set top fresma_opamp
+set netlist [file normalize spice/fresma_opamp.spice]
+
+# Device groups by instance name
+set patterns {
+    MB XMB[A-Z] M5 XM5[A-Z] M1 XM1[A-Z] M2 XM2[A-Z] M3 XM3[A-Z] M4 XM4[A-Z]
+    M6 XM6[A-Z] MO XMO[A-Z] M7 XM7[A-Z] M9 XM9 M10 XM10 M11 XM11 MZ XMZ
+    MSN XMSN MSP XMSP CA XCC[A-Z] CB XCR[A-Z]
+}
+
+# Finger height of each group's row (um)
+set finger {MB 26 M5 26 MO 26 M10 26 MSP 26 M6 25 M1 19 M2 19 M3 8 M4 8 M11 8 MZ 8 M7 19 M9 19 MSN 4}
+
+# Generator offsets (um)
+# well: n-well beyond the unit, contact: gate contact centre beyond the diffusion,
+# near and far: abutment edge beyond the diffusion on the gate side and on the other side.
+set offsets {
+    p {well 0.18 contact 0.32 near 0.5 far 0.31}
+    n {well 0 contact 0.275 near 0.44 far 0.13}
+}
+
+set margin 1.3
+set gap 0.6
+set type_gap 1.2
 set grid 0.005
 
-# Snap to the grid
-# Magic has its own snap command, which the device generators call, so keep this name.
+# Read the groups from the netlist
+proc read_netlist {path} {
+    global patterns group
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    foreach line [split $text \n] {
+        if {![regexp {^\s*(X\w+)\s+(.*)$} $line -> name rest]} {
+            continue
+        }
+        set nets {}
+        set values [dict create]
+        foreach word [regexp -all -inline {\S+} $rest] {
+            if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
+                dict set values [string tolower $key] $value
+            } else {
+                lappend nets $word
+            }
+        }
+        set found ""
+        foreach {key pattern} $patterns {
+            if {[regexp "^${pattern}\$" $name]} {
+                set found $key
+            }
+        }
+        if {$found eq ""} {
+            error "$name in the netlist belongs to no group of the floorplan"
+        }
+        set unit [dict create nets [lrange $nets 0 end-1] model [lindex $nets end] \
+                      w [dict get $values w] l [dict get $values l]]
+        if {[info exists group($found)] && [lindex $group($found) 0] ne $unit} {
+            error "$name differs from the rest of group $found"
+        }
+        lappend group($found) $unit
+    }
+    foreach {key pattern} $patterns {
+        if {![info exists group($key)]} {
+            error "group $key is missing from the netlist"
+        }
+    }
+}
+
+proc unit {key field} {
+    return [dict get [lindex $::group($key) 0] $field]
+}
+
+proc count {key} {
+    return [llength $::group($key)]
+}
+
+# Snap to the grid and set the box
 proc on_grid {value} {
     return [format %.3f [expr {round($value / $::grid) * $::grid}]]
 }
 
-# Set the box in microns
 proc box_um {x0 y0 x1 y1} {
     box values [on_grid $x0]um [on_grid $y0]um [on_grid $x1]um [on_grid $y1]um
 }
 
-# Paint one rectangle
 proc paint_rect {layer x0 y0 x1 y1} {
     box_um $x0 $y0 $x1 $y1
     paint $layer
 }
 
-# Draw a square via on a point
 proc via_at {kind x y size} {
     set half [expr {$size / 2.0}]
     box_um [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     sky130::${kind}_draw
 }
 
-# Read rects and subcell uses from a .mag file
-proc read_mag {path} {
-    set scale 0.01
-    set section ""
-    set current ""
-    set rects [dict create]
-    set uses [dict create]
-    set handle [open $path]
-    foreach line [split [read $handle] \n] {
-        if {[regexp {^magscale (\d+) (\d+)} $line -> num den]} {
-            set scale [expr {0.01 * $num / $den}]
-        } elseif {[regexp {^<< (\S+) >>} $line -> section]} {
-        } elseif {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x0 y0 x1 y1]} {
-            dict lappend rects $section [list $x0 $y0 $x1 $y1]
-        } elseif {[regexp {^use (\S+)\s+(\S+)} $line -> def current]} {
-            dict set uses $current def $def
-        } elseif {[regexp {^transform (.*)$} $line -> transform]} {
-            dict set uses $current transform $transform
-        } elseif {$current ne "" && [regexp {^box (.*)$} $line -> bbox]} {
-            dict set uses $current box $bbox
+# Choose a group's fingers
+# Gates shorter than 0.26 um get alternating contacts from the generator when nf > 1, so they keep one finger.
+proc fingers {key} {
+    set w [unit $key w]
+    set limit [dict get $::finger $key]
+    if {[unit $key l] < 0.26} {
+        if {$w > $limit} {
+            error "$key is wider than its row at one finger"
         }
+        return 1
     }
-    close $handle
-    return [dict create scale $scale rects $rects uses $uses]
+    return [expr {2 * int(ceil($w / (2.0 * $limit)))}]
 }
 
-# Map a child's rect into top-cell microns
-proc map_rect {rect transform child_scale top_scale} {
-    lassign $transform a b c d e f
-    lassign $rect x0 y0 x1 y1
-    set xs {}
-    set ys {}
-    foreach {x y} [list $x0 $y0 $x1 $y1] {
-        lappend xs [expr {($a * $x + $b * $y) * $child_scale + $c * $top_scale}]
-        lappend ys [expr {($d * $x + $e * $y) * $child_scale + $f * $top_scale}]
-    }
-    return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
-                [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
-}
-
-# Read back every placed instance in top-cell microns
-proc read_geometry {} {
-    global top geometry
-    writeall force
-    set top_mag [read_mag $top.mag]
-    set top_scale [dict get $top_mag scale]
-    array unset geometry
-    foreach {inst use} [dict get $top_mag uses] {
-        set cell [read_mag [dict get $use def].mag]
-        set scale [dict get $cell scale]
-        set transform [dict get $use transform]
-        set rects [dict get $cell rects]
-        set shapes [dict create]
-        dict set shapes abut [map_rect [dict get $use box] $transform $scale $top_scale]
-        foreach layer {ndiffc pdiffc viali polycont mimcapcontact via3} {
-            set mapped {}
-            if {[dict exists $rects $layer]} {
-                foreach rect [dict get $rects $layer] {
-                    lappend mapped [map_rect $rect $transform $scale $top_scale]
-                }
-            }
-            dict set shapes $layer [lsort -real -index 0 $mapped]
-        }
-        dict set shapes stripes [concat [dict get $shapes ndiffc] [dict get $shapes pdiffc]]
-
-        # Find the metal1 span of each stripe
-        set spans {}
-        foreach stripe [dict get $shapes stripes] {
-            lassign $stripe x0 y0 x1 y1
-            set xc [expr {($x0 + $x1) / 2.0}]
-            set span [list $y0 $y1]
-            foreach via [dict get $shapes viali] {
-                lassign $via vx0 vy0 vx1 vy1
-                if {$vx0 < $xc && $xc < $vx1 && $vy0 < $y1 && $y0 < $vy1} {
-                    set span [list $vy0 $vy1]
-                }
-            }
-            lappend spans $span
-        }
-        dict set shapes metal $spans
-        set geometry($inst) $shapes
-    }
-}
-
-# Get a unit's outline
-proc abut {inst} {
-    return [dict get $::geometry($inst) abut]
-}
-
-# Get a unit's centre
-proc centre_x {inst} {
-    lassign [abut $inst] x0 y0 x1 y1
-    return [expr {($x0 + $x1) / 2.0}]
-}
-
-# Get a unit's diffusion top
-proc diff_top {inst} {
-    set top -1e9
-    foreach stripe [dict get $::geometry($inst) stripes] {
-        set top [expr {max($top, [lindex $stripe 3])}]
-    }
-    return $top
-}
-
-# Order two devices as A B B A, or B A A B when flipped
-proc centroid_order {a b count flip} {
-    set order {}
-    for {set i 0} {$i < $count} {incr i} {
-        set first [expr {($i % 4 == 0 || $i % 4 == 3) != $flip}]
-        lappend order [expr {$first ? $a : $b}]
-    }
-    return $order
-}
-
-# Place a row of units left to right
-# Each item is {instance device gate_side}. Dummies take the size of M1.
-proc place_row {row x y items} {
-    global device row_items instance_of
+# Place a row of units
+# Items are {KEY INDEX SIDE}, {dummy KEY SIDE NET ?RING_X?} or {gap WIDTH}. The diffusion is aligned
+# on its bottom or top edge at y, and the gate contacts sit on each unit's SIDE.
+proc row {name x y align items {extra {}}} {
+    global offsets units row_units
     set previous ""
     foreach item $items {
-        lassign $item inst dev side
-        set size $device($dev)
-        set type [dict get $size type]
-        if {$previous ne "" && $previous ne $type} {
-            set x [expr {$x + $::type_gap - $::device_gap}]
-        }
-        set nf [dict get $size nf]
-        while {[dict get $size w] / double($nf) > $::finger_max} {
-            incr nf
-        }
-        set finger [on_grid [expr {[dict get $size w] / double($nf)}]]
-        set topc [expr {$side eq "top"}]
-
-        # Trim the drain metal from the top down
-        # The generator calls the odd stripes sources, so viasrc sets the drain metal here.
-        set trim {}
-        if {[dict exists $size drain_metal]} {
-            set trim [list viasrc -[format %.1f [expr {100.0 * [dict get $size drain_metal] / $finger}]]]
-        }
-
-        box_um $x $y $x $y
-        magic::gencell sky130::$type $inst w $finger l [dict get $size l] nf $nf m 1 \
-            guard 0 topc $topc botc [expr {!$topc}] {*}$trim
-        lassign [instance list abutment $inst] ax0 ay0 ax1 ay1
-        set x [expr {$ax1 * $::grid + $::device_gap}]
-        set previous $type
-        lappend row_items($row) $inst
-        set instance_of($inst) $item
-    }
-}
-
-# Align diffusion tops in a row
-proc align_row {row top_y} {
-    global row_items
-    foreach inst $row_items($row) {
-        set shift [on_grid [expr {$top_y - [diff_top $inst]}]]
-        select cell $inst
-        if {$shift > 0} {
-            move n ${shift}um
-        } elseif {$shift < 0} {
-            move s [on_grid [expr {-$shift}]]um
-        }
-    }
-    select clear
-}
-
-# Get the outline of a row
-proc row_extent {row} {
-    global row_items
-    set x0 1e9; set y0 1e9; set x1 -1e9; set y1 -1e9
-    foreach inst $row_items($row) {
-        lassign [abut $inst] ax0 ay0 ax1 ay1
-        set x0 [expr {min($x0, $ax0)}]; set y0 [expr {min($y0, $ay0)}]
-        set x1 [expr {max($x1, $ax1)}]; set y1 [expr {max($y1, $ay1)}]
-    }
-    return [list $x0 $y0 $x1 $y1]
-}
-
-# Get the outline of a band
-proc rows_extent {rows} {
-    set box {1e9 1e9 -1e9 -1e9}
-    foreach row $rows {
-        lassign [row_extent $row] x0 y0 x1 y1
-        lassign $box bx0 by0 bx1 by1
-        set box [list [expr {min($x0, $bx0)}] [expr {min($y0, $by0)}] \
-                     [expr {max($x1, $bx1)}] [expr {max($y1, $by1)}]]
-    }
-    return $box
-}
-
-# Get a unit's nets
-proc item_nets {inst} {
-    lassign $::instance_of($inst) name dev side
-    if {[string match DUMMY* $name]} {
-        return $::nets(dummy)
-    }
-    return $::nets($dev)
-}
-
-# Draw source and drain tracks
-# Nets share a track height only where their spans do not overlap. Nets in lift(row) run above the
-# diffusion instead, clear of the gates, and their stripes reach them on metal1.
-proc draw_tracks {row} {
-    global row_items segments reach lift
-    set stripes {}
-    set span [dict create]
-    set row_top -1e9
-    foreach inst $row_items($row) {
-        lassign [item_nets $inst] source drain gate
-        set index 0
-        foreach stripe [dict get $::geometry($inst) stripes] metal [dict get $::geometry($inst) metal] {
-            set net [expr {$index % 2 ? $drain : $source}]
-            lassign $stripe x0 y0 x1 y1
-            set xc [expr {($x0 + $x1) / 2.0}]
-            lappend stripes [list $net $xc {*}$metal]
-            dict lappend span $net $xc
-            set row_top [expr {max($row_top, $y1)}]
-            incr index
-        }
-    }
-    if {[info exists reach($row)]} {
-        foreach {net x} $reach($row) {
-            if {[dict exists $span $net]} {
-                dict lappend span $net $x
-            }
-        }
-    }
-
-    # Assign track heights
-    set intervals {}
-    dict for {net xs} $span {
-        lappend intervals [list $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
-    }
-    set lifted {}
-    if {[info exists lift($row)]} {
-        set lifted $lift($row)
-    }
-    set ends {}
-    set above 0
-    set track [dict create]
-    foreach interval [lsort -real -index 1 $intervals] {
-        lassign $interval net x0 x1
-        if {$net in $lifted} {
-            set y [expr {$row_top + $::track_first + $above * $::track_pitch}]
-            incr above
-        } else {
-            set k 0
-            while {$k < [llength $ends] && [lindex $ends $k] > $x0 - 1.0} {
-                incr k
-            }
-            if {$k == [llength $ends]} {
-                lappend ends $x1
-            } else {
-                lset ends $k $x1
-            }
-            set y [expr {$row_top - $::track_first - $k * $::track_pitch}]
-        }
-        dict set track $net $y
-        paint_rect metal2 [expr {$x0 - 0.3}] [expr {$y - 0.2}] [expr {$x1 + 0.3}] [expr {$y + 0.2}]
-        lappend segments [list $net [expr {$x0 - 0.3}] [expr {$x1 + 0.3}] $y]
-    }
-    set ::track_of($row) $track
-
-    # Drop a via1 on each stripe
-    foreach stripe $stripes {
-        lassign $stripe net xc y0 y1
-        set y [dict get $track $net]
-        if {$net in $lifted} {
-            paint_rect metal1 [expr {$xc - 0.115}] [expr {$y1 - 0.1}] [expr {$xc + 0.115}] $y
-        } elseif {$y < $y0 + 0.25 || $y > $y1 - 0.25} {
-            error "row $row: track for $net at $y um misses the metal of a stripe ($y0 to $y1 um)"
-        }
-        via_at via1 $xc $y 0.26
-    }
-}
-
-# Draw gate buses
-proc draw_gates {row} {
-    global row_items segments
-    set pads [dict create]
-    foreach inst $row_items($row) {
-        lassign [item_nets $inst] source drain gate
-        lassign $::instance_of($inst) name dev side
-        set contacts [dict get $::geometry($inst) polycont]
-        if {[string match DUMMY* $name]} {
-            tie_dummy $inst
+        set kind [lindex $item 0]
+        if {$kind eq "gap"} {
+            set x [expr {$x + [lindex $item 1]}]
             continue
         }
-        foreach contact $contacts {
-            lassign $contact x0 y0 x1 y1
-            dict lappend pads "$side $gate" [list [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]]
+        if {$kind eq "dummy"} {
+            lassign $item kind key side net ring_x
+            set inst DUMMY_[incr ::dummies]
+            set nf 1
+        } else {
+            lassign $item key index side
+            set inst ${key}_$index
+            set ring_x ""
+            set nf [fingers $key]
+            set net ""
         }
-    }
-    set buses {}
-    dict for {key points} $pads {
-        lassign $key side net
-        set xs {}; set ys {}
-        foreach point $points {
-            lassign $point x y
-            lappend xs $x; lappend ys $y
-            via_at via1 $x $y 0.26
+        set model [unit $key model]
+        if {$previous ne ""} {
+            set x [expr {$x + ($previous eq $model ? $::gap : $::type_gap)}]
         }
-        set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
-        set x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
-        set y0 [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
-        set y1 [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
-        foreach bus $buses {
-            lassign $bus other_side other_net bx0 bx1
-            if {$other_side eq $side && $x0 < $bx1 + 0.3 && $bx0 < $x1 + 0.3} {
-                error "row $row: gate buses $net and $other_net overlap"
+        set previous $model
+        set o [dict get $offsets [string index [lindex [split $model _] 4] 0]]
+        set w [expr {[unit $key w] / double([fingers $key])}]
+        set l [unit $key l]
+        set step [expr {$l + 0.29}]
+        set bottom [expr {$align eq "bottom" ? $y : $y - $w}]
+        set height [expr {$w + [dict get $o near] + [dict get $o far]}]
+        set width [expr {$nf * $step + 0.29 + 2 * [dict get $o well]}]
+        set topc [expr {$side eq "top"}]
+        if {$topc} {
+            set y0 [expr {$bottom - [dict get $o far]}]
+            set gate_y [expr {$bottom + $w + [dict get $o contact]}]
+        } else {
+            set y0 [expr {$bottom - [dict get $o near]}]
+            set gate_y [expr {$bottom - [dict get $o contact]}]
+        }
+
+        # Trim the drain metal of this group to the far end
+        # The generator calls the odd stripes sources, so viasrc sets the drain metal.
+        set trim {}
+        if {[dict exists $extra $key]} {
+            set sign [expr {$topc ? "+" : "-"}]
+            set trim [list viasrc $sign[format %.1f [expr {100.0 * [dict get $extra $key] / $w}]]]
+        }
+        box_um $x $y0 $x $y0
+        magic::gencell sky130::$model $inst w [on_grid $w] l $l nf $nf m 1 guard 0 \
+            topc $topc botc [expr {!$topc}] {*}$trim
+        lassign [instance list abutment $inst] ax0 ay0 ax1 ay1
+        if {abs(($ax1 - $ax0) * $::grid - $width) > 0.011 || abs(($ay1 - $ay0) * $::grid - $height) > 0.011} {
+            error "$inst is drawn [expr {($ax1 - $ax0) * $::grid}] x [expr {($ay1 - $ay0) * $::grid}] um, not $width x $height um"
+        }
+
+        # Record stripes and gate pads
+        lassign [unit $key nets] drain gate source
+        set stripes {}
+        set gates {}
+        for {set j 0} {$j <= $nf} {incr j} {
+            set sx [expr {$x + [dict get $o well] + 0.145 + $j * $step}]
+            if {$net ne ""} {
+                lappend stripes [list $sx $net]
+            } else {
+                lappend stripes [list $sx [expr {$j % 2 ? $drain : $source}]]
+            }
+            if {$j < $nf} {
+                lappend gates [expr {$sx + $step / 2.0}]
             }
         }
-        lappend buses [list $side $net $x0 $x1]
-        paint_rect metal2 $x0 $y0 $x1 $y1
-        lappend segments [list $net $x0 $x1 [expr {($y0 + $y1) / 2.0}]]
+        set units($inst) [dict create stripes $stripes gates $gates gate_y $gate_y \
+            gate [expr {$net ne "" ? $net : $gate}] diffusion [list $bottom [expr {$bottom + $w}]] \
+            dummy [expr {$net ne ""}] ring_x $ring_x left $x right [expr {$x + $width}]]
+        lappend row_units($name) $inst
+        set x [expr {$x + $width}]
+    }
+    set ::row_end($name) $x
+}
+
+# Order two groups as A B B A, or B A A B when flipped
+proc centroid {a b positions flip side_a side_b} {
+    global next
+    set items {}
+    for {set i 0} {$i < $positions} {incr i} {
+        set first [expr {($i % 4 == 0 || $i % 4 == 3) != $flip}]
+        set key [expr {$first ? $a : $b}]
+        lappend items [list $key [expr {[incr next($key)] - 1}] [expr {$first ? $side_a : $side_b}]]
+    }
+    return $items
+}
+
+proc all {key side} {
+    set items {}
+    for {set i 0} {$i < [count $key]} {incr i} {
+        lappend items [list $key $i $side]
+    }
+    return $items
+}
+
+# Let a riser or a ring tie reach a net's metal2 in some rows
+proc reach {net x rows} {
+    foreach row $rows {
+        lappend ::reach($row) [list $net $x]
     }
 }
 
-# Tie dummy gates to the source
-proc tie_dummy {inst} {
-    set stripe [lindex [dict get $::geometry($inst) stripes] 0]
-    set contacts [dict get $::geometry($inst) polycont]
-    lassign $stripe sx0 sy0 sx1 sy1
-    lassign [lindex $contacts 0] px0 py0 px1 py1
-    set last_x1 [lindex [lindex $contacts end] 2]
-    paint_rect metal1 [expr {$sx0 - 0.03}] [expr {$py0 - 0.03}] [expr {$last_x1 + 0.06}] [expr {$py1 + 0.03}]
-    if {$py0 > $sy1} {
-        paint_rect metal1 [expr {$sx0 - 0.03}] [expr {$sy1 - 0.2}] [expr {$sx1 + 0.03}] [expr {$py1 + 0.03}]
-    } else {
-        paint_rect metal1 [expr {$sx0 - 0.03}] [expr {$py0 - 0.03}] [expr {$sx1 + 0.03}] [expr {$sy0 + 0.2}]
+proc riser {net x rows {ys {}}} {
+    reach $net $x $rows
+    lappend ::risers [list $net $x $rows $ys]
+}
+
+# Draw one metal2 segment and record it
+proc segment {row net y xs} {
+    if {[info exists ::reach($row)]} {
+        foreach pair $::reach($row) {
+            lassign $pair other x
+            if {$other eq $net} {
+                lappend xs $x
+            }
+        }
     }
+    paint_rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$y - 0.15}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$y + 0.15}]
+    lappend ::segments [list $row $net $y [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]]
+}
+
+# Wire a row
+# Tracks are {NET OFFSET}, measured from the aligned edge into the diffusion. A track beyond the
+# diffusion's far end is reached by stretching the stripe metal.
+proc wire {name y align tracks {ring_lines {}}} {
+    global units row_units
+    set sign [expr {$align eq "bottom" ? 1 : -1}]
+    set stripe_x [dict create]
+    set pads [dict create]
+    foreach inst $row_units($name) {
+        set unit $units($inst)
+        foreach stripe [dict get $unit stripes] {
+            dict lappend stripe_x [lindex $stripe 1] [lindex $stripe 0]
+        }
+        if {![dict get $unit dummy]} {
+            foreach x [dict get $unit gates] {
+                dict lappend pads [list [dict get $unit gate] [dict get $unit gate_y]] $x
+            }
+        }
+    }
+
+    # Draw the tracks
+    set track [dict create]
+    foreach {net offset} $tracks {
+        if {![dict exists $stripe_x $net]} {
+            error "row $name has no stripe on $net"
+        }
+        set ty [expr {$y + $sign * $offset}]
+        segment $name $net $ty [dict get $stripe_x $net]
+        dict set track $net $ty
+    }
+
+    # Drop vias from the stripes, and tie the dummies
+    foreach inst $row_units($name) {
+        set unit $units($inst)
+        lassign [dict get $unit diffusion] d0 d1
+        set gate_y [dict get $unit gate_y]
+        foreach stripe [dict get $unit stripes] {
+            lassign $stripe x net
+            if {![dict exists $track $net]} {
+                continue
+            }
+            set ty [dict get $track $net]
+            if {$ty < $d0 + 0.25 || $ty > $d1 - 0.25} {
+                if {($ty < $d0) == ($gate_y < $d0)} {
+                    error "row $name: the $net track at $ty um crosses the gates of $inst"
+                }
+                paint_rect metal1 [expr {$x - 0.115}] [expr {min($ty - 0.13, $d1 - 0.3)}] \
+                    [expr {$x + 0.115}] [expr {max($ty + 0.13, $d0 + 0.3)}]
+            }
+            via_at via1 $x $ty 0.26
+        }
+        if {[dict get $unit dummy]} {
+            set xs [lmap stripe [dict get $unit stripes] {lindex $stripe 0}]
+            set x0 [expr {[lindex $xs 0] - 0.115}]
+            set x1 [expr {[lindex $xs end] + 0.115}]
+            switch [dict get $unit ring_x] {
+                left {set x0 [expr {[lindex $ring_lines 0] - 0.115}]}
+                right {set x1 [expr {[lindex $ring_lines 1] + 0.115}]}
+            }
+            paint_rect metal1 $x0 [expr {min($d0, $gate_y - 0.2)}] $x1 [expr {max($d1, $gate_y + 0.2)}]
+        }
+    }
+
+    # Draw the gate buses
+    dict for {key xs} $pads {
+        lassign $key net gy
+        foreach x $xs {
+            via_at via1 $x $gy 0.26
+        }
+        segment $name $net $gy $xs
+    }
+    set ::track_of($name) $track
+}
+
+# Draw a metal3 riser with a via2 on each metal2 segment of its net
+proc draw_riser {net x rows ys} {
+    foreach segment $::segments {
+        lassign $segment row other y
+        if {$other eq $net && $row in $rows} {
+            via_at via2 $x $y 0.28
+            lappend ys $y
+        }
+    }
+    if {[llength $ys] < 2} {
+        error "riser $net reaches fewer than two segments"
+    }
+    set y0 [expr {[tcl::mathfunc::min {*}$ys] - 0.25}]
+    set y1 [expr {[tcl::mathfunc::max {*}$ys] + 0.25}]
+    paint_rect metal3 [expr {$x - 0.2}] $y0 [expr {$x + 0.2}] $y1
+    set ::spot($net) [list metal3 $x [expr {$y1 - 0.35}]]
 }
 
 # Draw a tap ring
@@ -440,12 +340,13 @@ proc draw_ring {name kind x0 y0 x1 y1} {
     } else {
         sky130::subconn_guard_draw
     }
+
+    # Stop the mcon rows 0.45 um short of the corners, so that rings can meet in a T
     set half 0.085
-    foreach side [list \
-            [list $x0 [expr {$y0 + 0.3}] $x0 [expr {$y1 - 0.3}]] \
-            [list $x1 [expr {$y0 + 0.3}] $x1 [expr {$y1 - 0.3}]] \
-            [list [expr {$x0 + 0.3}] $y0 [expr {$x1 - 0.3}] $y0] \
-            [list [expr {$x0 + 0.3}] $y1 [expr {$x1 - 0.3}] $y1]] {
+    foreach side [list [list $x0 [expr {$y0 + 0.45}] $x0 [expr {$y1 - 0.45}]] \
+                      [list $x1 [expr {$y0 + 0.45}] $x1 [expr {$y1 - 0.45}]] \
+                      [list [expr {$x0 + 0.45}] $y0 [expr {$x1 - 0.45}] $y0] \
+                      [list [expr {$x0 + 0.45}] $y1 [expr {$x1 - 0.45}] $y1]] {
         lassign $side sx0 sy0 sx1 sy1
         box_um [expr {$sx0 - $half}] [expr {$sy0 - $half}] [expr {$sx1 + $half}] [expr {$sy1 + $half}]
         sky130::mcon_draw
@@ -458,445 +359,212 @@ proc draw_ring {name kind x0 y0 x1 y1} {
     set ::ring($name) [list $x0 $y0 $x1 $y1]
 }
 
-# Strap a ring to a net's tracks
-proc tie_ring {name net rows} {
-    set x [lindex $::ring($name) 0]
-    foreach row $rows {
-        via_at via1 $x [dict get $::track_of($row) $net] 0.26
+# Place MIM units, returning their lower-left corners
+proc place_caps {key columns x y pitch_x pitch_y} {
+    set corners {}
+    for {set i 0} {$i < [count $key]} {incr i} {
+        set cx [expr {$x + ($i % $columns) * $pitch_x}]
+        set cy [expr {$y + ($i / $columns) * $pitch_y}]
+        box_um $cx $cy $cx $cy
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 ${key}_$i w [unit $key w] l [unit $key l] nx 1 ny 1
+        lappend corners [list $cx $cy]
     }
+    return $corners
 }
 
-# Draw a metal3 riser
-# It takes a via2 on every metal2 piece of its own net that it crosses.
-proc draw_riser {net x {extra {}}} {
-    global segments risers
-    set ys $extra
-    foreach segment $segments {
-        lassign $segment seg_net x0 x1 y
-        if {$seg_net eq $net && $x > $x0 + 0.2 && $x < $x1 - 0.2} {
-            via_at via2 $x $y 0.28
-            lappend ys $y
-        }
-    }
-    if {[llength $ys] < 2} {
-        error "riser $net at $x um reaches fewer than two pieces"
-    }
-    set y0 [expr {[tcl::mathfunc::min {*}$ys] - 0.25}]
-    set y1 [expr {[tcl::mathfunc::max {*}$ys] + 0.25}]
-    foreach other $risers {
-        lassign $other other_net ox oy0 oy1
-        if {abs($ox - $x) < $::riser_pitch && $y0 < $oy1 && $oy0 < $y1} {
-            error "risers $net and $other_net are too close at $x um"
-        }
-    }
-    paint_rect metal3 [expr {$x - 0.2}] $y0 [expr {$x + 0.2}] $y1
-    lappend risers [list $net $x $y0 $y1]
-}
-
-# Label a port
-proc label_port {net layer x0 y0 x1 y1 index} {
-    box_um $x0 $y0 $x1 $y1
+proc label_at {net layer x y {index 0}} {
+    box_um [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     label $net FreeSans 0.2um 0 0 0 c $layer
-    findlabel $net
-    port make $index
-}
-
-# Move one instance by an offset in microns
-proc move_inst {inst dx dy} {
-    select cell $inst
-    set dx [on_grid $dx]
-    set dy [on_grid $dy]
-    if {$dx > 0} { move e ${dx}um } elseif {$dx < 0} { move w [on_grid [expr {-$dx}]]um }
-    if {$dy > 0} { move n ${dy}um } elseif {$dy < 0} { move s [on_grid [expr {-$dy}]]um }
-    select clear
-}
-
-# Move a row by an offset in microns
-proc move_row {row dx dy} {
-    foreach inst $::row_items($row) {
-        move_inst $inst $dx $dy
+    if {$index > 0} {
+        findlabel $net
+        port make $index
     }
 }
 
-# Place a column of MIM units from the bottom
-proc place_caps {prefix count side x y} {
-    set names {}
-    for {set i 0} {$i < $count} {incr i} {
-        box_um $x $y $x $y
-        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 ${prefix}_$i w $side l $side nx 1 ny 1
-        lassign [instance list abutment ${prefix}_$i] ax0 ay0 ax1 ay1
-        set y [expr {$ay1 * $::grid + $::cc_stack_gap}]
-        lappend names ${prefix}_$i
-    }
-    return $names
-}
-
-# Join the bottom-plate strips of a column on metal4
-proc join_strips {names} {
-    global geometry
-    for {set i 1} {$i < [llength $names]} {incr i} {
-        lassign [lindex [dict get $geometry([lindex $names [expr {$i - 1}]]) via3] 0] lx0 ly0 lx1 ly1
-        lassign [lindex [dict get $geometry([lindex $names $i]) via3] 0] ux0 uy0 ux1 uy1
-        paint_rect metal4 [expr {$lx0 - 0.08}] [expr {$ly1 - 1}] [expr {$lx1 + 0.08}] [expr {$uy0 + 1}]
-    }
-}
-
-# Get a shape of one instance
-proc shape {inst layer} {
-    return [lindex [dict get $::geometry($inst) $layer] 0]
-}
-
-# Build the cell
 proc build {} {
-    global top device m6_rows cca_units cca_side ccb_units ccb_side row_items ring reach lift segments risers geometry
-
+    global margin finger ring row_end units
+    read_netlist $::netlist
     file mkdir build/mag
     cd build/mag
-    file delete -force $top.mag $top.gds
-    load $top
-    set segments {}
-    set risers {}
-
-    # List the units
-    foreach dev [array names device] {
-        for {set i 0} {$i < [dict get $device($dev) units]} {incr i} {
-            lappend units($dev) ${dev}_$i
-        }
-    }
-    if {[llength $units(M1)] != [llength $units(M2)] || [llength $units(M1)] % 2} {
-        error "the input pair needs an equal, even number of units a side"
-    }
-    if {[llength $units(M3)] != [llength $units(M4)]} {
-        error "the mirror needs as many M3 units as M4 units"
+    file delete -force $::top.mag $::top.gds
+    cellname rename (UNNAMED) $::top
+    if {[count M1] != [count M2] || [count M1] % 2 || [count M3] != [count M4]} {
+        error "the pair and the mirror need matched unit counts, even in the pair"
     }
 
-    # Order the input pair and the mirror
-    set pair_count [llength $units(M1)]
-    set next(M1) 0; set next(M2) 0
-    foreach {row flip} {pa 0 pb 1} {
-        set items [list [list DUMMY_${row}_l M1 top]]
-        foreach dev [centroid_order M1 M2 $pair_count $flip] {
-            set side [expr {$dev eq "M1" ? "top" : "bottom"}]
-            lappend items [list [lindex $units($dev) $next($dev)] $dev $side]
-            incr next($dev)
-        }
-        lappend items [list DUMMY_${row}_r M1 top]
-        set row_plan($row) $items
+    # Place the pair in two rows with VDD dummies
+    puts "layout: placing the pair"
+    set bottom 2.0
+    set well_x 1.2
+    set pair_x [expr {$well_x + 2.6}]
+    set pa_y [expr {$bottom + 1.2 + $margin + 0.5}]
+    set pb_y [expr {$pa_y + [dict get $finger M1] + 3.0}]
+    foreach {name y flip} [list pa $pa_y 0 pb $pb_y 1] {
+        row $name $pair_x $y bottom [concat [list {dummy M1 top VDD left}] \
+            [centroid M1 M2 [count M1] $flip top bottom] [list {dummy M1 top VDD right}]]
     }
-    set items {}
-    set next(M3) 0; set next(M4) 0
-    foreach dev [centroid_order M3 M4 [expr {2 * [llength $units(M3)]}] 0] {
-        lappend items [list [lindex $units($dev) $next($dev)] $dev top]
-        incr next($dev)
-    }
-    foreach dev {M7 M9 M11 MZ} {
-        foreach inst $units($dev) {
-            lappend items [list $inst $dev top]
-        }
-    }
-    set row_plan(n) $items
-    set items {}
-    foreach dev {M5 MB M10} {
-        foreach inst $units($dev) {
-            lappend items [list $inst $dev top]
-        }
-    }
-    set row_plan(b1) $items
-    set load_rows {}
-    set load_bands {}
-    set per_row [expr {int(ceil([llength $units(M6)] / double($m6_rows)))}]
-    for {set r 0} {$r < $m6_rows} {incr r} {
-        set items {}
-        foreach inst [lrange $units(M6) [expr {$r * $per_row}] [expr {($r + 1) * $per_row - 1}]] {
-            lappend items [list $inst M6 bottom]
-        }
-        set row_plan(b[expr {$r + 2}]) $items
-        set lift(b[expr {$r + 2}]) OUT
-        lappend load_rows b[expr {$r + 2}]
-        lappend load_bands load$r b[expr {$r + 2}]
-    }
-    set row_plan(sp) [list [list [lindex $units(MSP) 0] MSP top]]
-    set row_plan(sn) [list [list [lindex $units(MSN) 0] MSN top]]
+    set pair_x1 [expr {max($row_end(pa), $row_end(pb))}]
+    set well [list $well_x [expr {$bottom + 1.2}] [expr {$pair_x1 + 3.6}] \
+                  [expr {$pb_y + [dict get $finger M1] + 0.5 + $margin}]]
 
-    # Place rows 100 um apart, then read back their heights
-    puts "layout: placing units"
-    set rows [concat {n pa pb b1} $load_rows {sp sn}]
-    set y 0
-    foreach row $rows {
-        place_row $row $::ring_margin $y $row_plan($row)
-        set y [expr {$y + 100}]
-    }
-    read_geometry
-    foreach row $rows {
-        set peak -1e9
-        foreach inst $row_items($row) {
-            set peak [expr {max($peak, [diff_top $inst])}]
-        }
-        align_row $row $peak
-    }
-    read_geometry
+    # Place the n-band right of the pair's substrate ring
+    puts "layout: placing the n-band"
+    set band_x [expr {[lindex $well 2] + 1.2}]
+    set m7_y [expr {$bottom + $margin + 0.44}]
+    set band_mid [expr {$m7_y + [dict get $finger M7] + 0.13 + $margin}]
+    set mirror_y [expr {$band_mid + $margin + 0.13 + [dict get $finger M3]}]
+    row m7 [expr {$band_x + $margin}] $m7_y bottom [concat [all M7 bottom] [all MSN bottom] [all M9 bottom]]
+    row mirror [expr {$band_x + $margin}] $mirror_y top [concat [list {dummy M3 top VSS}] \
+        [centroid M3 M4 [expr {2 * [count M3]}] 0 top top] [list {dummy M3 top VSS}] \
+        [all M11 top] [all MZ top]]
+    set band_x1 [expr {max($row_end(m7), $row_end(mirror))}]
+    set band [list $band_x $bottom [expr {$band_x1 + 3.6}] [expr {$mirror_y + 0.44 + $margin}]]
 
-    # Stack the core rows from the bottom
-    # Every M6 row gets its own ring, because the 26 um fingers of two rows in one ring break LU.3.
-    puts "layout: stacking rows"
-    set bands [concat [list n {n} pair {pa pb} bank {b1}] $load_bands]
-    set y 0
-    foreach {band band_rows} $bands {
-        set y [expr {$y + $::ring_margin}]
-        foreach row $band_rows {
-            lassign [row_extent $row] x0 y0 x1 y1
-            move_row $row 0 [expr {$y - $y0}]
-            set y [expr {$y + $y1 - $y0 + $::row_gap}]
-        }
-        set y [expr {$y - $::row_gap + $::ring_margin + $::band_gap}]
-    }
-    read_geometry
+    # Place the bias bank and the switch's PMOS
+    puts "layout: placing the bank and M6"
+    set bank_y0 [expr {max([lindex $well 3] + 1.2, [lindex $band 3]) + 1.5}]
+    set bank_y [expr {$bank_y0 + $margin + 0.5}]
+    row bank 2.3 $bank_y bottom [concat [all MO bottom] {{gap 1.4}} [all MB bottom] [all M5 bottom] \
+        [all M10 bottom] [all MSP bottom]]
+    set mo_end [dict get $units(MO_[expr {[count MO] - 1}]) right]
+    set bank [list 0 $bank_y0 [expr {$row_end(bank) + $margin}] \
+                  [expr {$bank_y + [dict get $finger MB] + 0.31 + $margin}]]
 
-    # Size the core tap rings
-    set core_right -1e9
-    foreach {band band_rows} $bands {
-        lassign [rows_extent $band_rows] x0 y0 x1 y1
-        set box($band) [list [expr {$x0 - $::ring_margin}] [expr {$y0 - $::ring_margin}] \
-                            [expr {$x1 + $::ring_margin}] [expr {$y1 + $::ring_margin}]]
-        set core_right [expr {max($core_right, $x1 + $::ring_margin)}]
-    }
+    # Place M6 with its gates on top and OUT below
+    set m6_y [expr {[lindex $bank 3] + $margin + 1.2 + [dict get $finger M6]}]
+    row load 2.3 $m6_y top [all M6 top] {M6 0.5}
+    set load [list 0 [lindex $bank 3] [expr {$row_end(load) + $margin}] [expr {$m6_y + 0.5 + $margin}]]
 
-    # Place Cc_b in a column and Cc_a left of it, top plates facing each other
-    # Cc_a is mirrored so that its OUT strip faces the core and the NC plates meet in one gap.
+    # Fix the riser columns
+    # OUT runs down right of every ring, clear of M6's gates; NB runs between OUT and the bank.
+    set x_nb [expr {max([lindex $bank 2], [lindex $band 2]) + 1.2}]
+    set x_out [expr {max([lindex $load 2], $x_nb + 1.0) + 1.5}]
+    set x_caps [expr {$x_out + 1.5}]
+    riser IBO 1.0 {bank load}
+    riser TAIL [expr {$pair_x - 1.8}] {pa pb bank}
+    riser INN [expr {$pair_x - 0.8}] {pa pb}
+    riser INP [expr {$pair_x1 + 0.8}] {pa pb}
+    riser N1 [expr {$pair_x1 + 1.8}] {pa pb mirror m7}
+    riser D1 [expr {$pair_x1 + 2.8}] {pa pb mirror}
+    riser VR [expr {$band_x1 + 0.8}] {mirror m7}
+    riser VZ [expr {$band_x1 + 1.8}] {mirror bank}
+    riser IBN [expr {$mo_end + 1.0}] {bank}
+    reach VDD 0 {bank load}
+    reach VSS $band_x {m7 mirror}
+
+    # Place Cc_b as two columns under the top edge, and Cc_a in a row below it
     puts "layout: placing Cc"
-    set base [lindex $box(n) 1]
-    set ccb_height [expr {$ccb_units * ($ccb_side + 0.4) + ($ccb_units - 1) * $::cc_stack_gap}]
-    set cca_height [expr {$cca_units * ($cca_side + 0.4) + ($cca_units - 1) * $::cc_stack_gap}]
-    set cca_x [expr {$core_right + $::cc_gap}]
-    set cca [place_caps CA $cca_units $cca_side $cca_x [expr {$base + $ccb_height - $cca_height}]]
-    foreach inst $cca {
-        select cell $inst
-        sideways
-        select clear
-    }
-    read_geometry
-    set ccb_x [expr {[lindex [abut [lindex $cca 0]] 2] + $::cc_column_gap}]
-    set ccb [place_caps CB $ccb_units $ccb_side $ccb_x $base]
-    read_geometry
-    set block_top [lindex [abut [lindex $ccb end]] 3]
-    set block_right [lindex [abut [lindex $ccb 0]] 2]
-
-    # Stack the switch right of Cc_b's upper units, nfet below pfet
-    lassign [row_extent sp] px0 py0 px1 py1
-    lassign [row_extent sn] nx0 ny0 nx1 ny1
-    set switch_x [expr {$block_right + $::switch_gap + $::ring_margin}]
-    set sp_y [expr {$block_top - $::ring_margin - ($py1 - $py0)}]
-    set sn_y [expr {$sp_y - $::ring_margin - $::band_gap - $::ring_margin - ($ny1 - $ny0)}]
-    move_row sp [expr {$switch_x - $px0}] [expr {$sp_y - $py0}]
-    move_row sn [expr {$switch_x - $nx0}] [expr {$sn_y - $ny0}]
-    read_geometry
-    foreach row {sp sn} {
-        lassign [row_extent $row] x0 y0 x1 y1
-        set box($row) [list [expr {$x0 - $::ring_margin}] [expr {$y0 - $::ring_margin}] \
-                           [expr {$x1 + $::ring_margin}] [expr {$y1 + $::ring_margin}]]
-    }
-
-    # Choose riser positions
-    set mirror [lrange $row_items(n) 0 [expr {2 * [llength $units(M3)] - 1}]]
-    set pair_middle [lrange $row_items(pa) 1 end-1]
-    set riser_x(D1)   [centre_x [lindex $mirror 0]]
-    set riser_x(N1)   [centre_x [lindex $units(M7) 0]]
-    set riser_x(TAIL) [expr {[centre_x [lindex $pair_middle 0]] - 1.2}]
-    set riser_x(INN)  [expr {[centre_x [lindex $pair_middle [expr {$pair_count / 2 - 1}]]] + 0.6}]
-    set riser_x(INP)  [expr {[centre_x [lindex $pair_middle [expr {$pair_count / 2}]]] - 0.6}]
-    set riser_x(OUT)  [centre_x [lindex $units(M7) end]]
-    set riser_x(VR)   [centre_x [lindex $units(M9) 0]]
-    set riser_x(VZ)   [expr {([centre_x [lindex $units(M11) 0]] + [centre_x [lindex $units(MZ) 0]]) / 2.0}]
-    set riser_x(NC)   [centre_x [lindex $units(MZ) end]]
-    set riser_x(IBN)  [centre_x [lindex $units(MB) 0]]
-
-    # Nudge risers apart, in order of priority
-    set taken {}
-    foreach net {D1 N1 TAIL INN INP OUT VR VZ NC IBN} {
-        set wanted $riser_x($net)
-        set x $wanted
-        set step 0
-        while {[lsearch -exact [lmap other $taken {expr {abs($other - $x) < $::riser_pitch}}] 1] >= 0} {
-            incr step
-            set x [expr {$wanted + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * $::riser_pitch}]
-        }
-        set riser_x($net) $x
-        lappend taken $x
-    }
-
-    # Keep OUT and IBN apart
-    # IBN rises left of the first OUT stripe of M6, and OUT just right of the M6 rows, inside their rings.
-    # Neither riser then crosses the other net's metal2 or runs along an IBN gate, whose poly edges
-    # couple to a metal3 strip above them. Both bypass the nudge, which ignores height.
-    set first [lindex $units(M6) 0]
-    lassign [lindex [dict get $geometry($first) stripes] 1] dx0 dy0 dx1 dy1
-    lassign [lindex [dict get $geometry($first) polycont] 0] gx0 gy0 gx1 gy1
-    set riser_x(IBN) [expr {($dx0 + $dx1 + $gx0 + $gx1) / 4.0 - 0.3}]
-    lassign [rows_extent $load_rows] lx0 ly0 lx1 ly1
-    set riser_x(OUT) [expr {$lx1 + 0.6}]
-    if {[lindex $box(bank) 2] > $riser_x(OUT) - 1.0} {
-        error "the bank is as wide as the M6 rows, so the OUT riser would run over its gates"
-    }
-    set switch_nb_x [expr {[lindex $box(sp) 0] + 1.0}]
-    set switch_out_x [expr {[lindex $box(sp) 2] - 1.0}]
-
-    # List the tracks each riser and ring tie must reach
-    set reach(n)  [list VSS [lindex $box(n) 0] D1 $riser_x(D1) N1 $riser_x(N1) OUT $riser_x(OUT) \
-                       VR $riser_x(VR) VZ $riser_x(VZ) NC $riser_x(NC)]
-    foreach row {pa pb} {
-        set reach($row) [list TAIL [lindex $box(pair) 0] TAIL $riser_x(TAIL) \
-                             D1 $riser_x(D1) N1 $riser_x(N1)]
-    }
-    set reach(b1) [list VDD [lindex $box(bank) 0] TAIL $riser_x(TAIL) VZ $riser_x(VZ) IBN $riser_x(IBN)]
-    foreach {band row} $load_bands {
-        set reach($row) [list VDD [lindex $box($band) 0] OUT $riser_x(OUT)]
-    }
-    foreach row {sp sn} {
-        set reach($row) [list NB $switch_nb_x OUT $switch_out_x]
-    }
+    set cb_w [unit CB w]
+    set cb_pitch_x [expr {$cb_w + 3.06}]
+    set cb_pitch_y [expr {[unit CB l] + 1.6}]
+    set cb_y [expr {[lindex $load 3] + 1.2 - int(ceil([count CB] / 2.0)) * $cb_pitch_y}]
+    set cb [place_caps CB 2 $x_caps $cb_y $cb_pitch_x $cb_pitch_y]
+    set ca_w [unit CA w]
+    set ca_y [expr {$cb_y - 3.0 - [unit CA l] - 0.4}]
+    set ca [place_caps CA [count CA] $x_caps $ca_y [expr {$ca_w + 3.06}] 0]
+    set y_nb [expr {$cb_y - 1.5}]
+    set y_nc [expr {$ca_y - 1.5}]
+    set y_out [expr {$ca_y + 3.0}]
+    riser NC [expr {$band_x1 + 2.8}] {mirror} [list $y_nc]
+    riser NB $x_nb {m7 bank} [list $y_nb]
+    riser OUT $x_out {m7 bank load} [list $y_out]
 
     # Wire the rows
-    puts "layout: wiring rows"
-    foreach row $rows {
-        draw_tracks $row
-        draw_gates $row
+    puts "layout: wiring"
+    foreach name {pa pb} y [list $pa_y $pb_y] {
+        wire $name $y bottom {D1 8.5 TAIL 9.4 N1 10.3} [list $well_x [lindex $well 2]]
+    }
+    wire m7 $m7_y bottom {OUT 0.55 NB 1.45 VR 2.35 VSS 3.25}
+    wire mirror $mirror_y top {VZ 0.8 VR 1.7 D1 2.6 N1 3.5 VSS 4.4 NC 5.3}
+    wire bank $bank_y bottom {IBO 1.0 IBN 1.9 TAIL 2.8 VZ 3.7 VDD 4.6 NB 5.5 OUT 6.4}
+    wire load $m6_y top [list VDD 1.0 OUT [expr {[dict get $finger M6] + 0.8}]]
+    foreach riser $::risers {
+        draw_riser {*}$riser
     }
 
-    # Draw the tap rings
-    draw_ring n psub {*}$box(n)
-    draw_ring pair nwell {*}$box(pair)
-    draw_ring bank nwell {*}$box(bank)
-    foreach {band row} $load_bands {
-        draw_ring $band nwell {*}$box($band)
+    # Draw the rings and join the supplies
+    draw_ring pair nwell {*}$well
+    draw_ring guard psub {*}[list 0 $bottom [expr {[lindex $well 2] + 1.2}] [expr {[lindex $well 3] + 1.2}]]
+    draw_ring band psub {*}[lreplace $band 3 3 $band_mid]
+    draw_ring band psub {*}[lreplace $band 1 1 $band_mid]
+    draw_ring bank nwell {*}$bank
+    draw_ring load nwell {*}$load
+    foreach {name net} {bank VDD load VDD m7 VSS mirror VSS} {
+        via_at via1 [expr {$net eq "VDD" ? 0 : $band_x}] [dict get $::track_of($name) $net] 0.26
     }
-    draw_ring sp nwell {*}$box(sp)
-    draw_ring sn psub {*}$box(sn)
-    tie_ring n VSS {n}
-    tie_ring bank VDD {b1}
-    foreach {band row} $load_bands {
-        tie_ring $band VDD [list $row]
-    }
+    set x [expr {($pair_x + $pair_x1) / 2.0}]
+    via_at via1 $x [lindex $well 3] 0.26
+    via_at via1 $x $bank_y0 0.26
+    paint_rect metal2 [expr {$x - 0.15}] [lindex $well 3] [expr {$x + 0.15}] $bank_y0
 
-    # Join the VDD rings on the left
-    set x [lindex $ring(bank) 0]
-    set lower bank
-    foreach {band row} $load_bands {
-        paint_rect metal1 [expr {$x - 0.115}] [lindex $ring($lower) 3] [expr {$x + 0.115}] [lindex $ring($band) 1]
-        set lower $band
-    }
-
-    # Tie the pair well to the pair's common source
-    tie_ring pair TAIL {pa pb}
-
-    # Join the Cc_b strips, the Cc_a strips and every top plate
-    join_strips $ccb
-    join_strips $cca
-    set gap_x0 [expr {[lindex [shape [lindex $cca 0] mimcapcontact] 2] - 1.0}]
-    set gap_x1 [expr {[lindex [shape [lindex $ccb 0] mimcapcontact] 0] + 1.0}]
-    lassign [shape [lindex $ccb 0] mimcapcontact] px0 py0 px1 py1
-    set nc_y [expr {$py0 + 3}]
-    set plate_top [lindex [shape [lindex $ccb end] mimcapcontact] 3]
-    paint_rect metal4 $gap_x0 [expr {$nc_y - 0.5}] $gap_x1 [expr {$plate_top - 1}]
-
-    # Draw the core risers
-    foreach net {D1 N1 TAIL INN INP VR VZ IBN} {
-        draw_riser $net $riser_x($net)
-    }
-
-    # Bring NC under Cc_a to the plate gap on metal4
-    draw_riser NC $riser_x(NC) [list $nc_y]
-    via_at via3 $riser_x(NC) $nc_y 0.32
-    paint_rect metal4 [expr {$riser_x(NC) - 0.3}] [expr {$nc_y - 0.5}] [expr {$gap_x0 + 1}] [expr {$nc_y + 0.5}]
-
-    # Run OUT above the capacitors to the Cc_a strips and the switch
-    set out_y [expr {$block_top + 3}]
-    draw_riser OUT $riser_x(OUT) [list $out_y]
-    via_at via3 $riser_x(OUT) $out_y 0.32
-    draw_riser OUT $switch_out_x [list $out_y]
-    via_at via3 $switch_out_x $out_y 0.32
-    paint_rect metal4 [expr {$riser_x(OUT) - 0.3}] [expr {$out_y - 0.5}] [expr {$switch_out_x + 0.3}] [expr {$out_y + 0.5}]
-    lassign [shape [lindex $cca end] via3] sx0 sy0 sx1 sy1
-    paint_rect metal4 [expr {$sx0 - 0.08}] [expr {$sy1 - 1}] [expr {$sx1 + 0.08}] [expr {$out_y + 0.5}]
-
-    # Join NB from the switch to the Cc_b strips between the switch rows
-    draw_riser NB $switch_nb_x
-    set nb_y [expr {([lindex $box(sn) 3] + [lindex $box(sp) 1]) / 2.0}]
-    via_at via3 $switch_nb_x $nb_y 0.32
-    lassign [shape [lindex $ccb 0] via3] sx0 sy0 sx1 sy1
-    paint_rect metal4 [expr {$sx0 - 0.08}] [expr {$nb_y - 0.5}] [expr {$switch_nb_x + 0.3}] [expr {$nb_y + 0.5}]
-
-    # Feed VDD to the switch well from the nearest load ring on metal2
-    set vdd_y [lindex $ring(sp) 3]
-    set nearest ""
-    foreach {band row} $load_bands {
-        lassign $ring($band) lx0 ly0 lx1 ly1
-        set distance [expr {max(0, $ly0 - $vdd_y, $vdd_y - $ly1)}]
-        if {$nearest eq "" || $distance < $best} {
-            set nearest $band
-            set best $distance
+    # Join the Cc_b plates: bottom plates on metal3, top plates on metal4
+    set cb_l [unit CB l]
+    foreach corner $cb index [lsearch -all $cb *] {
+        lassign $corner x y
+        if {$index + 2 < [llength $cb]} {
+            paint_rect metal3 [expr {$x + $cb_w - 4}] [expr {$y + $cb_l}] [expr {$x + $cb_w}] [expr {$y + $cb_pitch_y + 0.5}]
+            paint_rect metal4 [expr {$x + 2}] [expr {$y + $cb_l - 0.5}] [expr {$x + 6}] [expr {$y + $cb_pitch_y + 0.9}]
+        }
+        if {$index % 2 == 0 && $index + 1 < [llength $cb]} {
+            set mid [expr {$y + $cb_l / 2.0}]
+            paint_rect metal3 [expr {$x + $cb_w + 1.4}] [expr {$mid - 2}] [expr {$x + $cb_pitch_x + 0.5}] [expr {$mid + 2}]
         }
     }
-    lassign $ring($nearest) lx0 ly0 lx1 ly1
-    set tap_y [expr {min(max($vdd_y, $ly0 + 1), $ly1 - 1)}]
-    via_at via1 $lx1 $tap_y 0.26
-    paint_rect metal2 [expr {$lx1 - 0.2}] [expr {min($vdd_y, $tap_y) - 0.2}] [expr {$lx1 + 0.2}] [expr {max($vdd_y, $tap_y) + 0.2}]
-    set vdd_x [expr {[lindex $ring(sp) 0] + 2}]
-    paint_rect metal2 [expr {$lx1 - 0.2}] [expr {$vdd_y - 0.2}] [expr {$vdd_x + 0.2}] [expr {$vdd_y + 0.2}]
-    via_at via1 $vdd_x $vdd_y 0.26
 
-    # Feed VSS to the switch ring along the bottom edge on metal1
-    lassign $ring(n) vx0 vy0 vx1 vy1
-    set sx [lindex $ring(sn) 2]
-    paint_rect metal1 $vx1 [expr {$vy0 - 0.115}] [expr {$sx + 0.115}] [expr {$vy0 + 0.115}]
-    paint_rect metal1 [expr {$sx - 0.115}] [expr {$vy0 - 0.115}] [expr {$sx + 0.115}] [lindex $ring(sn) 1]
-
-    # Label ports in the schematic's order
-    set index 1
-    foreach net {VDD VSS INP INN OUT IBN P1 P1B} {
-        if {$net eq "VDD"} {
-            lassign $ring(bank) x0 y0 x1 y1
-            label_port VDD metal1 [expr {$x0 - 0.1}] [expr {$y0 + 2}] [expr {$x0 + 0.1}] [expr {$y0 + 2.2}] $index
-        } elseif {$net eq "VSS"} {
-            lassign $ring(n) x0 y0 x1 y1
-            label_port VSS metal1 [expr {$x0 - 0.1}] [expr {$y0 + 2}] [expr {$x0 + 0.1}] [expr {$y0 + 2.2}] $index
-        } elseif {$net in {P1 P1B}} {
-            foreach segment $segments {
-                lassign $segment segment_net x0 x1 y
-                if {$segment_net eq $net} {
-                    set x [expr {($x0 + $x1) / 2.0}]
-                    label_port $net metal2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] $index
-                    break
-                }
-            }
-        } else {
-            foreach riser $risers {
-                lassign $riser riser_net x y0 y1
-                if {$riser_net eq $net} {
-                    label_port $net metal3 [expr {$x - 0.1}] [expr {$y1 - 0.45}] [expr {$x + 0.1}] [expr {$y1 - 0.25}] $index
-                    break
-                }
-            }
+    # Join the Cc_a plates and bring NC under them on metal4
+    set ca_l [unit CA l]
+    foreach corner $ca index [lsearch -all $ca *] {
+        lassign $corner x y
+        paint_rect metal4 [expr {$x + 2}] [expr {$y_nc - 0.5}] [expr {$x + 6}] [expr {$y + 0.9}]
+        if {$index + 1 < [llength $ca]} {
+            paint_rect metal3 [expr {$x + $ca_w + 1.4}] [expr {$y + $ca_l / 2.0 - 2}] [expr {$x + $ca_w + 3.56}] [expr {$y + $ca_l / 2.0 + 2}]
         }
-        incr index
+        if {$index < 2} {
+            lassign [lindex $cb $index] bx by
+            set lo [expr {max($x, $bx) + 1.5}]
+            if {min($x + $ca_w, $bx + $cb_w) - $lo < 5} {
+                error "Cc_a unit $index does not sit under a Cc_b column"
+            }
+            paint_rect metal4 $lo [expr {$y + $ca_l - 0.5}] [expr {$lo + 4}] [expr {$by + 0.9}]
+        }
     }
+    set x_nc [expr {$band_x1 + 2.8}]
+    via_at via3 $x_nc $y_nc 0.32
+    paint_rect metal4 [expr {$x_nc - 0.3}] [expr {$y_nc - 0.5}] [expr {[lindex $ca end 0] + 6}] [expr {$y_nc + 0.5}]
 
-    # Name the internal nets that testbenches probe
+    # Bring OUT to the Cc_a bottom plates and NB to the Cc_b bottom plates
+    paint_rect metal3 [expr {$x_out - 0.2}] [expr {$y_out - 0.3}] [expr {$x_caps + 1}] [expr {$y_out + 0.3}]
+    set x [expr {$x_caps + 8}]
+    paint_rect metal3 [expr {$x - 0.2}] [expr {$y_nb - 0.3}] [expr {$x + 0.2}] [expr {$cb_y + 0.5}]
+    via_at via2 $x $y_nb 0.28
+    via_at via2 $x_nb $y_nb 0.28
+    paint_rect metal2 [expr {$x_nb - 0.3}] [expr {$y_nb - 0.15}] [expr {$x + 0.3}] [expr {$y_nb + 0.15}]
+
+    # Label the ports in the schematic's order, then the nets that testbenches probe
+    set ::spot(VDD) [list metal1 0 [expr {$bank_y0 + 3}]]
+    set ::spot(VSS) [list metal1 [expr {$band_x + 3}] $bottom]
+    foreach segment $::segments {
+        lassign $segment row net y x
+        if {$net in {P1 P1B}} {
+            set ::spot($net) [list metal2 $x $y]
+        }
+    }
+    set handle [open $::netlist]
+    regexp -line {^\.subckt\s+\S+\s+(.*)$} [read $handle] -> ports
+    close $handle
+    set index 0
+    foreach net $ports {
+        label_at $net {*}$::spot($net) [incr index]
+    }
     foreach net {TAIL D1 N1 NC VZ VR NB} {
-        set riser [lsearch -inline -index 0 $risers $net]
-        if {$riser eq ""} {
-            error "no riser to label $net on"
-        }
-        lassign $riser riser_net x y0 y1
-        box_um [expr {$x - 0.1}] [expr {$y1 - 0.45}] [expr {$x + 0.1}] [expr {$y1 - 0.25}]
-        label $net FreeSans 0.2um 0 0 0 c metal3
+        label_at $net {*}$::spot($net)
     }
 
     # Write the cell
-    load $top
-    select top cell
     writeall force
-    gds write $top.gds
-    puts "layout: $top written to build/mag"
+    gds write $::top.gds
+    lassign [list [lindex $load 3] [expr {$x_caps + 2 * $cb_pitch_x}]] height width
+    puts [format "layout: %s written to build/mag, about %.0f x %.0f um" $::top $width $height]
 }
 
 if {[catch build message]} {
