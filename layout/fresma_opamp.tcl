@@ -492,6 +492,8 @@ proc build {} {
     foreach {name net} {bank VDD load VDD m7 VSS mirror VSS} {
         via_at via1 [expr {$net eq "VDD" ? 0 : $band_x}] [dict get $::track_of($name) $net] 0.26
     }
+
+    # Strap the pair's well to the bank's VDD ring
     set x [expr {($pair_x + $pair_x1) / 2.0}]
     via_at via1 $x [lindex $well 3] 0.26
     via_at via1 $x $bank_y0 0.26
