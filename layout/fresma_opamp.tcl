@@ -30,56 +30,34 @@ set grid 0.005
 proc read_netlist {path} {
     global patterns group
     set handle [open $path]
-    set text [read $handle]
+    set lines [split [read $handle] \n]
     close $handle
-    foreach line [split $text \n] {
-        if {![regexp {^\s*(X\w+)\s+(.*)$} $line -> name rest]} {
-            continue
-        }
-        set nets {}
-        set values [dict create]
-        foreach word [regexp -all -inline {\S+} $rest] {
-            if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
-                dict set values [string tolower $key] $value
-            } else {
-                lappend nets $word
-            }
-        }
-        set found ""
-        foreach {key pattern} $patterns {
-            if {[regexp "^${pattern}\$" $name]} {
-                set found $key
-            }
-        }
-        if {$found eq ""} {
+    regexp -line {^\.subckt\s+\S+\s+(.*)$} [join $lines \n] -> ::ports
+    foreach line $lines {
+        if {![regexp {^\s*(X\w+)\s+(.*)$} $line -> name rest]} continue
+        set nets [lsearch -all -inline -not [regexp -all -inline {\S+} $rest] *=*]
+        regexp -nocase {\mW=(\S+)} $rest -> w
+        regexp -nocase {\mL=(\S+)} $rest -> l
+        set found [lmap {key pattern} $patterns {expr {[regexp "^${pattern}\$" $name] ? $key : [continue]}}]
+        if {[llength $found] != 1} {
             error "$name in the netlist belongs to no group of the floorplan"
         }
-        set unit [dict create nets [lrange $nets 0 end-1] model [lindex $nets end] \
-                      w [dict get $values w] l [dict get $values l]]
+        set unit [dict create nets [lrange $nets 0 end-1] model [lindex $nets end] w $w l $l]
         if {[info exists group($found)] && [lindex $group($found) 0] ne $unit} {
             error "$name differs from the rest of group $found"
         }
         lappend group($found) $unit
     }
     foreach {key pattern} $patterns {
-        if {![info exists group($key)]} {
-            error "group $key is missing from the netlist"
-        }
+        if {![info exists group($key)]} {error "group $key is missing from the netlist"}
     }
 }
 
-proc unit {key field} {
-    return [dict get [lindex $::group($key) 0] $field]
-}
-
-proc count {key} {
-    return [llength $::group($key)]
-}
+proc unit {key field} {return [dict get [lindex $::group($key) 0] $field]}
+proc count {key} {return [llength $::group($key)]}
 
 # Snap to the grid and set the box
-proc on_grid {value} {
-    return [format %.3f [expr {round($value / $::grid) * $::grid}]]
-}
+proc on_grid {value} {return [format %.3f [expr {round($value / $::grid) * $::grid}]]}
 
 proc box_um {x0 y0 x1 y1} {
     box values [on_grid $x0]um [on_grid $y0]um [on_grid $x1]um [on_grid $y1]um
@@ -102,9 +80,7 @@ proc fingers {key} {
     set w [unit $key w]
     set limit [dict get $::finger $key]
     if {[unit $key l] < 0.26} {
-        if {$w > $limit} {
-            error "$key is wider than its row at one finger"
-        }
+        if {$w > $limit} {error "$key is wider than its row at one finger"}
         return 1
     }
     return [expr {2 * int(ceil($w / (2.0 * $limit)))}]
@@ -124,14 +100,10 @@ proc row {name x y align items {extra {}}} {
         }
         if {$kind eq "dummy"} {
             lassign $item kind key side net ring_x
-            set inst DUMMY_[incr ::dummies]
-            set nf 1
+            lassign [list DUMMY_[incr ::dummies] 1] inst nf
         } else {
             lassign $item key index side
-            set inst ${key}_$index
-            set ring_x ""
-            set nf [fingers $key]
-            set net ""
+            lassign [list ${key}_$index [fingers $key] "" ""] inst nf net ring_x
         }
         set model [unit $key model]
         if {$previous ne ""} {
@@ -146,20 +118,14 @@ proc row {name x y align items {extra {}}} {
         set height [expr {$w + [dict get $o near] + [dict get $o far]}]
         set width [expr {$nf * $step + 0.29 + 2 * [dict get $o well]}]
         set topc [expr {$side eq "top"}]
-        if {$topc} {
-            set y0 [expr {$bottom - [dict get $o far]}]
-            set gate_y [expr {$bottom + $w + [dict get $o contact]}]
-        } else {
-            set y0 [expr {$bottom - [dict get $o near]}]
-            set gate_y [expr {$bottom - [dict get $o contact]}]
-        }
+        set y0 [expr {$bottom - [dict get $o [expr {$topc ? "far" : "near"}]]}]
+        set gate_y [expr {$topc ? $bottom + $w + [dict get $o contact] : $bottom - [dict get $o contact]}]
 
         # Trim the drain metal of this group to the far end
         # The generator calls the odd stripes sources, so viasrc sets the drain metal.
         set trim {}
         if {[dict exists $extra $key]} {
-            set sign [expr {$topc ? "+" : "-"}]
-            set trim [list viasrc $sign[format %.1f [expr {100.0 * [dict get $extra $key] / $w}]]]
+            set trim [list viasrc [expr {$topc ? "+" : "-"}][format %.1f [expr {100.0 * [dict get $extra $key] / $w}]]]
         }
         box_um $x $y0 $x $y0
         magic::gencell sky130::$model $inst w [on_grid $w] l $l nf $nf m 1 guard 0 \
@@ -175,14 +141,8 @@ proc row {name x y align items {extra {}}} {
         set gates {}
         for {set j 0} {$j <= $nf} {incr j} {
             set sx [expr {$x + [dict get $o well] + 0.145 + $j * $step}]
-            if {$net ne ""} {
-                lappend stripes [list $sx $net]
-            } else {
-                lappend stripes [list $sx [expr {$j % 2 ? $drain : $source}]]
-            }
-            if {$j < $nf} {
-                lappend gates [expr {$sx + $step / 2.0}]
-            }
+            lappend stripes [list $sx [expr {$net ne "" ? $net : ($j % 2 ? $drain : $source)}]]
+            if {$j < $nf} {lappend gates [expr {$sx + $step / 2.0}]}
         }
         set units($inst) [dict create stripes $stripes gates $gates gate_y $gate_y \
             gate [expr {$net ne "" ? $net : $gate}] diffusion [list $bottom [expr {$bottom + $w}]] \
@@ -207,17 +167,13 @@ proc centroid {a b positions flip side_a side_b} {
 
 proc all {key side} {
     set items {}
-    for {set i 0} {$i < [count $key]} {incr i} {
-        lappend items [list $key $i $side]
-    }
+    for {set i 0} {$i < [count $key]} {incr i} {lappend items [list $key $i $side]}
     return $items
 }
 
 # Let a riser or a ring tie reach a net's metal2 in some rows
 proc reach {net x rows} {
-    foreach row $rows {
-        lappend ::reach($row) [list $net $x]
-    }
+    foreach row $rows {lappend ::reach($row) [list $net $x]}
 }
 
 proc riser {net x rows {ys {}}} {
@@ -229,15 +185,13 @@ proc riser {net x rows {ys {}}} {
 proc segment {row net y xs} {
     if {[info exists ::reach($row)]} {
         foreach pair $::reach($row) {
-            lassign $pair other x
-            if {$other eq $net} {
-                lappend xs $x
-            }
+            if {[lindex $pair 0] eq $net} {lappend xs [lindex $pair 1]}
         }
     }
-    paint_rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$y - 0.15}] \
-        [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$y + 0.15}]
-    lappend ::segments [list $row $net $y [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]]
+    set x0 [tcl::mathfunc::min {*}$xs]
+    set x1 [tcl::mathfunc::max {*}$xs]
+    paint_rect metal2 [expr {$x0 - 0.3}] [expr {$y - 0.15}] [expr {$x1 + 0.3}] [expr {$y + 0.15}]
+    lappend ::segments [list $row $net $y [expr {($x0 + $x1) / 2.0}]]
 }
 
 # Wire a row
@@ -250,22 +204,15 @@ proc wire {name y align tracks {ring_lines {}}} {
     set pads [dict create]
     foreach inst $row_units($name) {
         set unit $units($inst)
-        foreach stripe [dict get $unit stripes] {
-            dict lappend stripe_x [lindex $stripe 1] [lindex $stripe 0]
-        }
-        if {![dict get $unit dummy]} {
-            foreach x [dict get $unit gates] {
-                dict lappend pads [list [dict get $unit gate] [dict get $unit gate_y]] $x
-            }
-        }
+        foreach stripe [dict get $unit stripes] {dict lappend stripe_x [lindex $stripe 1] [lindex $stripe 0]}
+        if {[dict get $unit dummy]} continue
+        foreach x [dict get $unit gates] {dict lappend pads [list [dict get $unit gate] [dict get $unit gate_y]] $x}
     }
 
     # Draw the tracks
     set track [dict create]
     foreach {net offset} $tracks {
-        if {![dict exists $stripe_x $net]} {
-            error "row $name has no stripe on $net"
-        }
+        if {![dict exists $stripe_x $net]} {error "row $name has no stripe on $net"}
         set ty [expr {$y + $sign * $offset}]
         segment $name $net $ty [dict get $stripe_x $net]
         dict set track $net $ty
@@ -278,9 +225,7 @@ proc wire {name y align tracks {ring_lines {}}} {
         set gate_y [dict get $unit gate_y]
         foreach stripe [dict get $unit stripes] {
             lassign $stripe x net
-            if {![dict exists $track $net]} {
-                continue
-            }
+            if {![dict exists $track $net]} continue
             set ty [dict get $track $net]
             if {$ty < $d0 + 0.25 || $ty > $d1 - 0.25} {
                 if {($ty < $d0) == ($gate_y < $d0)} {
@@ -306,9 +251,7 @@ proc wire {name y align tracks {ring_lines {}}} {
     # Draw the gate buses
     dict for {key xs} $pads {
         lassign $key net gy
-        foreach x $xs {
-            via_at via1 $x $gy 0.26
-        }
+        foreach x $xs {via_at via1 $x $gy 0.26}
         segment $name $net $gy $xs
     }
     set ::track_of($name) $track
@@ -323,9 +266,7 @@ proc draw_riser {net x rows ys} {
             lappend ys $y
         }
     }
-    if {[llength $ys] < 2} {
-        error "riser $net reaches fewer than two segments"
-    }
+    if {[llength $ys] < 2} {error "riser $net reaches fewer than two segments"}
     set y0 [expr {[tcl::mathfunc::min {*}$ys] - 0.25}]
     set y1 [expr {[tcl::mathfunc::max {*}$ys] + 0.25}]
     paint_rect metal3 [expr {$x - 0.2}] $y0 [expr {$x + 0.2}] $y1
@@ -351,11 +292,9 @@ proc draw_ring {name kind x0 y0 x1 y1} {
         box_um [expr {$sx0 - $half}] [expr {$sy0 - $half}] [expr {$sx1 + $half}] [expr {$sy1 + $half}]
         sky130::mcon_draw
     }
-    set half 0.115
-    paint_rect metal1 [expr {$x0 - $half}] [expr {$y0 - $half}] [expr {$x0 + $half}] [expr {$y1 + $half}]
-    paint_rect metal1 [expr {$x1 - $half}] [expr {$y0 - $half}] [expr {$x1 + $half}] [expr {$y1 + $half}]
-    paint_rect metal1 [expr {$x0 - $half}] [expr {$y0 - $half}] [expr {$x1 + $half}] [expr {$y0 + $half}]
-    paint_rect metal1 [expr {$x0 - $half}] [expr {$y1 - $half}] [expr {$x1 + $half}] [expr {$y1 + $half}]
+    foreach {sx0 sy0 sx1 sy1} [list $x0 $y0 $x0 $y1 $x1 $y0 $x1 $y1 $x0 $y0 $x1 $y0 $x0 $y1 $x1 $y1] {
+        paint_rect metal1 [expr {$sx0 - 0.115}] [expr {$sy0 - 0.115}] [expr {$sx1 + 0.115}] [expr {$sy1 + 0.115}]
+    }
     set ::ring($name) [list $x0 $y0 $x1 $y1]
 }
 
@@ -478,9 +417,7 @@ proc build {} {
     wire mirror $mirror_y top {VZ 0.8 VR 1.7 D1 2.6 N1 3.5 VSS 4.4 NC 5.3}
     wire bank $bank_y bottom {IBO 1.0 IBN 1.9 TAIL 2.8 VZ 3.7 VDD 4.6 NB 5.5 OUT 6.4}
     wire load $m6_y top [list VDD 1.0 OUT [expr {[dict get $finger M6] + 0.8}]]
-    foreach riser $::risers {
-        draw_riser {*}$riser
-    }
+    foreach riser $::risers {draw_riser {*}$riser}
 
     # Draw the rings and join the supplies
     draw_ring pair nwell {*}$well
@@ -524,9 +461,7 @@ proc build {} {
         if {$index < 2} {
             lassign [lindex $cb $index] bx by
             set lo [expr {max($x, $bx) + 1.5}]
-            if {min($x + $ca_w, $bx + $cb_w) - $lo < 5} {
-                error "Cc_a unit $index does not sit under a Cc_b column"
-            }
+            if {min($x + $ca_w, $bx + $cb_w) - $lo < 5} {error "Cc_a unit $index does not sit under a Cc_b column"}
             paint_rect metal4 $lo [expr {$y + $ca_l - 0.5}] [expr {$lo + 4}] [expr {$by + 0.9}]
         }
     }
@@ -547,20 +482,11 @@ proc build {} {
     set ::spot(VSS) [list metal1 [expr {$band_x + 3}] $bottom]
     foreach segment $::segments {
         lassign $segment row net y x
-        if {$net in {P1 P1B}} {
-            set ::spot($net) [list metal2 $x $y]
-        }
+        if {$net in {P1 P1B}} {set ::spot($net) [list metal2 $x $y]}
     }
-    set handle [open $::netlist]
-    regexp -line {^\.subckt\s+\S+\s+(.*)$} [read $handle] -> ports
-    close $handle
     set index 0
-    foreach net $ports {
-        label_at $net {*}$::spot($net) [incr index]
-    }
-    foreach net {TAIL D1 N1 NC VZ VR NB} {
-        label_at $net {*}$::spot($net)
-    }
+    foreach net $::ports {label_at $net {*}$::spot($net) [incr index]}
+    foreach net {TAIL D1 N1 NC VZ VR NB} {label_at $net {*}$::spot($net)}
 
     # Write the cell
     writeall force
