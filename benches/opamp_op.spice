@@ -20,7 +20,7 @@ XP5 tailcopy ibn vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=156 ad=45.24 as=45.24
 XP1 d1copy inn tailcopy vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=37.5 ad=10.875 as=10.875 pd=75.58 ps=75.58
 * MZ carries no DC current, so its copy has drain and source on N1.
 XPZ n1copy vzcopy n1copy 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=15 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XP10 vzcopy ibn vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=97.5 ad=28.275 as=28.275 pd=195.58 ps=195.58
+XP10 vzcopy ibn vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=48.75 ad=14.1375 as=14.1375 pd=98.08 ps=98.08
 XP6 outcopy ibo vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=150 ad=43.5 as=43.5 pd=300.58 ps=300.58
 
 .control

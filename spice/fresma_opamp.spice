@@ -1,15 +1,13 @@
 * Fresma two-stage op-amp
 .subckt fresma_opamp VDD VSS INP INN OUT IBN IBO P1 P1B
 
-* Bias diode
-* Run 120 uA through it in fast mode, so that IBN recovers within the settling window from the kick
-* that the output step couples in through M6's gates.
+* Bias diode, 20 uA
+* IBN now drives only the tail and the replica, so 20 uA recovers it from the tail's kick within the settling window.
 XMBA IBN IBN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=26 ad=7.54 as=7.54 pd=52.58 ps=52.58
 XMBB IBN IBN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=26 ad=7.54 as=7.54 pd=52.58 ps=52.58
-XMBC IBN IBN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=26 ad=7.54 as=7.54 pd=52.58 ps=52.58
-XMBD IBN IBN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=26 ad=7.54 as=7.54 pd=52.58 ps=52.58
 
 * Tail M5, 300 uA
+* Long enough for output resistance, wide enough to stay saturated at ss_cold with the pair's well on VDD.
 XM5A TAIL IBN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=156 ad=45.24 as=45.24 pd=312.58 ps=312.58
 XM5B TAIL IBN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=156 ad=45.24 as=45.24 pd=312.58 ps=312.58
 XM5C TAIL IBN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=156 ad=45.24 as=45.24 pd=312.58 ps=312.58
@@ -17,7 +15,8 @@ XM5D TAIL IBN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=156 ad=45.24 as=45.24 pd
 XM5E TAIL IBN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=156 ad=45.24 as=45.24 pd=312.58 ps=312.58
 
 * Input pair, 150 um2 a side
-* Tie the pair's own n-well to TAIL, because a well on VDD puts M5 in triode at ss_cold.
+* Area for the offset sigma. The n-well sits on VDD, because the body effect lifts TAIL and keeps the pair
+* 100 mV out of triode at fs, 1.7 V, 70 C, where a well on TAIL left it 4 to 5 mV in triode.
 XM1A D1 INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=37.5 ad=10.875 as=10.875 pd=75.58 ps=75.58
 XM1B D1 INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=37.5 ad=10.875 as=10.875 pd=75.58 ps=75.58
 XM1C D1 INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=37.5 ad=10.875 as=10.875 pd=75.58 ps=75.58
@@ -34,18 +33,22 @@ XM3B D1 D1 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=3 W=15 ad=4.35 as=4.35 pd=30.58
 XM4A N1 D1 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=3 W=15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XM4B N1 D1 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=3 W=15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
-* Output load M6, 540 uA, on its own line
+* Output load M6, 540 uA
+* On its own line IBO, so that the output step no longer kicks the tail's bias. W sets the headroom at 1.3 V
+* output, which holds the gain at fs, 1.7 V, 70 C, and L 2 um its output resistance.
 XM6A OUT IBO VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=150 ad=43.5 as=43.5 pd=300.58 ps=300.58
 XM6B OUT IBO VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=150 ad=43.5 as=43.5 pd=300.58 ps=300.58
 XM6C OUT IBO VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=150 ad=43.5 as=43.5 pd=300.58 ps=300.58
 XM6D OUT IBO VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=150 ad=43.5 as=43.5 pd=300.58 ps=300.58
 XM6E OUT IBO VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=150 ad=43.5 as=43.5 pd=300.58 ps=300.58
 XM6F OUT IBO VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=150 ad=43.5 as=43.5 pd=300.58 ps=300.58
+XM6G OUT IBO VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=150 ad=43.5 as=43.5 pd=300.58 ps=300.58
+XM6H OUT IBO VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=150 ad=43.5 as=43.5 pd=300.58 ps=300.58
 
-* Output bias diode, 36 uA
-XMOA IBO IBO VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=30 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XMOB IBO IBO VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=30 ad=8.7 as=8.7 pd=60.58 ps=60.58
-
+* Output bias diode, 24 uA
+* Same L as M6, so that the 22.5 to 1 copy tracks over corners.
+XMOA IBO IBO VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=26.7 ad=7.743 as=7.743 pd=54.0 ps=54.0
+XMOB IBO IBO VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=26.7 ad=7.743 as=7.743 pd=54.0 ps=54.0
 
 * Common source M7
 XM7A OUT N1 VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=74.4 ad=21.576 as=21.576 pd=149.38 ps=149.38
@@ -53,14 +56,15 @@ XM7B OUT N1 VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=74.4 ad=21.576 as=21.576 pd=14
 XM7C OUT N1 VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=74.4 ad=21.576 as=21.576 pd=149.38 ps=149.38
 XM7D OUT N1 VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=74.4 ad=21.576 as=21.576 pd=149.38 ps=149.38
 
-* Zero replica at 37.5 uA
-* M9 copies M7 so that VR sits at the N1 level, and M11 then gives MZ its gate drive.
+* Zero replica, 18.75 uA
+* M9 runs at M7's current density, so that VR sits at the N1 level and M11 then gives MZ its gate drive.
 * M11 is wide to keep VZ low enough for M10 to stay saturated at fs, 1.7 V, 0 C.
-XM10 VZ IBN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=97.5 ad=28.275 as=28.275 pd=195.58 ps=195.58
-XM11 VZ VZ VR VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=7.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
-XM9 VR VR VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=18.6 ad=5.394 as=5.394 pd=37.78 ps=37.78
+XM10 VZ IBN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=48.75 ad=14.1375 as=14.1375 pd=98.08 ps=98.08
+XM11 VZ VZ VR VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=3.75 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+XM9 VR VR VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=9.3 ad=2.697 as=2.697 pd=19.18 ps=19.18
 
 * Nulling MOS
+* lvt, because a standard NMOS needs more gate than the replica can give at ss, 1.7 V, 0 C.
 XMZ N1 VZ NC VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * Miller cap Cc_a, 1.5 pF in both phases
