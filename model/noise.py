@@ -23,8 +23,18 @@ STOP_HZ = 10e9
 POINTS_PER_DECADE = 50
 BETA_HZ = 1e6
 
-# Noise that the auto-zero cancels at low frequency: op-amp, bias bank and their bench sources
-AMPLIFIER = re.compile(r"\.(xopamp|xbias)\.|\.(rref06|rsupply|rbias|rfast)$")
+# Device groups by instance name, the first match winning
+# The auto-zero cancels the op-amp group at low frequency, with the bias bank, VREF06's 100 Ohm and the supply.
+# The source and the next stage belong to the testbench, not to the stage.
+AMPLIFIER = "op-amp and bias"
+SWITCHES = "switches"
+SOURCE = "source resistor"
+NEXT_STAGE = "next stage"
+GROUPS = (
+    (AMPLIFIER, re.compile(r"\.(xopamp|xbias)\.|\.(rref06|rsupply|rbias|rfast)$")),
+    (SOURCE, re.compile(r"\.rinput$")),
+    (NEXT_STAGE, re.compile(r"\.xsnext\.|\.rhold$")),
+)
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 CELLS = ("fresma_opamp", "fresma_bias", "fresma_capnet", "fresma_tg")
@@ -169,8 +179,15 @@ def read_raw(path):
     return {name: table[:, column + 1] for column, name in enumerate(names)}
 
 
-def split_density(vectors, amplifier=AMPLIFIER):
-    """Output density of the amplifier's devices and of everything else, in V/sqrt(Hz)."""
+def device_group(name):
+    for group, pattern in GROUPS:
+        if pattern.search(name):
+            return group
+    return SWITCHES
+
+
+def split_density(vectors):
+    """Output density of each device group, in V/sqrt(Hz), with every device in exactly one group."""
     try:
         frequency, total = vectors["frequency"], vectors["onoise_spectrum"]
     except KeyError:
@@ -180,13 +197,14 @@ def split_density(vectors, amplifier=AMPLIFIER):
                if any(other.startswith(name) and other[len(name):len(name) + 1] in ("_", ".") for other in names)]
     if not devices:
         raise NoiseError("the noise output lists no device contributions")
-    own = sum((vectors[name] ** 2 for name in devices if amplifier.search(name)), np.zeros_like(total))
-    rest = sum((vectors[name] ** 2 for name in devices if not amplifier.search(name)), np.zeros_like(total))
-    if not np.any(own > 0):
+    power = {group: np.zeros_like(total) for group in (AMPLIFIER, SWITCHES, SOURCE, NEXT_STAGE)}
+    for name in devices:
+        power[device_group(name)] = power[device_group(name)] + vectors[name] ** 2
+    if not np.any(power[AMPLIFIER] > 0):
         raise NoiseError("no op-amp device contributes to the output noise")
-    if not np.allclose(own + rest, total ** 2, rtol=0.01, atol=0):
+    if not np.allclose(sum(power.values()), total ** 2, rtol=0.01, atol=0):
         raise NoiseError("the device contributions do not add up to the total output noise")
-    return frequency, np.sqrt(own), np.sqrt(rest)
+    return frequency, {group: np.sqrt(value) for group, value in power.items()}
 
 
 def log_errors(text):
@@ -255,6 +273,7 @@ def reset_deck(header, netlist, cs_share, cf_share):
 
 
 def amplify_deck(header, netlist):
+    """Amplify phase, read as the held sample on the next stage's capacitor."""
     body = "\n".join([
         "* Stage in amplify, cut at the op-amp output for the feedback factor",
         "XSTAGE supply fastsource ref06source ref09source inputsource opout out x stage_loop reset=0",
@@ -280,7 +299,7 @@ def amplify_deck(header, netlist):
         f"ac lin 1 {BETA_HZ:g} {BETA_HZ:g}",
         "let beta = real(v(x)/v(out))",
         'echo "beta: $&beta"',
-        f"noise v(out) Vcut dec {POINTS_PER_DECADE} {START_HZ:g} {STOP_HZ:g} 1",
+        f"noise v(xstage.next) Vcut dec {POINTS_PER_DECADE} {START_HZ:g} {STOP_HZ:g} 1",
         "setplot noise1",
         "write amplify_noise.raw",
     ])
@@ -310,8 +329,32 @@ def input_referred(parts):
     return float(np.sqrt(sum(value ** 2 for value in parts.values())))
 
 
-def estimate(header, netlist, folder, temp_c):
-    """Noise parts referred to the input, in V, with the capacitors that set them."""
+def referred_parts(reset, amplify, circuit):
+    """Stage and testbench parts at the input, in V, from the group densities of the two runs."""
+    # Refer the charge on X over C_X, and the held sample over the gain
+    frozen = circuit["C_X"] / circuit["Cs"]
+    held = circuit["Cf"] / circuit["Cs"]
+
+    def phase(run, group, scale, weighted):
+        frequency, densities = run
+        return scale * integrate_density(frequency, densities[group], HOLD_TIME if weighted else None)
+
+    stage = {
+        "op-amp and bias frozen on X": phase(reset, AMPLIFIER, frozen, True),
+        "switches, R_az and VREF09 frozen on X": phase(reset, SWITCHES, frozen, False),
+        "op-amp and bias in the held sample": phase(amplify, AMPLIFIER, held, True),
+        "switches in the held sample": phase(amplify, SWITCHES, held, False),
+    }
+    bench = {
+        "source resistor": float(np.hypot(phase(reset, SOURCE, frozen, False), phase(amplify, SOURCE, held, False))),
+        "next stage's switch": float(np.hypot(phase(reset, NEXT_STAGE, frozen, False),
+                                              phase(amplify, NEXT_STAGE, held, False))),
+    }
+    return stage, bench
+
+
+def estimate_parts(header, netlist, folder):
+    """Stage parts, testbench parts and the capacitors that refer them to the input."""
     lines = [line.split() for line in logical_lines(Path(netlist).read_text())]
     defined = {words[1].lower() for words in lines if words[0].lower() == ".subckt" and len(words) > 1}
     missing = [cell for cell in CELLS if cell not in defined]
@@ -326,7 +369,6 @@ def estimate(header, netlist, folder, temp_c):
     node = cf / beta if beta > 0 else float("nan")
     if not (cs + cf < node < 2 * (cs + cf)):
         raise NoiseError(f"feedback factor {beta:.4f} gives C_X of {node * 1e12:.3f} pF against Cs + Cf of {(cs + cf) * 1e12:.3f} pF")
-    gain = cs / cf
     reset_log = simulate("reset", reset_deck(header, netlist, cs / node, cf / node), folder)
 
     # Check the operating points
@@ -335,22 +377,18 @@ def estimate(header, netlist, folder, temp_c):
     if abs(reset_level - 0.6) > 0.05 or abs(amplify_level - OUTPUT_LEVEL) > 0.01:
         raise NoiseError(f"operating point off: X at {reset_level:.4f} V in reset, output at {amplify_level:.4f} V in amplify")
 
-    # Integrate the two phases
-    frequency, reset_amplifier, _ = split_density(read_raw(Path(folder) / "reset_noise.raw"))
-    frozen = integrate_density(frequency, reset_amplifier, HOLD_TIME)
-    frequency, amplify_amplifier, amplify_rest = split_density(read_raw(Path(folder) / "amplify_noise.raw"))
-    amplified = integrate_density(frequency, amplify_amplifier, HOLD_TIME)
-    passed = integrate_density(frequency, amplify_rest)
-
-    parts = {
-        "op-amp frozen on X": frozen * node / cs,
-        "switch kT/C frozen on X": frozen_charge_noise(node, cs, temp_c),
-        "kT/C sampled on Cs": ktc_noise(cs, temp_c),
-        "op-amp in amplify": amplified / gain,
-        "source and switches in amplify": passed / gain,
-    }
+    # Split and integrate the two runs
     circuit = {"Cs": cs, "Cf": cf, "C_X": node, "Cx": node - cs - cf, "beta": beta}
-    return parts, circuit
+    reset = split_density(read_raw(Path(folder) / "reset_noise.raw"))
+    amplify = split_density(read_raw(Path(folder) / "amplify_noise.raw"))
+    stage, bench = referred_parts(reset, amplify, circuit)
+    return stage, bench, circuit
+
+
+def estimate(header, netlist, folder, temp_c):
+    """Stage parts referred to the input, in V, with the capacitors that set them."""
+    stage, _, circuit = estimate_parts(header, netlist, folder)
+    return stage, circuit
 
 
 def main():
@@ -363,10 +401,10 @@ def main():
     except (KeyError, ValueError) as error:
         print(f"noise estimate needs the sign-off environment: {error}", file=sys.stderr)
         return 2
-    print(f"noise estimate at {corner}, {temp_c:g} C: .noise of the stage in reset and in amplify plus kT/C, "
-          "because ngspice has no periodic noise analysis", flush=True)
+    print(f"noise estimate at {corner}, {temp_c:g} C: .noise of the stage held in reset and in amplify, integrated to "
+          "the charge frozen on X and to the held sample, because ngspice has no periodic noise analysis", flush=True)
     try:
-        parts, circuit = estimate(header, netlist, folder, temp_c)
+        stage, bench, circuit = estimate_parts(header, netlist, folder)
     except NoiseError as error:
         print(f"noise estimate failed: {error}", file=sys.stderr)
         return 1
@@ -374,8 +412,16 @@ def main():
     # Report the capacitors and the parts
     print("capacitors (pF): " + ", ".join(f"{name} {circuit[name] * 1e12:.4f}" for name in ("Cs", "Cf", "Cx", "C_X"))
           + f"; feedback factor {circuit['beta']:.4f}")
-    print("parts (uVrms at the input): " + ", ".join(f"{name} {value * 1e6:.1f}" for name, value in parts.items()))
-    print(f"noise_uvrms = {input_referred(parts) * 1e6:.2f}")
+    print(f"kT C_X over Cs, a passive reset for comparison and not counted: "
+          f"{frozen_charge_noise(circuit['C_X'], circuit['Cs'], temp_c) * 1e6:.1f} uVrms")
+    print("stage parts, counted in noise_uvrms (uVrms at the input):")
+    for name, value in stage.items():
+        print(f"  {name:<40} {value * 1e6:7.1f}")
+    print("testbench parts, printed apart and not counted, because the row is the stage's own input-referred noise:")
+    for name, value in bench.items():
+        print(f"  {name:<40} {value * 1e6:7.1f}")
+    print(f"stage with the testbench parts: {input_referred({**stage, **bench}) * 1e6:.2f} uVrms")
+    print(f"noise_uvrms = {input_referred(stage) * 1e6:.2f}")
     return 0
 
 
