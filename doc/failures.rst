@@ -69,7 +69,34 @@ Settling at ss_hot and the phase-switched Miller capacitor
         - rejected, a slow tail from the bias line (see below)
 
 Op-amp gain at the fs crossings
-   The lvt PMOS threshold falls to about 0.23 V at fs, 1.7 V, 70 C, so the pair's Vsd (VREF06 plus its Vsg, less M7's Vgs) shrinks and its output conductance triples. The fast-mode gain stays near 63.6 dB there against 66 dB. The attempts in the table above and a longer M6 (L 2.5 to 3 um, about 1 dB) did not close it without losing settling. The op-amp resized for the noise row gives 63.05 dB there (``make crossings`` at commit 334a70c). Its lvt mirror at L 3 um takes the largest overdrive that the pair's Vsd allows, and at L 4 um the gain fell to 61.0 dB and the settling at that crossing to 103 ns. It stands in signoff/pending.
+   The lvt PMOS threshold falls to about 0.23 V at fs, 1.7 V, 70 C, so the pair's Vsd (VREF06 plus its Vsg, less M7's Vgs) shrinks and its output conductance triples. The fast-mode gain stays near 63.6 dB there against 66 dB. The attempts in the table above and a longer M6 (L 2.5 to 3 um, about 1 dB) did not close it without losing settling. The op-amp resized for the noise row gives 63.05 dB there (``make crossings`` at commit 334a70c). Its lvt mirror at L 3 um takes the largest overdrive that the pair's Vsd allows, and at L 4 um the gain fell to 61.0 dB and the settling at that crossing to 103 ns. It stood in signoff/pending until the fix below.
+
+   Closed by moving the pair's n-well from TAIL to VDD. The body effect raises the pair's threshold, so its Vsg lifts TAIL and the pair's Vsd grows by about as much as M5's falls. On the schematic at commit 41ea54d the pair's Vsd minus abs(Vdsat) was -3.8 mV at fs, 1.7 V, 70 C (bench opamp_op). With the well on VDD alone (a scratch copy, ``signoff sim`` of opamp_op and opamp_gain at the five corners and the fifteen crossings, schematic netlists) it was 120.6 mV at its worst crossing, M5 kept 133 mV at sf, 1.7 V, 0 C, and the gain was 69.0 dB or more at every crossing in both modes. M6's own bias line (the next entry) then set the gain at 1.3 V output, which is where the fs crossings now have their least.
+
+M6 on the tail's bias line
+   M6 (8 x 390/2 um for 540 uA) shared IBN with the bias diode, M5 and the replica, so it ran at their current density: 20.3 pF of gate on IBN and 134.7 fF from OUT to IBN on the extracted op-amp, and a 120 uA bias diode only to recover IBN from the output step. M6 moved to a line of its own, IBO, with its own diode and its own units in the bias bank, at about three times the current density. The attempts were ``signoff sim`` runs on the schematic netlists with the crossing corners (settle_fast, settle_slow, opamp_op and opamp_gain at the five corners and the fifteen crossings unless fewer are named), with the well on VDD throughout:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Figures
+        - Outcome
+      * - commit 41ea54d, M6 on IBN, for reference
+        - settle_fast 50.07 ns at tt, 63.35 ns at ss_hot, 62.51 ns at fs, 1.7 V, 70 C; 1.028 mA at tt
+        - the base
+      * - M6 6 x 150/2 um on IBO with a 36 uA diode, IBN diode 40 uA (commit 9e09d08)
+        - settle_fast 51.25 ns at tt, 64.14 ns at ss_hot, 56.83 ns at fs, 1.7 V, 70 C; 0.996 mA at tt; M6 keeps 147 mV of headroom at its worst crossing
+        - kept, over the 0.95 mA target
+      * - IBN diode 20 uA, replica 18.75 uA, IBO diode 24 uA
+        - 0.907 mA at tt; settle_fast 65.2 ns at ss_hot, worst of twenty; gain 66.83 dB at fs, 1.7 V, 70 C in fast mode, read at 1.3 V output where M6 nears its edge
+        - kept, gain too close
+      * - M6 at 7 units (1,050 um)
+        - gain 67.45 dB at fs, 1.7 V, 70 C; settle_fast 65.09 ns at ss_hot
+        - kept, then grown
+      * - M6 at 8 units (1,200 um), diode 2 x 26.7/2 um
+        - gain 67.85 dB at fs, 1.7 V, 70 C; settle_fast 65.0 ns at ss_hot; pm 86.9 deg and pm_reset 72.0 deg at their worst of seven corners
+        - landed (commit c4ab29f)
 
 Noise far above its budget
    The noise estimate of the first circuit was 341 to 427 uVrms over the five corners (``signoff sim`` of bench noise, schematic netlists), against 200 uVrms. The op-amp's noise frozen on X was about twice its budget, because X keeps the op-amp's noise out to a few hundred MHz, and the NMOS mirror, whose gm exceeded the pair's, was the largest source. Five attempts were made, the first three in trial runs of bench noise at tt and ff_hot:
@@ -133,6 +160,35 @@ Noise far above its budget
         -
         - rejected
 
+Noise estimate that counted some charge twice
+   The noise estimate added the switch noise frozen on X as the formula kT C_X / Cs and then a kT/C sampled on Cs. The stage never samples VIN on Cs. Cs sees VREF09 through S_ref in reset, and that noise is already in the charge that S_az freezes on X, so the second term repeated S_ref's noise. The formula also stood in for the switches' own share of the reset run, which is smaller than a passive kT/C because the op-amp holds X (44.8 against 60.3 uV at tt). The amplify run was read at OUT instead of at the held sample, and the testbench's 2 kOhm source (33.4 of the 45.6 uV of "source and switches" at tt) sat inside the stage's figure.
+
+   The estimate now takes the whole frozen charge from the reset run, split into the op-amp with its bias and the switches, reads the amplify run at the held sample, and prints the source and the next stage's switch as testbench parts outside noise_uvrms. Both columns below are ``signoff sim`` of bench noise on the schematic netlists of commit 9e09d08, in uVrms at the input. With the old script the row was missed at ff_hot.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Old script (commit 9e09d08)
+        - New script (commit 53392f5)
+      * - tt
+        - 178.65
+        - 144.64
+      * - ss_hot
+        - 187.76
+        - 139.26
+      * - ss_cold
+        - 170.87
+        - 116.87
+      * - ff_hot
+        - 203.16
+        - 174.57
+      * - ff_cold
+        - 178.32
+        - 152.47
+
+   The netlist says that R_az band-limits the op-amp's noise before S_az freezes it. A scratch copy of the network with R_az shorted by a 0 V source shows that it does. With R_az, the op-amp's noise frozen on X is 79.0 uV at tt and 97.0 uV at ff_hot, and noise_uvrms 144.64 and 174.57 uV. With R_az shorted they are 173.6 and 221.9 uV, and 212.77 and 265.63 uV. The pole of R_az and C_X (near 13 MHz) lies inside the reset loop and pulls its crossover from 113.8 to 21.1 MHz at tt (bench reset_pm on the same netlists), and the frozen noise's bandwidth follows that crossover.
+
 Pedestal at fs with the auto-zero resistor
    With the resistor in series with S_az, the output pedestal reached 22.2 mV at fs, 1.7 V, 70 C with high capacitors (``make crossings`` on the schematic netlists), against the 20 mV function rows. The lvt PMOS of S_az conducts strongly at fs, and its channel charge now lands mostly on X. A shorter resistor barely helped (20.8 mV at 1.7 kOhm), and an NMOS-only S_az flipped the sign (16.5 mV at ff_cold). An antiphase dummy switch, shorted on X, brought the trial to 13.7 mV at that crossing.
 
@@ -152,7 +208,9 @@ Slow-mode overshoot
    #. The op-amp resized for the noise row (the entry above) keeps the first stage against the second in the same ratio: 88.4 mV at tt and 161.8 mV at ff_cold on the schematic.
    #. On the resized op-amp, a larger slow-mode bias from fresma_bias (4 or 5 of its 12 units instead of 3): 82.8 mV at ff_cold with 0.349 mA, and 38.4 mV with 0.433 mA, against the 0.4 mA of the slow-mode current row (``signoff sim`` of settle_slow at ff_cold on the extracted op-amp, scratch copies of the bias bank at commit 0cf9083).
 
-   Closing it needs more second-stage current against the first stage without losing gain at the fs crossings, which means a longer and wider M6 or a cascoded output. An NMOS-input op-amp with the output resting at 0.9 V removed it (0.14 mV at ff_cold), but departed from the specification's amplifier (design review, case N10). Row overshoot_slow stands in signoff/pending. settle_slow still settles within 320 ns at every corner.
+   Closing it seemed to need more second-stage current against the first stage without losing gain at the fs crossings. An NMOS-input op-amp with the output resting at 0.9 V removed it (0.14 mV at ff_cold), but departed from the specification's amplifier (design review, case N10).
+
+   M6 on its own bias line (the entry above) removed it: 0.08 mV at tt, 0.092 mV at ff_cold and 0.183 mV at the worst of twenty corners (fs, 1.7 V, 70 C), against 88.1 mV at tt and 161.5 mV at ff_cold for commit 41ea54d in the same kind of run (``signoff sim`` of settle_slow on the schematic netlists). The change both took M6's gate off the tail's bias line and cut M6's gate area 2.6 times, and which of the two removed the overshoot was not isolated.
 
 Switch and clock generator
 --------------------------
