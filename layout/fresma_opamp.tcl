@@ -79,9 +79,10 @@ proc via_at {kind x y size} {
 proc fingers {key} {
     set w [unit $key w]
     set limit [dict get $::finger $key]
-    if {[unit $key l] < 0.26} {
-        if {$w > $limit} {error "$key is wider than its row at one finger"}
+    if {$w <= $limit} {
         return 1
+    } elseif {[unit $key l] < 0.26} {
+        error "$key is wider than its row at one finger"
     }
     return [expr {2 * int(ceil($w / (2.0 * $limit)))}]
 }
@@ -347,8 +348,9 @@ proc build {} {
                   [expr {$pb_y + [dict get $finger M1] + 0.5 + $margin}]]
 
     # Place the n-band right of the pair's substrate ring
+    # The two rings keep their own lines, because tap contacts collide where one ring meets another in a T.
     puts "layout: placing the n-band"
-    set band_x [expr {[lindex $well 2] + 1.2}]
+    set band_x [expr {[lindex $well 2] + 2.0}]
     set m7_y [expr {$bottom + $margin + 0.44}]
     set band_mid [expr {$m7_y + [dict get $finger M7] + 0.13 + $margin}]
     set mirror_y [expr {$band_mid + $margin + 0.13 + [dict get $finger M3]}]
@@ -369,14 +371,15 @@ proc build {} {
     set bank [list 0 $bank_y0 [expr {$row_end(bank) + $margin}] \
                   [expr {$bank_y + [dict get $finger MB] + 0.31 + $margin}]]
 
-    # Place M6 with its gates on top and OUT below
+    # Place M6 with its gates on top and OUT below, in a ring as wide as the bank's
     set m6_y [expr {[lindex $bank 3] + $margin + 1.2 + [dict get $finger M6]}]
     row load 2.3 $m6_y top [all M6 top] {M6 0.5}
-    set load [list 0 [lindex $bank 3] [expr {$row_end(load) + $margin}] [expr {$m6_y + 0.5 + $margin}]]
+    set load [list 0 [lindex $bank 3] [expr {max($row_end(load), $row_end(bank)) + $margin}] [expr {$m6_y + 0.5 + $margin}]]
+    lset bank 2 [lindex $load 2]
 
     # Fix the riser columns
     # OUT runs down right of every ring, clear of M6's gates; NB runs between OUT and the bank.
-    set x_nb [expr {max([lindex $bank 2], [lindex $band 2]) + 1.2}]
+    set x_nb [expr {max($row_end(bank) + $margin, [lindex $band 2]) + 1.2}]
     set x_out [expr {max([lindex $load 2], $x_nb + 1.0) + 1.5}]
     set x_caps [expr {$x_out + 1.5}]
     riser IBO 1.0 {bank load}
