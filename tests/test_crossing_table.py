@@ -179,7 +179,8 @@ def test_scaling_touches_every_wiring_capacitor_and_nothing_else():
     assert lines[5] == "cw3 IBN VDD 2.4e-15"
 
 
-@pytest.mark.parametrize("line", ["Cw9 IBN OUT", "Cw9 IBN OUT c=1e-15", "Cw9 IBN OUT -1e-15"])
+@pytest.mark.parametrize("line", ["Cw9 IBN OUT", "Cw9 IBN OUT c=1e-15", "Cw9 IBN OUT -1e-15",
+                                  "C33 nc nb sky130_fd_pr__cap_mim_m3_1 l=25.35 w=25.35"])
 def test_scaling_refuses_a_capacitor_it_cannot_read(line):
     print(f"scaling {line!r}", flush=True)
     with pytest.raises(SystemExit):
