@@ -161,8 +161,8 @@ def wiring_lines(runs, corners):
             if len(found) != 1:
                 raise SystemExit(f"{source}: {len(found)} figures of settle_fast at {corner}, not one")
             settle[scale] = found[0][1]
-        cells = [corner] + [f"{settle[scale]:.4g}" for scale in scales]
-        cells += [f"{settle[scale] - settle[1.0]:+.3g} ({100 * (settle[scale] / settle[1.0] - 1):+.1f}%)" for scale in scales if scale != 1.0]
+        cells = [corner] + [f"{settle[scale]:.2f}" for scale in scales]
+        cells += [f"{settle[scale] - settle[1.0]:+.2f} ({100 * (settle[scale] / settle[1.0] - 1):+.1f}%)" for scale in scales if scale != 1.0]
         lines.append(cells)
     return lines
 
@@ -235,7 +235,7 @@ def main():
         page += ["", "Wiring capacitance", "------------------", "",
                  f"In the same run, settle_fast was repeated at ss_hot and at {worst_corner} with every wiring capacitor of the extracted op-amp scaled (benches/wiring_scaled.toml). "
                  "The MIM capacitors keep their drawn size. Each change is measured from the run at a scale of 1.0, which simulates the same netlist as Magic's.", ""]
-        headings = ["Corner"] + [f"settle_ns at {scale:g} (ns)" for scale in scales] + [f"Change at {scale:g} (ns)" for scale in scales if scale != 1.0]
+        headings = ["Corner"] + [f"settle_ns at {scale:.1f} (ns)" for scale in scales] + [f"Change at {scale:.1f} (ns)" for scale in scales if scale != 1.0]
         page += list_table(headings, wiring)
     print("\n".join(page))
     print(f"{len(lines)} rows tabulated", file=sys.stderr)

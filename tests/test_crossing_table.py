@@ -127,8 +127,8 @@ def test_wiring_change_is_measured_from_the_unscaled_run():
     print("three scales at ss_hot and fs_1v7_hot", flush=True)
     runs = {0.8: wiring_run(60.0, 79.0), 1.0: wiring_run(62.0, 81.0), 1.2: wiring_run(65.1, 83.43)}
     lines = crossing_table.wiring_lines(runs, ("ss_hot", "fs_1v7_hot"))
-    assert lines == [["ss_hot", "60", "62", "65.1", "-2 (-3.2%)", "+3.1 (+5.0%)"],
-                     ["fs_1v7_hot", "79", "81", "83.43", "-2 (-2.5%)", "+2.43 (+3.0%)"]]
+    assert lines == [["ss_hot", "60.00", "62.00", "65.10", "-2.00 (-3.2%)", "+3.10 (+5.0%)"],
+                     ["fs_1v7_hot", "79.00", "81.00", "83.43", "-2.00 (-2.5%)", "+2.43 (+3.0%)"]]
 
 
 @pytest.mark.parametrize("case", ["no unscaled run", "a corner missing", "a figure missing"])
