@@ -5,7 +5,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv stage corners crossings sweeps plots datasheet_tables test signoff pending check clean
+.PHONY: all venv stage corners crossings crossings_worst sweeps plots datasheet_tables test signoff pending check clean
 
 all: stage
 
@@ -27,8 +27,29 @@ corners: layout venv
 
 # Simulate every block's testbench at the crossing corners, outside CI, and tabulate them
 crossings: layout venv
+	rm -rf build/sim/crossings
 	signoff sim benches/crossings.toml opamp_op opamp_gain loop_pm reset_pm clocks switch_ron settle_fast settle_slow noise --samples 0 --out build/sim/crossings -j $(JOBS) || echo "crossings: some rows miss, see the table"
-	$(PYTHON) benches/crossing_table.py build/sim/crossings/spec/values.csv --run "make crossings at commit $$(git rev-parse --short HEAD)" > doc/crossings.rst
+	$(MAKE) crossings_worst
+	$(PYTHON) benches/crossing_table.py build/sim/crossings/spec/values.csv --run "make crossings at commit $$(git rev-parse --short HEAD)" \
+		--mismatch build/sim/crossings_mismatch/spec/values.csv --samples $(MISMATCH_SAMPLES) \
+		$(foreach scale,$(WIRING_SCALES),--wiring $(scale) build/sim/wiring_$(scale)/spec/values.csv) > build/sim/crossings.rst
+	mv build/sim/crossings.rst doc/crossings.rst
+
+MISMATCH_SAMPLES := 10
+WIRING_SCALES := 0.8 1.0 1.2
+
+# Simulate settle_fast at its slowest crossing with mismatch, then at ss_hot and there with the wiring scaled
+crossings_worst: venv
+	$(PYTHON) benches/crossing_table.py build/sim/crossings/spec/values.csv --worst-crossing > build/sim/crossings/worst_crossing
+	rm -rf build/sim/crossings_mismatch
+	signoff sim benches/crossings.toml settle_fast --samples $(MISMATCH_SAMPLES) --corner $$(cat build/sim/crossings/worst_crossing) --out build/sim/crossings_mismatch -j $(JOBS) || echo "crossings_worst: some samples miss, see the table"
+	signoff extract signoff/fresma.toml fresma_opamp
+	@for scale in $(WIRING_SCALES); do \
+		echo "== wiring scaled by $$scale"; \
+		$(PYTHON) benches/scale_wiring.py build/extracted/fresma_opamp.spice build/wiring/fresma_opamp_c$$scale.spice $$scale || exit 1; \
+		rm -rf build/sim/wiring_$$scale; \
+		signoff sim benches/wiring_scaled.toml settle_fast -D scale=$$scale --corner ss_hot,$$(cat build/sim/crossings/worst_crossing) --samples 0 --out build/sim/wiring_$$scale -j $(JOBS) || echo "crossings_worst: settle_fast misses with the wiring scaled by $$scale, see the table"; \
+	done
 
 # Simulate the datasheet's curves at tt and ff_hot and draw them into doc/
 plots: layout venv
