@@ -147,7 +147,7 @@ proc row {name x y align items {extra {}}} {
         }
         set units($inst) [dict create stripes $stripes gates $gates gate_y $gate_y \
             gate [expr {$net ne "" ? $net : $gate}] diffusion [list $bottom [expr {$bottom + $w}]] \
-            dummy [expr {$net ne ""}] ring_x $ring_x left $x right [expr {$x + $width}]]
+            dummy [expr {$net ne ""}] ring_x $ring_x right [expr {$x + $width}]]
         lappend row_units($name) $inst
         set x [expr {$x + $width}]
     }
@@ -275,7 +275,7 @@ proc draw_riser {net x rows ys} {
 }
 
 # Draw a tap ring
-proc draw_ring {name kind x0 y0 x1 y1} {
+proc draw_ring {kind x0 y0 x1 y1} {
     box_um $x0 $y0 $x1 $y1
     if {$kind eq "nwell"} {
         sky130::nwell_draw
@@ -283,20 +283,15 @@ proc draw_ring {name kind x0 y0 x1 y1} {
         sky130::subconn_guard_draw
     }
 
-    # Stop the mcon rows 0.45 um short of the corners, so that rings can meet in a T
-    set half 0.085
-    foreach side [list [list $x0 [expr {$y0 + 0.45}] $x0 [expr {$y1 - 0.45}]] \
-                      [list $x1 [expr {$y0 + 0.45}] $x1 [expr {$y1 - 0.45}]] \
-                      [list [expr {$x0 + 0.45}] $y0 [expr {$x1 - 0.45}] $y0] \
-                      [list [expr {$x0 + 0.45}] $y1 [expr {$x1 - 0.45}] $y1]] {
-        lassign $side sx0 sy0 sx1 sy1
-        box_um [expr {$sx0 - $half}] [expr {$sy0 - $half}] [expr {$sx1 + $half}] [expr {$sy1 + $half}]
-        sky130::mcon_draw
-    }
+    # Cover each side with metal1, and stop its mcon row 0.45 um short of the corners
+    # Rings can then meet in a T without their contacts colliding.
     foreach {sx0 sy0 sx1 sy1} [list $x0 $y0 $x0 $y1 $x1 $y0 $x1 $y1 $x0 $y0 $x1 $y0 $x0 $y1 $x1 $y1] {
+        set dx [expr {$sx0 == $sx1 ? -0.085 : 0.365}]
+        set dy [expr {$sx0 == $sx1 ? 0.365 : -0.085}]
+        box_um [expr {$sx0 + $dx}] [expr {$sy0 + $dy}] [expr {$sx1 - $dx}] [expr {$sy1 - $dy}]
+        sky130::mcon_draw
         paint_rect metal1 [expr {$sx0 - 0.115}] [expr {$sy0 - 0.115}] [expr {$sx1 + 0.115}] [expr {$sy1 + 0.115}]
     }
-    set ::ring($name) [list $x0 $y0 $x1 $y1]
 }
 
 # Place MIM units, returning their lower-left corners
@@ -322,7 +317,7 @@ proc label_at {net layer x y {index 0}} {
 }
 
 proc build {} {
-    global margin finger ring row_end units
+    global margin finger row_end units
     read_netlist $::netlist
     file mkdir build/mag
     cd build/mag
@@ -423,12 +418,12 @@ proc build {} {
     foreach riser $::risers {draw_riser {*}$riser}
 
     # Draw the rings and join the supplies
-    draw_ring pair nwell {*}$well
-    draw_ring guard psub {*}[list 0 $bottom [expr {[lindex $well 2] + 1.2}] [expr {[lindex $well 3] + 1.2}]]
-    draw_ring band psub {*}[lreplace $band 3 3 $band_mid]
-    draw_ring band psub {*}[lreplace $band 1 1 $band_mid]
-    draw_ring bank nwell {*}$bank
-    draw_ring load nwell {*}$load
+    draw_ring nwell {*}$well
+    draw_ring psub 0 $bottom [expr {[lindex $well 2] + 1.2}] [expr {[lindex $well 3] + 1.2}]
+    draw_ring psub {*}[lreplace $band 3 3 $band_mid]
+    draw_ring psub {*}[lreplace $band 1 1 $band_mid]
+    draw_ring nwell {*}$bank
+    draw_ring nwell {*}$load
     foreach {name net} {bank VDD load VDD m7 VSS mirror VSS} {
         via_at via1 [expr {$net eq "VDD" ? 0 : $band_x}] [dict get $::track_of($name) $net] 0.26
     }
@@ -494,8 +489,8 @@ proc build {} {
     # Write the cell
     writeall force
     gds write $::top.gds
-    lassign [list [lindex $load 3] [expr {$x_caps + 2 * $cb_pitch_x}]] height width
-    puts [format "layout: %s written to build/mag, about %.0f x %.0f um" $::top $width $height]
+    set width [expr {$x_caps + 2 * $cb_pitch_x}]
+    puts [format "layout: %s written to build/mag, about %.0f x %.0f um" $::top $width [lindex $load 3]]
 }
 
 if {[catch build message]} {
