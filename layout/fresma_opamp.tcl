@@ -107,9 +107,7 @@ proc row {name x y align items {extra {}}} {
             lassign [list ${key}_$index [fingers $key] "" ""] inst nf net ring_x
         }
         set model [unit $key model]
-        if {$previous ne ""} {
-            set x [expr {$x + ($previous eq $model ? $::gap : $::type_gap)}]
-        }
+        set x [expr {$x + ($previous eq "" ? 0 : $previous eq $model ? $::gap : $::type_gap)}]
         set previous $model
         set o [dict get $offsets [string index [lindex [split $model _] 4] 0]]
         set w [expr {[unit $key w] / double([fingers $key])}]
@@ -156,25 +154,24 @@ proc row {name x y align items {extra {}}} {
 
 # Order two groups as A B B A, or B A A B when flipped
 proc centroid {a b positions flip side_a side_b} {
-    global next
     set items {}
     for {set i 0} {$i < $positions} {incr i} {
         set first [expr {($i % 4 == 0 || $i % 4 == 3) != $flip}]
         set key [expr {$first ? $a : $b}]
-        lappend items [list $key [expr {[incr next($key)] - 1}] [expr {$first ? $side_a : $side_b}]]
+        lappend items [list $key [expr {[incr ::next($key)] - 1}] [expr {$first ? $side_a : $side_b}]]
     }
     return $items
 }
 
+# Take a whole group in netlist order
 proc all {key side} {
-    set items {}
-    for {set i 0} {$i < [count $key]} {incr i} {lappend items [list $key $i $side]}
-    return $items
+    set index -1
+    return [lmap unit $::group($key) {list $key [incr index] $side}]
 }
 
 # Let a riser or a ring tie reach a net's metal2 in some rows
 proc reach {net x rows} {
-    foreach row $rows {lappend ::reach($row) [list $net $x]}
+    foreach row $rows {lappend ::reach($row,$net) $x}
 }
 
 proc riser {net x rows {ys {}}} {
@@ -184,11 +181,7 @@ proc riser {net x rows {ys {}}} {
 
 # Draw one metal2 segment and record it
 proc segment {row net y xs} {
-    if {[info exists ::reach($row)]} {
-        foreach pair $::reach($row) {
-            if {[lindex $pair 0] eq $net} {lappend xs [lindex $pair 1]}
-        }
-    }
+    if {[info exists ::reach($row,$net)]} {lappend xs {*}$::reach($row,$net)}
     set x0 [tcl::mathfunc::min {*}$xs]
     set x1 [tcl::mathfunc::max {*}$xs]
     paint_rect metal2 [expr {$x0 - 0.3}] [expr {$y - 0.15}] [expr {$x1 + 0.3}] [expr {$y + 0.15}]
