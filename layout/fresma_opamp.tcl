@@ -68,8 +68,8 @@ proc paint_rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-proc via_at {kind x y size} {
-    set half [expr {$size / 2.0}]
+proc via_at {kind x y} {
+    set half [expr {[dict get {via1 0.26 via2 0.28 via3 0.32} $kind] / 2.0}]
     box_um [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     sky130::${kind}_draw
 }
@@ -150,6 +150,7 @@ proc row {name x y align items {extra {}}} {
         set x [expr {$x + $width}]
     }
     set ::row_end($name) $x
+    set ::row_edge($name) [list $y $align]
 }
 
 # Order two groups as A B B A, or B A A B when flipped
@@ -191,34 +192,22 @@ proc segment {row net y xs} {
 # Wire a row
 # Tracks are {NET OFFSET}, measured from the aligned edge into the diffusion. A track beyond the
 # diffusion's far end is reached by stretching the stripe metal.
-proc wire {name y align tracks {ring_lines {}}} {
+proc wire {name tracks {ring_lines {}}} {
     global units row_units
+    lassign $::row_edge($name) y align
     set sign [expr {$align eq "bottom" ? 1 : -1}]
-    set stripe_x [dict create]
-    set pads [dict create]
-    foreach inst $row_units($name) {
-        set unit $units($inst)
-        foreach stripe [dict get $unit stripes] {dict lappend stripe_x [lindex $stripe 1] [lindex $stripe 0]}
-        if {[dict get $unit dummy]} continue
-        foreach x [dict get $unit gates] {dict lappend pads [list [dict get $unit gate] [dict get $unit gate_y]] $x}
-    }
+    foreach {net offset} $tracks {dict set track $net [expr {$y + $sign * $offset}]}
 
-    # Draw the tracks
-    set track [dict create]
-    foreach {net offset} $tracks {
-        if {![dict exists $stripe_x $net]} {error "row $name has no stripe on $net"}
-        set ty [expr {$y + $sign * $offset}]
-        segment $name $net $ty [dict get $stripe_x $net]
-        dict set track $net $ty
-    }
-
-    # Drop vias from the stripes, and tie the dummies
+    # Drop vias from the stripes, tie the dummies and collect the gate pads
+    set stripe_x {}
+    set pads {}
     foreach inst $row_units($name) {
         set unit $units($inst)
         lassign [dict get $unit diffusion] d0 d1
         set gate_y [dict get $unit gate_y]
         foreach stripe [dict get $unit stripes] {
             lassign $stripe x net
+            dict lappend stripe_x $net $x
             if {![dict exists $track $net]} continue
             set ty [dict get $track $net]
             if {$ty < $d0 + 0.25 || $ty > $d1 - 0.25} {
@@ -228,24 +217,29 @@ proc wire {name y align tracks {ring_lines {}}} {
                 paint_rect metal1 [expr {$x - 0.115}] [expr {min($ty - 0.13, $d1 - 0.3)}] \
                     [expr {$x + 0.115}] [expr {max($ty + 0.13, $d0 + 0.3)}]
             }
-            via_at via1 $x $ty 0.26
+            via_at via1 $x $ty
         }
-        if {[dict get $unit dummy]} {
-            set xs [lmap stripe [dict get $unit stripes] {lindex $stripe 0}]
-            set x0 [expr {[lindex $xs 0] - 0.115}]
-            set x1 [expr {[lindex $xs end] + 0.115}]
-            switch [dict get $unit ring_x] {
-                left {set x0 [expr {[lindex $ring_lines 0] - 0.115}]}
-                right {set x1 [expr {[lindex $ring_lines 1] + 0.115}]}
-            }
-            paint_rect metal1 $x0 [expr {min($d0, $gate_y - 0.2)}] $x1 [expr {max($d1, $gate_y + 0.2)}]
+        if {![dict get $unit dummy]} {
+            foreach x [dict get $unit gates] {dict lappend pads [list [dict get $unit gate] $gate_y] $x}
+            continue
         }
+        lassign [lmap stripe [dict get $unit stripes] {lindex $stripe 0}] x0 x1
+        switch [dict get $unit ring_x] {
+            left {set x0 [lindex $ring_lines 0]}
+            right {set x1 [lindex $ring_lines 1]}
+        }
+        paint_rect metal1 [expr {$x0 - 0.115}] [expr {min($d0, $gate_y - 0.2)}] \
+            [expr {$x1 + 0.115}] [expr {max($d1, $gate_y + 0.2)}]
     }
 
-    # Draw the gate buses
+    # Draw the tracks and the gate buses
+    dict for {net ty} $track {
+        if {![dict exists $stripe_x $net]} {error "row $name has no stripe on $net"}
+        segment $name $net $ty [dict get $stripe_x $net]
+    }
     dict for {key xs} $pads {
         lassign $key net gy
-        foreach x $xs {via_at via1 $x $gy 0.26}
+        foreach x $xs {via_at via1 $x $gy}
         segment $name $net $gy $xs
     }
     set ::track_of($name) $track
@@ -256,7 +250,7 @@ proc draw_riser {net x rows ys} {
     foreach segment $::segments {
         lassign $segment row other y
         if {$other eq $net && $row in $rows} {
-            via_at via2 $x $y 0.28
+            via_at via2 $x $y
             lappend ys $y
         }
     }
@@ -401,13 +395,11 @@ proc build {} {
 
     # Wire the rows
     puts "layout: wiring"
-    foreach name {pa pb} y [list $pa_y $pb_y] {
-        wire $name $y bottom {D1 8.5 TAIL 9.4 N1 10.3} [list $well_x [lindex $well 2]]
-    }
-    wire m7 $m7_y bottom {OUT 0.55 NB 1.45 VR 2.35 VSS 3.25}
-    wire mirror $mirror_y top {VZ 0.8 VR 1.7 D1 2.6 N1 3.5 VSS 4.4 NC 5.3}
-    wire bank $bank_y bottom {IBO 1.0 IBN 1.9 TAIL 2.8 VZ 3.7 VDD 4.6 NB 5.5 OUT 6.4}
-    wire load $m6_y top [list VDD 1.0 OUT [expr {[dict get $finger M6] + 0.8}]]
+    foreach name {pa pb} {wire $name {D1 8.5 TAIL 9.4 N1 10.3} [list $well_x [lindex $well 2]]}
+    wire m7 {OUT 0.55 NB 1.45 VR 2.35 VSS 3.25}
+    wire mirror {VZ 0.8 VR 1.7 D1 2.6 N1 3.5 VSS 4.4 NC 5.3}
+    wire bank {IBO 1.0 IBN 1.9 TAIL 2.8 VZ 3.7 VDD 4.6 NB 5.5 OUT 6.4}
+    wire load [list VDD 1.0 OUT [expr {[dict get $finger M6] + 0.8}]]
     foreach riser $::risers {draw_riser {*}$riser}
 
     # Draw the rings and join the supplies
@@ -418,13 +410,13 @@ proc build {} {
     draw_ring nwell {*}$bank
     draw_ring nwell {*}$load
     foreach {name net} {bank VDD load VDD m7 VSS mirror VSS} {
-        via_at via1 [expr {$net eq "VDD" ? 0 : $band_x}] [dict get $::track_of($name) $net] 0.26
+        via_at via1 [expr {$net eq "VDD" ? 0 : $band_x}] [dict get $::track_of($name) $net]
     }
 
     # Strap the pair's well to the bank's VDD ring
     set x [expr {($pair_x + $pair_x1) / 2.0}]
-    via_at via1 $x [lindex $well 3] 0.26
-    via_at via1 $x $bank_y0 0.26
+    via_at via1 $x [lindex $well 3]
+    via_at via1 $x $bank_y0
     paint_rect metal2 [expr {$x - 0.15}] [lindex $well 3] [expr {$x + 0.15}] $bank_y0
 
     # Join the Cc_b plates: bottom plates on metal3, top plates on metal4
@@ -457,15 +449,15 @@ proc build {} {
         }
     }
     set x_nc [expr {$band_x1 + 2.8}]
-    via_at via3 $x_nc $y_nc 0.32
+    via_at via3 $x_nc $y_nc
     paint_rect metal4 [expr {$x_nc - 0.3}] [expr {$y_nc - 0.5}] [expr {[lindex $ca end 0] + 6}] [expr {$y_nc + 0.5}]
 
     # Bring OUT to the Cc_a bottom plates and NB to the Cc_b bottom plates
     paint_rect metal3 [expr {$x_out - 0.2}] [expr {$y_out - 0.3}] [expr {$x_caps + 1}] [expr {$y_out + 0.3}]
     set x [expr {$x_caps + 8}]
     paint_rect metal3 [expr {$x - 0.2}] [expr {$y_nb - 0.3}] [expr {$x + 0.2}] [expr {$cb_y + 0.5}]
-    via_at via2 $x $y_nb 0.28
-    via_at via2 $x_nb $y_nb 0.28
+    via_at via2 $x $y_nb
+    via_at via2 $x_nb $y_nb
     paint_rect metal2 [expr {$x_nb - 0.3}] [expr {$y_nb - 0.15}] [expr {$x + 0.3}] [expr {$y_nb + 0.15}]
 
     # Label the ports in the schematic's order, then the nets that testbenches probe
