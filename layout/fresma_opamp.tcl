@@ -281,15 +281,30 @@ proc draw_ring {kind x0 y0 x1 y1} {
     }
 }
 
-# Place MIM units, returning their lower-left corners
-proc place_caps {key columns x y pitch_x pitch_y} {
+# Place MIM units in rows, returning their lower-left corners
+# Neighbours in a row share bottom plates on metal3, and neighbours in a column also share top plates on metal4.
+proc place_caps {key columns x y} {
+    set w [unit $key w]
+    set l [unit $key l]
+    set pitch_x [expr {$w + 3.06}]
+    set pitch_y [expr {$l + 1.6}]
     set corners {}
     for {set i 0} {$i < [count $key]} {incr i} {
         set cx [expr {$x + ($i % $columns) * $pitch_x}]
         set cy [expr {$y + ($i / $columns) * $pitch_y}]
         box_um $cx $cy $cx $cy
-        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 ${key}_$i w [unit $key w] l [unit $key l] nx 1 ny 1
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 ${key}_$i w $w l $l nx 1 ny 1
         lappend corners [list $cx $cy]
+
+        # Join the plates
+        if {$i % $columns + 1 < $columns && $i + 1 < [count $key]} {
+            set mid [expr {$cy + $l / 2.0}]
+            paint_rect metal3 [expr {$cx + $w + 1.4}] [expr {$mid - 2}] [expr {$cx + $w + 3.56}] [expr {$mid + 2}]
+        }
+        if {$i + $columns < [count $key]} {
+            paint_rect metal3 [expr {$cx + $w - 4}] [expr {$cy + $l}] [expr {$cx + $w}] [expr {$cy + $pitch_y + 0.5}]
+            paint_rect metal4 [expr {$cx + 2}] [expr {$cy + $l - 0.5}] [expr {$cx + 6}] [expr {$cy + $pitch_y + 0.9}]
+        }
     }
     return $corners
 }
@@ -378,18 +393,15 @@ proc build {} {
 
     # Place Cc_b as two columns under the top edge, and Cc_a in a row below it
     puts "layout: placing Cc"
-    set cb_w [unit CB w]
-    set cb_pitch_x [expr {$cb_w + 3.06}]
-    set cb_pitch_y [expr {[unit CB l] + 1.6}]
-    set cb_y [expr {[lindex $load 3] + 1.2 - int(ceil([count CB] / 2.0)) * $cb_pitch_y}]
-    set cb [place_caps CB 2 $x_caps $cb_y $cb_pitch_x $cb_pitch_y]
-    set ca_w [unit CA w]
+    set cb_y [expr {[lindex $load 3] + 1.2 - int(ceil([count CB] / 2.0)) * ([unit CB l] + 1.6)}]
+    set cb [place_caps CB 2 $x_caps $cb_y]
     set ca_y [expr {$cb_y - 3.0 - [unit CA l] - 0.4}]
-    set ca [place_caps CA [count CA] $x_caps $ca_y [expr {$ca_w + 3.06}] 0]
+    set ca [place_caps CA [count CA] $x_caps $ca_y]
     set y_nb [expr {$cb_y - 1.5}]
     set y_nc [expr {$ca_y - 1.5}]
     set y_out [expr {$ca_y + 3.0}]
-    riser NC [expr {$band_x1 + 2.8}] {mirror} [list $y_nc]
+    set x_nc [expr {$band_x1 + 2.8}]
+    riser NC $x_nc {mirror} [list $y_nc]
     riser NB $x_nb {m7 bank} [list $y_nb]
     riser OUT $x_out {m7 bank load} [list $y_out]
 
@@ -419,28 +431,13 @@ proc build {} {
     via_at via1 $x $bank_y0
     paint_rect metal2 [expr {$x - 0.15}] [lindex $well 3] [expr {$x + 0.15}] $bank_y0
 
-    # Join the Cc_b plates: bottom plates on metal3, top plates on metal4
-    set cb_l [unit CB l]
-    foreach corner $cb index [lsearch -all $cb *] {
-        lassign $corner x y
-        if {$index + 2 < [llength $cb]} {
-            paint_rect metal3 [expr {$x + $cb_w - 4}] [expr {$y + $cb_l}] [expr {$x + $cb_w}] [expr {$y + $cb_pitch_y + 0.5}]
-            paint_rect metal4 [expr {$x + 2}] [expr {$y + $cb_l - 0.5}] [expr {$x + 6}] [expr {$y + $cb_pitch_y + 0.9}]
-        }
-        if {$index % 2 == 0 && $index + 1 < [llength $cb]} {
-            set mid [expr {$y + $cb_l / 2.0}]
-            paint_rect metal3 [expr {$x + $cb_w + 1.4}] [expr {$mid - 2}] [expr {$x + $cb_pitch_x + 0.5}] [expr {$mid + 2}]
-        }
-    }
-
-    # Join the Cc_a plates and bring NC under them on metal4
+    # Bring NC under the Cc_a top plates on metal4, and join them to the Cc_b columns
+    set ca_w [unit CA w]
     set ca_l [unit CA l]
+    set cb_w [unit CB w]
     foreach corner $ca index [lsearch -all $ca *] {
         lassign $corner x y
         paint_rect metal4 [expr {$x + 2}] [expr {$y_nc - 0.5}] [expr {$x + 6}] [expr {$y + 0.9}]
-        if {$index + 1 < [llength $ca]} {
-            paint_rect metal3 [expr {$x + $ca_w + 1.4}] [expr {$y + $ca_l / 2.0 - 2}] [expr {$x + $ca_w + 3.56}] [expr {$y + $ca_l / 2.0 + 2}]
-        }
         if {$index < 2} {
             lassign [lindex $cb $index] bx by
             set lo [expr {max($x, $bx) + 1.5}]
@@ -448,7 +445,6 @@ proc build {} {
             paint_rect metal4 $lo [expr {$y + $ca_l - 0.5}] [expr {$lo + 4}] [expr {$by + 0.9}]
         }
     }
-    set x_nc [expr {$band_x1 + 2.8}]
     via_at via3 $x_nc $y_nc
     paint_rect metal4 [expr {$x_nc - 0.3}] [expr {$y_nc - 0.5}] [expr {[lindex $ca end 0] + 6}] [expr {$y_nc + 0.5}]
 
@@ -474,7 +470,7 @@ proc build {} {
     # Write the cell
     writeall force
     gds write $::top.gds
-    set width [expr {$x_caps + 2 * $cb_pitch_x}]
+    set width [expr {$x_caps + 2 * ($cb_w + 3.06)}]
     puts [format "layout: %s written to build/mag, about %.0f x %.0f um" $::top $width [lindex $load 3]]
 }
 
