@@ -39,13 +39,9 @@ proc read_netlist {path} {
         regexp -nocase {\mW=(\S+)} $rest -> w
         regexp -nocase {\mL=(\S+)} $rest -> l
         set found [lmap {key pattern} $patterns {expr {[regexp "^${pattern}\$" $name] ? $key : [continue]}}]
-        if {[llength $found] != 1} {
-            error "$name in the netlist belongs to no group of the floorplan"
-        }
+        if {[llength $found] != 1} {error "$name in the netlist belongs to no group of the floorplan"}
         set unit [dict create nets [lrange $nets 0 end-1] model [lindex $nets end] w $w l $l]
-        if {[info exists group($found)] && [lindex $group($found) 0] ne $unit} {
-            error "$name differs from the rest of group $found"
-        }
+        if {[info exists group($found)] && [lindex $group($found) 0] ne $unit} {error "$name differs from the rest of group $found"}
         lappend group($found) $unit
     }
     foreach {key pattern} $patterns {
@@ -79,11 +75,8 @@ proc via_at {kind x y} {
 proc fingers {key} {
     set w [unit $key w]
     set limit [dict get $::finger $key]
-    if {$w <= $limit} {
-        return 1
-    } elseif {[unit $key l] < 0.26} {
-        error "$key is wider than its row at one finger"
-    }
+    if {$w <= $limit} {return 1}
+    if {[unit $key l] < 0.26} {error "$key is wider than its row at one finger"}
     return [expr {2 * int(ceil($w / (2.0 * $limit)))}]
 }
 
@@ -264,11 +257,7 @@ proc draw_riser {net x rows ys} {
 # Draw a tap ring
 proc draw_ring {kind x0 y0 x1 y1} {
     box_um $x0 $y0 $x1 $y1
-    if {$kind eq "nwell"} {
-        sky130::nwell_draw
-    } else {
-        sky130::subconn_guard_draw
-    }
+    sky130::${kind}_draw
 
     # Cover each side with metal1, and stop its mcon row 0.45 um short of the corners
     # Rings can then meet in a T without their contacts colliding.
@@ -416,9 +405,9 @@ proc build {} {
 
     # Draw the rings and join the supplies
     draw_ring nwell {*}$well
-    draw_ring psub 0 $bottom [expr {[lindex $well 2] + 1.2}] [expr {[lindex $well 3] + 1.2}]
-    draw_ring psub {*}[lreplace $band 3 3 $band_mid]
-    draw_ring psub {*}[lreplace $band 1 1 $band_mid]
+    draw_ring subconn_guard 0 $bottom [expr {[lindex $well 2] + 1.2}] [expr {[lindex $well 3] + 1.2}]
+    draw_ring subconn_guard {*}[lreplace $band 3 3 $band_mid]
+    draw_ring subconn_guard {*}[lreplace $band 1 1 $band_mid]
     draw_ring nwell {*}$bank
     draw_ring nwell {*}$load
     foreach {name net} {bank VDD load VDD m7 VSS mirror VSS} {
