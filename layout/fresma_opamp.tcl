@@ -13,13 +13,12 @@ set patterns {
 # Finger height of each group's row (um)
 set finger {MB 26 M5 26 MO 26 M10 26 MSP 26 M6 25 M1 19 M2 19 M3 8 M4 8 M11 8 MZ 8 M7 19 M9 19 MSN 4}
 
-# Generator offsets (um)
-# well: n-well beyond the unit, contact: gate contact centre beyond the diffusion,
-# near and far: abutment edge beyond the diffusion on the gate side and on the other side.
-set offsets {
-    p {well 0.18 contact 0.32 near 0.5 far 0.31}
-    n {well 0 contact 0.275 near 0.44 far 0.13}
-}
+# Drain metal left at the far end of a group's diffusion (um)
+set drain_metal {M6 0.5}
+
+# Generator offsets by device type (um): n-well beyond the unit, gate contact centre beyond the diffusion,
+# and abutment edge beyond the diffusion on the gate side and on the other side
+set offsets {p {0.18 0.32 0.5 0.31} n {0 0.275 0.44 0.13}}
 
 set margin 1.3
 set gap 0.6
@@ -83,10 +82,10 @@ proc fingers {key} {
 # Place a row of units
 # Items are {KEY INDEX SIDE}, {dummy KEY SIDE NET ?RING_X?} or {gap WIDTH}. The diffusion is aligned
 # on its bottom or top edge at y, and the gate contacts sit on each unit's SIDE.
-proc row {name x y align items {extra {}}} {
-    global offsets units row_units
+proc row {name x y align args} {
+    global offsets drain_metal units row_units
     set previous ""
-    foreach item $items {
+    foreach item [concat {*}$args] {
         set kind [lindex $item 0]
         if {$kind eq "gap"} {
             set x [expr {$x + [lindex $item 1]}]
@@ -102,22 +101,22 @@ proc row {name x y align items {extra {}}} {
         set model [unit $key model]
         set x [expr {$x + ($previous eq "" ? 0 : $previous eq $model ? $::gap : $::type_gap)}]
         set previous $model
-        set o [dict get $offsets [string index [lindex [split $model _] 4] 0]]
+        lassign [dict get $offsets [string index [lindex [split $model _] 4] 0]] well contact near far
         set w [expr {[unit $key w] / double([fingers $key])}]
         set l [unit $key l]
         set step [expr {$l + 0.29}]
         set bottom [expr {$align eq "bottom" ? $y : $y - $w}]
-        set height [expr {$w + [dict get $o near] + [dict get $o far]}]
-        set width [expr {$nf * $step + 0.29 + 2 * [dict get $o well]}]
+        set height [expr {$w + $near + $far}]
+        set width [expr {$nf * $step + 0.29 + 2 * $well}]
         set topc [expr {$side eq "top"}]
-        set y0 [expr {$bottom - [dict get $o [expr {$topc ? "far" : "near"}]]}]
-        set gate_y [expr {$topc ? $bottom + $w + [dict get $o contact] : $bottom - [dict get $o contact]}]
+        set y0 [expr {$bottom - ($topc ? $far : $near)}]
+        set gate_y [expr {$topc ? $bottom + $w + $contact : $bottom - $contact}]
 
         # Trim the drain metal of this group to the far end
         # The generator calls the odd stripes sources, so viasrc sets the drain metal.
         set trim {}
-        if {[dict exists $extra $key]} {
-            set trim [list viasrc [expr {$topc ? "+" : "-"}][format %.1f [expr {100.0 * [dict get $extra $key] / $w}]]]
+        if {[dict exists $drain_metal $key]} {
+            set trim [list viasrc [expr {$topc ? "+" : "-"}][format %.1f [expr {100.0 * [dict get $drain_metal $key] / $w}]]]
         }
         box_um $x $y0 $x $y0
         magic::gencell sky130::$model $inst w [on_grid $w] l $l nf $nf m 1 guard 0 \
@@ -132,7 +131,7 @@ proc row {name x y align items {extra {}}} {
         set stripes {}
         set gates {}
         for {set j 0} {$j <= $nf} {incr j} {
-            set sx [expr {$x + [dict get $o well] + 0.145 + $j * $step}]
+            set sx [expr {$x + $well + 0.145 + $j * $step}]
             lappend stripes [list $sx [expr {$net ne "" ? $net : ($j % 2 ? $drain : $source)}]]
             if {$j < $nf} {lappend gates [expr {$sx + $step / 2.0}]}
         }
@@ -326,12 +325,11 @@ proc build {} {
     set pa_y [expr {$bottom + 1.2 + $margin + 0.5}]
     set pb_y [expr {$pa_y + [dict get $finger M1] + 3.0}]
     foreach {name y flip} [list pa $pa_y 0 pb $pb_y 1] {
-        row $name $pair_x $y bottom [concat [list {dummy M1 top VDD left}] \
-            [centroid M1 M2 [count M1] $flip top bottom] [list {dummy M1 top VDD right}]]
+        row $name $pair_x $y bottom {{dummy M1 top VDD left}} [centroid M1 M2 [count M1] $flip top bottom] \
+            {{dummy M1 top VDD right}}
     }
     set pair_x1 [expr {max($row_end(pa), $row_end(pb))}]
-    set well [list $well_x [expr {$bottom + 1.2}] [expr {$pair_x1 + 3.6}] \
-                  [expr {$pb_y + [dict get $finger M1] + 0.5 + $margin}]]
+    set well [list $well_x [expr {$bottom + 1.2}] [expr {$pair_x1 + 3.6}] [expr {$pb_y + [dict get $finger M1] + 0.5 + $margin}]]
 
     # Place the n-band right of the pair's substrate ring
     # The two rings keep their own lines, because tap contacts collide where one ring meets another in a T.
@@ -340,10 +338,9 @@ proc build {} {
     set m7_y [expr {$bottom + $margin + 0.44}]
     set band_mid [expr {$m7_y + [dict get $finger M7] + 0.13 + $margin}]
     set mirror_y [expr {$band_mid + $margin + 0.13 + [dict get $finger M3]}]
-    row m7 [expr {$band_x + $margin}] $m7_y bottom [concat [all M7 bottom] [all MSN bottom] [all M9 bottom]]
-    row mirror [expr {$band_x + $margin}] $mirror_y top [concat [list {dummy M3 top VSS}] \
-        [centroid M3 M4 [expr {2 * [count M3]}] 0 top top] [list {dummy M3 top VSS}] \
-        [all M11 top] [all MZ top]]
+    row m7 [expr {$band_x + $margin}] $m7_y bottom [all M7 bottom] [all MSN bottom] [all M9 bottom]
+    row mirror [expr {$band_x + $margin}] $mirror_y top {{dummy M3 top VSS}} [centroid M3 M4 [expr {2 * [count M3]}] 0 top top] \
+        {{dummy M3 top VSS}} [all M11 top] [all MZ top]
     set band_x1 [expr {max($row_end(m7), $row_end(mirror))}]
     set band [list $band_x $bottom [expr {$band_x1 + 3.6}] [expr {$mirror_y + 0.44 + $margin}]]
 
@@ -351,15 +348,13 @@ proc build {} {
     puts "layout: placing the bank and M6"
     set bank_y0 [expr {max([lindex $well 3] + 1.2, [lindex $band 3]) + 1.5}]
     set bank_y [expr {$bank_y0 + $margin + 0.5}]
-    row bank 2.3 $bank_y bottom [concat [all MO bottom] {{gap 1.4}} [all MB bottom] [all M5 bottom] \
-        [all M10 bottom] [all MSP bottom]]
+    row bank 2.3 $bank_y bottom [all MO bottom] {{gap 1.4}} [all MB bottom] [all M5 bottom] [all M10 bottom] [all MSP bottom]
     set mo_end [dict get $units(MO_[expr {[count MO] - 1}]) right]
-    set bank [list 0 $bank_y0 [expr {$row_end(bank) + $margin}] \
-                  [expr {$bank_y + [dict get $finger MB] + 0.31 + $margin}]]
+    set bank [list 0 $bank_y0 [expr {$row_end(bank) + $margin}] [expr {$bank_y + [dict get $finger MB] + 0.31 + $margin}]]
 
     # Place M6 with its gates on top and OUT below, in a ring as wide as the bank's
     set m6_y [expr {[lindex $bank 3] + $margin + 1.2 + [dict get $finger M6]}]
-    row load 2.3 $m6_y top [all M6 top] {M6 0.5}
+    row load 2.3 $m6_y top [all M6 top]
     set load [list 0 [lindex $bank 3] [expr {max($row_end(load), $row_end(bank)) + $margin}] [expr {$m6_y + 0.5 + $margin}]]
     lset bank 2 [lindex $load 2]
 
@@ -421,17 +416,14 @@ proc build {} {
     paint_rect metal2 [expr {$x - 0.15}] [lindex $well 3] [expr {$x + 0.15}] $bank_y0
 
     # Bring NC under the Cc_a top plates on metal4, and join them to the Cc_b columns
-    set ca_w [unit CA w]
-    set ca_l [unit CA l]
-    set cb_w [unit CB w]
     foreach corner $ca index [lsearch -all $ca *] {
         lassign $corner x y
         paint_rect metal4 [expr {$x + 2}] [expr {$y_nc - 0.5}] [expr {$x + 6}] [expr {$y + 0.9}]
         if {$index < 2} {
             lassign [lindex $cb $index] bx by
             set lo [expr {max($x, $bx) + 1.5}]
-            if {min($x + $ca_w, $bx + $cb_w) - $lo < 5} {error "Cc_a unit $index does not sit under a Cc_b column"}
-            paint_rect metal4 $lo [expr {$y + $ca_l - 0.5}] [expr {$lo + 4}] [expr {$by + 0.9}]
+            if {min($x + [unit CA w], $bx + [unit CB w]) - $lo < 5} {error "Cc_a unit $index does not sit under a Cc_b column"}
+            paint_rect metal4 $lo [expr {$y + [unit CA l] - 0.5}] [expr {$lo + 4}] [expr {$by + 0.9}]
         }
     }
     via_at via3 $x_nc $y_nc
@@ -459,7 +451,7 @@ proc build {} {
     # Write the cell
     writeall force
     gds write $::top.gds
-    set width [expr {$x_caps + 2 * ($cb_w + 3.06)}]
+    set width [expr {$x_caps + 2 * ([unit CB w] + 3.06)}]
     puts [format "layout: %s written to build/mag, about %.0f x %.0f um" $::top $width [lindex $load 3]]
 }
 
