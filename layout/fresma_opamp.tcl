@@ -80,18 +80,13 @@ proc fingers {key} {
 }
 
 # Place a row of units
-# Items are {KEY INDEX SIDE}, {dummy KEY SIDE NET ?RING_X?} or {gap WIDTH}. The diffusion is aligned
+# Items are {KEY INDEX SIDE} or {dummy KEY SIDE NET ?RING_X?}. The diffusion is aligned
 # on its bottom or top edge at y, and the gate contacts sit on each unit's SIDE.
 proc row {name x y align args} {
     global offsets drain_metal units row_units
     set previous ""
     foreach item [concat {*}$args] {
-        set kind [lindex $item 0]
-        if {$kind eq "gap"} {
-            set x [expr {$x + [lindex $item 1]}]
-            continue
-        }
-        if {$kind eq "dummy"} {
+        if {[lindex $item 0] eq "dummy"} {
             lassign $item kind key side net ring_x
             lassign [list DUMMY_[incr ::dummies] 1] inst nf
         } else {
@@ -103,8 +98,7 @@ proc row {name x y align args} {
         set previous $model
         lassign [dict get $offsets [string index [lindex [split $model _] 4] 0]] well contact near far
         set w [expr {[unit $key w] / double([fingers $key])}]
-        set l [unit $key l]
-        set step [expr {$l + 0.29}]
+        set step [expr {[unit $key l] + 0.29}]
         set bottom [expr {$align eq "bottom" ? $y : $y - $w}]
         set height [expr {$w + $near + $far}]
         set width [expr {$nf * $step + 0.29 + 2 * $well}]
@@ -119,7 +113,7 @@ proc row {name x y align args} {
             set trim [list viasrc [expr {$topc ? "+" : "-"}][format %.1f [expr {100.0 * [dict get $drain_metal $key] / $w}]]]
         }
         box_um $x $y0 $x $y0
-        magic::gencell sky130::$model $inst w [on_grid $w] l $l nf $nf m 1 guard 0 \
+        magic::gencell sky130::$model $inst w [on_grid $w] l [unit $key l] nf $nf m 1 guard 0 \
             topc $topc botc [expr {!$topc}] {*}$trim
         lassign [instance list abutment $inst] ax0 ay0 ax1 ay1
         if {abs(($ax1 - $ax0) * $::grid - $width) > 0.011 || abs(($ay1 - $ay0) * $::grid - $height) > 0.011} {
@@ -137,7 +131,7 @@ proc row {name x y align args} {
         }
         set units($inst) [dict create stripes $stripes gates $gates gate_y $gate_y \
             gate [expr {$net ne "" ? $net : $gate}] diffusion [list $bottom [expr {$bottom + $w}]] \
-            dummy [expr {$net ne ""}] ring_x $ring_x right [expr {$x + $width}]]
+            dummy [expr {$net ne ""}] ring_x $ring_x]
         lappend row_units($name) $inst
         set x [expr {$x + $width}]
     }
@@ -172,13 +166,14 @@ proc riser {net x rows {ys {}}} {
     lappend ::risers [list $net $x $rows $ys]
 }
 
-# Draw one metal2 segment and record it
+# Draw one metal2 segment and record it, returning its middle
 proc segment {row net y xs} {
     if {[info exists ::reach($row,$net)]} {lappend xs {*}$::reach($row,$net)}
     set x0 [tcl::mathfunc::min {*}$xs]
     set x1 [tcl::mathfunc::max {*}$xs]
     paint_rect metal2 [expr {$x0 - 0.3}] [expr {$y - 0.15}] [expr {$x1 + 0.3}] [expr {$y + 0.15}]
-    lappend ::segments [list $row $net $y [expr {($x0 + $x1) / 2.0}]]
+    lappend ::segments [list $row $net $y]
+    return [expr {($x0 + $x1) / 2.0}]
 }
 
 # Wire a row
@@ -203,9 +198,7 @@ proc wire {name tracks {ring_lines {}}} {
             if {![dict exists $track $net]} continue
             set ty [dict get $track $net]
             if {$ty < $d0 + 0.25 || $ty > $d1 - 0.25} {
-                if {($ty < $d0) == ($gate_y < $d0)} {
-                    error "row $name: the $net track at $ty um crosses the gates of $inst"
-                }
+                if {($ty < $d0) == ($gate_y < $d0)} {error "row $name: the $net track at $ty um crosses the gates of $inst"}
                 paint_rect metal1 [expr {$x - 0.115}] [expr {min($ty - 0.13, $d1 - 0.3)}] \
                     [expr {$x + 0.115}] [expr {max($ty + 0.13, $d0 + 0.3)}]
             }
@@ -216,10 +209,8 @@ proc wire {name tracks {ring_lines {}}} {
             continue
         }
         lassign [lmap stripe [dict get $unit stripes] {lindex $stripe 0}] x0 x1
-        switch [dict get $unit ring_x] {
-            left {set x0 [lindex $ring_lines 0]}
-            right {set x1 [lindex $ring_lines 1]}
-        }
+        if {[dict get $unit ring_x] eq "left"} {set x0 [lindex $ring_lines 0]}
+        if {[dict get $unit ring_x] eq "right"} {set x1 [lindex $ring_lines 1]}
         paint_rect metal1 [expr {$x0 - 0.115}] [expr {min($d0, $gate_y - 0.2)}] \
             [expr {$x1 + 0.115}] [expr {max($d1, $gate_y + 0.2)}]
     }
@@ -232,7 +223,7 @@ proc wire {name tracks {ring_lines {}}} {
     dict for {key xs} $pads {
         lassign $key net gy
         foreach x $xs {via_at via1 $x $gy}
-        segment $name $net $gy $xs
+        set ::spot($net) [list metal2 [segment $name $net $gy $xs] $gy]
     }
     set ::track_of($name) $track
 }
@@ -286,8 +277,7 @@ proc place_caps {key columns x y} {
 
         # Join the plates
         if {$i % $columns + 1 < $columns && $i + 1 < [count $key]} {
-            set mid [expr {$cy + $l / 2.0}]
-            paint_rect metal3 [expr {$cx + $w + 1.4}] [expr {$mid - 2}] [expr {$cx + $w + 3.56}] [expr {$mid + 2}]
+            paint_rect metal3 [expr {$cx + $w + 1.4}] [expr {$cy + $l / 2.0 - 2}] [expr {$cx + $w + 3.56}] [expr {$cy + $l / 2.0 + 2}]
         }
         if {$i + $columns < [count $key]} {
             paint_rect metal3 [expr {$cx + $w - 4}] [expr {$cy + $l}] [expr {$cx + $w}] [expr {$cy + $pitch_y + 0.5}]
@@ -307,7 +297,7 @@ proc label_at {net layer x y {index 0}} {
 }
 
 proc build {} {
-    global margin finger row_end units
+    global margin finger row_end
     read_netlist $::netlist
     file mkdir build/mag
     cd build/mag
@@ -348,8 +338,9 @@ proc build {} {
     puts "layout: placing the bank and M6"
     set bank_y0 [expr {max([lindex $well 3] + 1.2, [lindex $band 3]) + 1.5}]
     set bank_y [expr {$bank_y0 + $margin + 0.5}]
-    row bank 2.3 $bank_y bottom [all MO bottom] {{gap 1.4}} [all MB bottom] [all M5 bottom] [all M10 bottom] [all MSP bottom]
-    set mo_end [dict get $units(MO_[expr {[count MO] - 1}]) right]
+    row bank 2.3 $bank_y bottom [all MO bottom]
+    set mo_end $row_end(bank)
+    row bank [expr {$mo_end + 2.0}] $bank_y bottom [all MB bottom] [all M5 bottom] [all M10 bottom] [all MSP bottom]
     set bank [list 0 $bank_y0 [expr {$row_end(bank) + $margin}] [expr {$bank_y + [dict get $finger MB] + 0.31 + $margin}]]
 
     # Place M6 with its gates on top and OUT below, in a ring as wide as the bank's
@@ -438,12 +429,9 @@ proc build {} {
     paint_rect metal2 [expr {$x_nb - 0.3}] [expr {$y_nb - 0.15}] [expr {$x + 0.3}] [expr {$y_nb + 0.15}]
 
     # Label the ports in the schematic's order, then the nets that testbenches probe
+    # P1 and P1B keep the label spot on their gate buses, and every other net is labelled on its riser or ring.
     set ::spot(VDD) [list metal1 0 [expr {$bank_y0 + 3}]]
     set ::spot(VSS) [list metal1 [expr {$band_x + 3}] $bottom]
-    foreach segment $::segments {
-        lassign $segment row net y x
-        if {$net in {P1 P1B}} {set ::spot($net) [list metal2 $x $y]}
-    }
     set index 0
     foreach net $::ports {label_at $net {*}$::spot($net) [incr index]}
     foreach net {TAIL D1 N1 NC VZ VR NB} {label_at $net {*}$::spot($net)}
