@@ -127,10 +127,10 @@ proc row {name x y align args} {
         for {set j 0} {$j <= $nf} {incr j} {
             set sx [expr {$x + $well + 0.145 + $j * $step}]
             lappend stripes [list $sx [expr {$net ne "" ? $net : ($j % 2 ? $drain : $source)}]]
-            if {$j < $nf} {lappend gates [expr {$sx + $step / 2.0}]}
+            if {$j < $nf && $net eq ""} {lappend gates [expr {$sx + $step / 2.0}]}
         }
         set units($inst) [dict create stripes $stripes gates $gates gate_y $gate_y \
-            gate [expr {$net ne "" ? $net : $gate}] diffusion [list $bottom [expr {$bottom + $w}]] \
+            gate $gate diffusion [list $bottom [expr {$bottom + $w}]] \
             dummy [expr {$net ne ""}] ring_x $ring_x]
         lappend row_units($name) $inst
         set x [expr {$x + $width}]
@@ -204,10 +204,8 @@ proc wire {name tracks {ring_lines {}}} {
             }
             via_at via1 $x $ty
         }
-        if {![dict get $unit dummy]} {
-            foreach x [dict get $unit gates] {dict lappend pads [list [dict get $unit gate] $gate_y] $x}
-            continue
-        }
+        foreach x [dict get $unit gates] {dict lappend pads [list [dict get $unit gate] $gate_y] $x}
+        if {![dict get $unit dummy]} continue
         lassign [lmap stripe [dict get $unit stripes] {lindex $stripe 0}] x0 x1
         if {[dict get $unit ring_x] eq "left"} {set x0 [lindex $ring_lines 0]}
         if {[dict get $unit ring_x] eq "right"} {set x1 [lindex $ring_lines 1]}
@@ -252,8 +250,7 @@ proc draw_ring {kind x0 y0 x1 y1} {
     # Cover each side with metal1, and stop its mcon row 0.45 um short of the corners
     # Rings can then meet in a T without their contacts colliding.
     foreach {sx0 sy0 sx1 sy1} [list $x0 $y0 $x0 $y1 $x1 $y0 $x1 $y1 $x0 $y0 $x1 $y0 $x0 $y1 $x1 $y1] {
-        set dx [expr {$sx0 == $sx1 ? -0.085 : 0.365}]
-        set dy [expr {$sx0 == $sx1 ? 0.365 : -0.085}]
+        lassign [expr {$sx0 == $sx1 ? {-0.085 0.365} : {0.365 -0.085}}] dx dy
         box_um [expr {$sx0 + $dx}] [expr {$sy0 + $dy}] [expr {$sx1 - $dx}] [expr {$sy1 - $dy}]
         sky130::mcon_draw
         paint_rect metal1 [expr {$sx0 - 0.115}] [expr {$sy0 - 0.115}] [expr {$sx1 + 0.115}] [expr {$sy1 + 0.115}]
@@ -329,8 +326,8 @@ proc build {} {
     set band_mid [expr {$m7_y + [dict get $finger M7] + 0.13 + $margin}]
     set mirror_y [expr {$band_mid + $margin + 0.13 + [dict get $finger M3]}]
     row m7 [expr {$band_x + $margin}] $m7_y bottom [all M7 bottom] [all MSN bottom] [all M9 bottom]
-    row mirror [expr {$band_x + $margin}] $mirror_y top {{dummy M3 top VSS}} [centroid M3 M4 [expr {2 * [count M3]}] 0 top top] \
-        {{dummy M3 top VSS}} [all M11 top] [all MZ top]
+    row mirror [expr {$band_x + $margin}] $mirror_y top {{dummy M3 top VSS}} \
+        [centroid M3 M4 [expr {2 * [count M3]}] 0 top top] {{dummy M3 top VSS}} [all M11 top] [all MZ top]
     set band_x1 [expr {max($row_end(m7), $row_end(mirror))}]
     set band [list $band_x $bottom [expr {$band_x1 + 3.6}] [expr {$mirror_y + 0.44 + $margin}]]
 
