@@ -13,13 +13,12 @@ set patterns {
 # Finger height of each group's row (um)
 set finger {MB 26 M5 26 MO 26 M10 26 MSP 26 M6 25 M1 19 M2 19 M3 8 M4 8 M11 8 MZ 8 M7 19 M9 19 MSN 4}
 
-# Generator offsets (um)
-# well: n-well beyond the unit, contact: gate contact centre beyond the diffusion,
-# near and far: abutment edge beyond the diffusion on the gate side and on the other side.
-set offsets {
-    p {well 0.18 contact 0.32 near 0.5 far 0.31}
-    n {well 0 contact 0.275 near 0.44 far 0.13}
-}
+# Drain metal left at the far end of a group's diffusion (um)
+set drain_metal {M6 0.5}
+
+# Generator offsets by device type (um): n-well beyond the unit, gate contact centre beyond the diffusion,
+# and abutment edge beyond the diffusion on the gate side and on the other side
+set offsets {p {0.18 0.32 0.5 0.31} n {0 0.275 0.44 0.13}}
 
 set margin 1.3
 set gap 0.6
@@ -39,13 +38,9 @@ proc read_netlist {path} {
         regexp -nocase {\mW=(\S+)} $rest -> w
         regexp -nocase {\mL=(\S+)} $rest -> l
         set found [lmap {key pattern} $patterns {expr {[regexp "^${pattern}\$" $name] ? $key : [continue]}}]
-        if {[llength $found] != 1} {
-            error "$name in the netlist belongs to no group of the floorplan"
-        }
+        if {[llength $found] != 1} {error "$name in the netlist belongs to no group of the floorplan"}
         set unit [dict create nets [lrange $nets 0 end-1] model [lindex $nets end] w $w l $l]
-        if {[info exists group($found)] && [lindex $group($found) 0] ne $unit} {
-            error "$name differs from the rest of group $found"
-        }
+        if {[info exists group($found)] && [lindex $group($found) 0] ne $unit} {error "$name differs from the rest of group $found"}
         lappend group($found) $unit
     }
     foreach {key pattern} $patterns {
@@ -68,8 +63,8 @@ proc paint_rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-proc via_at {kind x y size} {
-    set half [expr {$size / 2.0}]
+proc via_at {kind x y} {
+    set half [expr {[dict get {via1 0.26 via2 0.28 via3 0.32} $kind] / 2.0}]
     box_um [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     sky130::${kind}_draw
 }
@@ -79,27 +74,19 @@ proc via_at {kind x y size} {
 proc fingers {key} {
     set w [unit $key w]
     set limit [dict get $::finger $key]
-    if {$w <= $limit} {
-        return 1
-    } elseif {[unit $key l] < 0.26} {
-        error "$key is wider than its row at one finger"
-    }
+    if {$w <= $limit} {return 1}
+    if {[unit $key l] < 0.26} {error "$key is wider than its row at one finger"}
     return [expr {2 * int(ceil($w / (2.0 * $limit)))}]
 }
 
 # Place a row of units
-# Items are {KEY INDEX SIDE}, {dummy KEY SIDE NET ?RING_X?} or {gap WIDTH}. The diffusion is aligned
+# Items are {KEY INDEX SIDE} or {dummy KEY SIDE NET ?RING_X?}. The diffusion is aligned
 # on its bottom or top edge at y, and the gate contacts sit on each unit's SIDE.
-proc row {name x y align items {extra {}}} {
-    global offsets units row_units
+proc row {name x y align args} {
+    global offsets drain_metal units row_units
     set previous ""
-    foreach item $items {
-        set kind [lindex $item 0]
-        if {$kind eq "gap"} {
-            set x [expr {$x + [lindex $item 1]}]
-            continue
-        }
-        if {$kind eq "dummy"} {
+    foreach item [concat {*}$args] {
+        if {[lindex $item 0] eq "dummy"} {
             lassign $item kind key side net ring_x
             lassign [list DUMMY_[incr ::dummies] 1] inst nf
         } else {
@@ -107,29 +94,26 @@ proc row {name x y align items {extra {}}} {
             lassign [list ${key}_$index [fingers $key] "" ""] inst nf net ring_x
         }
         set model [unit $key model]
-        if {$previous ne ""} {
-            set x [expr {$x + ($previous eq $model ? $::gap : $::type_gap)}]
-        }
+        set x [expr {$x + ($previous eq "" ? 0 : $previous eq $model ? $::gap : $::type_gap)}]
         set previous $model
-        set o [dict get $offsets [string index [lindex [split $model _] 4] 0]]
+        lassign [dict get $offsets [string index [lindex [split $model _] 4] 0]] well contact near far
         set w [expr {[unit $key w] / double([fingers $key])}]
-        set l [unit $key l]
-        set step [expr {$l + 0.29}]
+        set step [expr {[unit $key l] + 0.29}]
         set bottom [expr {$align eq "bottom" ? $y : $y - $w}]
-        set height [expr {$w + [dict get $o near] + [dict get $o far]}]
-        set width [expr {$nf * $step + 0.29 + 2 * [dict get $o well]}]
+        set height [expr {$w + $near + $far}]
+        set width [expr {$nf * $step + 0.29 + 2 * $well}]
         set topc [expr {$side eq "top"}]
-        set y0 [expr {$bottom - [dict get $o [expr {$topc ? "far" : "near"}]]}]
-        set gate_y [expr {$topc ? $bottom + $w + [dict get $o contact] : $bottom - [dict get $o contact]}]
+        set y0 [expr {$bottom - ($topc ? $far : $near)}]
+        set gate_y [expr {$topc ? $bottom + $w + $contact : $bottom - $contact}]
 
         # Trim the drain metal of this group to the far end
         # The generator calls the odd stripes sources, so viasrc sets the drain metal.
         set trim {}
-        if {[dict exists $extra $key]} {
-            set trim [list viasrc [expr {$topc ? "+" : "-"}][format %.1f [expr {100.0 * [dict get $extra $key] / $w}]]]
+        if {[dict exists $drain_metal $key]} {
+            set trim [list viasrc [expr {$topc ? "+" : "-"}][format %.1f [expr {100.0 * [dict get $drain_metal $key] / $w}]]]
         }
         box_um $x $y0 $x $y0
-        magic::gencell sky130::$model $inst w [on_grid $w] l $l nf $nf m 1 guard 0 \
+        magic::gencell sky130::$model $inst w [on_grid $w] l [unit $key l] nf $nf m 1 guard 0 \
             topc $topc botc [expr {!$topc}] {*}$trim
         lassign [instance list abutment $inst] ax0 ay0 ax1 ay1
         if {abs(($ax1 - $ax0) * $::grid - $width) > 0.011 || abs(($ay1 - $ay0) * $::grid - $height) > 0.011} {
@@ -141,40 +125,40 @@ proc row {name x y align items {extra {}}} {
         set stripes {}
         set gates {}
         for {set j 0} {$j <= $nf} {incr j} {
-            set sx [expr {$x + [dict get $o well] + 0.145 + $j * $step}]
+            set sx [expr {$x + $well + 0.145 + $j * $step}]
             lappend stripes [list $sx [expr {$net ne "" ? $net : ($j % 2 ? $drain : $source)}]]
-            if {$j < $nf} {lappend gates [expr {$sx + $step / 2.0}]}
+            if {$j < $nf && $net eq ""} {lappend gates [expr {$sx + $step / 2.0}]}
         }
         set units($inst) [dict create stripes $stripes gates $gates gate_y $gate_y \
-            gate [expr {$net ne "" ? $net : $gate}] diffusion [list $bottom [expr {$bottom + $w}]] \
-            dummy [expr {$net ne ""}] ring_x $ring_x left $x right [expr {$x + $width}]]
+            gate $gate diffusion [list $bottom [expr {$bottom + $w}]] \
+            dummy [expr {$net ne ""}] ring_x $ring_x]
         lappend row_units($name) $inst
         set x [expr {$x + $width}]
     }
     set ::row_end($name) $x
+    set ::row_edge($name) [list $y $align]
 }
 
 # Order two groups as A B B A, or B A A B when flipped
 proc centroid {a b positions flip side_a side_b} {
-    global next
     set items {}
     for {set i 0} {$i < $positions} {incr i} {
         set first [expr {($i % 4 == 0 || $i % 4 == 3) != $flip}]
         set key [expr {$first ? $a : $b}]
-        lappend items [list $key [expr {[incr next($key)] - 1}] [expr {$first ? $side_a : $side_b}]]
+        lappend items [list $key [expr {[incr ::next($key)] - 1}] [expr {$first ? $side_a : $side_b}]]
     }
     return $items
 }
 
+# Take a whole group in netlist order
 proc all {key side} {
-    set items {}
-    for {set i 0} {$i < [count $key]} {incr i} {lappend items [list $key $i $side]}
-    return $items
+    set index -1
+    return [lmap unit $::group($key) {list $key [incr index] $side}]
 }
 
 # Let a riser or a ring tie reach a net's metal2 in some rows
 proc reach {net x rows} {
-    foreach row $rows {lappend ::reach($row) [list $net $x]}
+    foreach row $rows {lappend ::reach($row,$net) $x}
 }
 
 proc riser {net x rows {ys {}}} {
@@ -182,78 +166,62 @@ proc riser {net x rows {ys {}}} {
     lappend ::risers [list $net $x $rows $ys]
 }
 
-# Draw one metal2 segment and record it
+# Draw one metal2 segment and record it, returning its middle
 proc segment {row net y xs} {
-    if {[info exists ::reach($row)]} {
-        foreach pair $::reach($row) {
-            if {[lindex $pair 0] eq $net} {lappend xs [lindex $pair 1]}
-        }
-    }
+    if {[info exists ::reach($row,$net)]} {lappend xs {*}$::reach($row,$net)}
     set x0 [tcl::mathfunc::min {*}$xs]
     set x1 [tcl::mathfunc::max {*}$xs]
     paint_rect metal2 [expr {$x0 - 0.3}] [expr {$y - 0.15}] [expr {$x1 + 0.3}] [expr {$y + 0.15}]
-    lappend ::segments [list $row $net $y [expr {($x0 + $x1) / 2.0}]]
+    lappend ::segments [list $row $net $y]
+    return [expr {($x0 + $x1) / 2.0}]
 }
 
 # Wire a row
 # Tracks are {NET OFFSET}, measured from the aligned edge into the diffusion. A track beyond the
 # diffusion's far end is reached by stretching the stripe metal.
-proc wire {name y align tracks {ring_lines {}}} {
+proc wire {name tracks {ring_lines {}}} {
     global units row_units
+    lassign $::row_edge($name) y align
     set sign [expr {$align eq "bottom" ? 1 : -1}]
-    set stripe_x [dict create]
-    set pads [dict create]
-    foreach inst $row_units($name) {
-        set unit $units($inst)
-        foreach stripe [dict get $unit stripes] {dict lappend stripe_x [lindex $stripe 1] [lindex $stripe 0]}
-        if {[dict get $unit dummy]} continue
-        foreach x [dict get $unit gates] {dict lappend pads [list [dict get $unit gate] [dict get $unit gate_y]] $x}
-    }
+    foreach {net offset} $tracks {dict set track $net [expr {$y + $sign * $offset}]}
 
-    # Draw the tracks
-    set track [dict create]
-    foreach {net offset} $tracks {
-        if {![dict exists $stripe_x $net]} {error "row $name has no stripe on $net"}
-        set ty [expr {$y + $sign * $offset}]
-        segment $name $net $ty [dict get $stripe_x $net]
-        dict set track $net $ty
-    }
-
-    # Drop vias from the stripes, and tie the dummies
+    # Drop vias from the stripes, tie the dummies and collect the gate pads
+    set stripe_x {}
+    set pads {}
     foreach inst $row_units($name) {
         set unit $units($inst)
         lassign [dict get $unit diffusion] d0 d1
         set gate_y [dict get $unit gate_y]
         foreach stripe [dict get $unit stripes] {
             lassign $stripe x net
+            dict lappend stripe_x $net $x
             if {![dict exists $track $net]} continue
             set ty [dict get $track $net]
             if {$ty < $d0 + 0.25 || $ty > $d1 - 0.25} {
-                if {($ty < $d0) == ($gate_y < $d0)} {
-                    error "row $name: the $net track at $ty um crosses the gates of $inst"
-                }
+                if {($ty < $d0) == ($gate_y < $d0)} {error "row $name: the $net track at $ty um crosses the gates of $inst"}
                 paint_rect metal1 [expr {$x - 0.115}] [expr {min($ty - 0.13, $d1 - 0.3)}] \
                     [expr {$x + 0.115}] [expr {max($ty + 0.13, $d0 + 0.3)}]
             }
-            via_at via1 $x $ty 0.26
+            via_at via1 $x $ty
         }
-        if {[dict get $unit dummy]} {
-            set xs [lmap stripe [dict get $unit stripes] {lindex $stripe 0}]
-            set x0 [expr {[lindex $xs 0] - 0.115}]
-            set x1 [expr {[lindex $xs end] + 0.115}]
-            switch [dict get $unit ring_x] {
-                left {set x0 [expr {[lindex $ring_lines 0] - 0.115}]}
-                right {set x1 [expr {[lindex $ring_lines 1] + 0.115}]}
-            }
-            paint_rect metal1 $x0 [expr {min($d0, $gate_y - 0.2)}] $x1 [expr {max($d1, $gate_y + 0.2)}]
-        }
+        foreach x [dict get $unit gates] {dict lappend pads [list [dict get $unit gate] $gate_y] $x}
+        if {![dict get $unit dummy]} continue
+        lassign [lmap stripe [dict get $unit stripes] {lindex $stripe 0}] x0 x1
+        if {[dict get $unit ring_x] eq "left"} {set x0 [lindex $ring_lines 0]}
+        if {[dict get $unit ring_x] eq "right"} {set x1 [lindex $ring_lines 1]}
+        paint_rect metal1 [expr {$x0 - 0.115}] [expr {min($d0, $gate_y - 0.2)}] \
+            [expr {$x1 + 0.115}] [expr {max($d1, $gate_y + 0.2)}]
     }
 
-    # Draw the gate buses
+    # Draw the tracks and the gate buses
+    dict for {net ty} $track {
+        if {![dict exists $stripe_x $net]} {error "row $name has no stripe on $net"}
+        segment $name $net $ty [dict get $stripe_x $net]
+    }
     dict for {key xs} $pads {
         lassign $key net gy
-        foreach x $xs {via_at via1 $x $gy 0.26}
-        segment $name $net $gy $xs
+        foreach x $xs {via_at via1 $x $gy}
+        set ::spot($net) [list metal2 [segment $name $net $gy $xs] $gy]
     }
     set ::track_of($name) $track
 }
@@ -263,7 +231,7 @@ proc draw_riser {net x rows ys} {
     foreach segment $::segments {
         lassign $segment row other y
         if {$other eq $net && $row in $rows} {
-            via_at via2 $x $y 0.28
+            via_at via2 $x $y
             lappend ys $y
         }
     }
@@ -275,39 +243,43 @@ proc draw_riser {net x rows ys} {
 }
 
 # Draw a tap ring
-proc draw_ring {name kind x0 y0 x1 y1} {
+proc draw_ring {kind x0 y0 x1 y1} {
     box_um $x0 $y0 $x1 $y1
-    if {$kind eq "nwell"} {
-        sky130::nwell_draw
-    } else {
-        sky130::subconn_guard_draw
-    }
+    sky130::${kind}_draw
 
-    # Stop the mcon rows 0.45 um short of the corners, so that rings can meet in a T
-    set half 0.085
-    foreach side [list [list $x0 [expr {$y0 + 0.45}] $x0 [expr {$y1 - 0.45}]] \
-                      [list $x1 [expr {$y0 + 0.45}] $x1 [expr {$y1 - 0.45}]] \
-                      [list [expr {$x0 + 0.45}] $y0 [expr {$x1 - 0.45}] $y0] \
-                      [list [expr {$x0 + 0.45}] $y1 [expr {$x1 - 0.45}] $y1]] {
-        lassign $side sx0 sy0 sx1 sy1
-        box_um [expr {$sx0 - $half}] [expr {$sy0 - $half}] [expr {$sx1 + $half}] [expr {$sy1 + $half}]
-        sky130::mcon_draw
-    }
+    # Cover each side with metal1, and stop its mcon row 0.45 um short of the corners
+    # Rings can then meet in a T without their contacts colliding.
     foreach {sx0 sy0 sx1 sy1} [list $x0 $y0 $x0 $y1 $x1 $y0 $x1 $y1 $x0 $y0 $x1 $y0 $x0 $y1 $x1 $y1] {
+        lassign [expr {$sx0 == $sx1 ? {-0.085 0.365} : {0.365 -0.085}}] dx dy
+        box_um [expr {$sx0 + $dx}] [expr {$sy0 + $dy}] [expr {$sx1 - $dx}] [expr {$sy1 - $dy}]
+        sky130::mcon_draw
         paint_rect metal1 [expr {$sx0 - 0.115}] [expr {$sy0 - 0.115}] [expr {$sx1 + 0.115}] [expr {$sy1 + 0.115}]
     }
-    set ::ring($name) [list $x0 $y0 $x1 $y1]
 }
 
-# Place MIM units, returning their lower-left corners
-proc place_caps {key columns x y pitch_x pitch_y} {
+# Place MIM units in rows, returning their lower-left corners
+# Neighbours in a row share bottom plates on metal3, and neighbours in a column also share top plates on metal4.
+proc place_caps {key columns x y} {
+    set w [unit $key w]
+    set l [unit $key l]
+    set pitch_x [expr {$w + 3.06}]
+    set pitch_y [expr {$l + 1.6}]
     set corners {}
     for {set i 0} {$i < [count $key]} {incr i} {
         set cx [expr {$x + ($i % $columns) * $pitch_x}]
         set cy [expr {$y + ($i / $columns) * $pitch_y}]
         box_um $cx $cy $cx $cy
-        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 ${key}_$i w [unit $key w] l [unit $key l] nx 1 ny 1
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 ${key}_$i w $w l $l nx 1 ny 1
         lappend corners [list $cx $cy]
+
+        # Join the plates
+        if {$i % $columns + 1 < $columns && $i + 1 < [count $key]} {
+            paint_rect metal3 [expr {$cx + $w + 1.4}] [expr {$cy + $l / 2.0 - 2}] [expr {$cx + $w + 3.56}] [expr {$cy + $l / 2.0 + 2}]
+        }
+        if {$i + $columns < [count $key]} {
+            paint_rect metal3 [expr {$cx + $w - 4}] [expr {$cy + $l}] [expr {$cx + $w}] [expr {$cy + $pitch_y + 0.5}]
+            paint_rect metal4 [expr {$cx + 2}] [expr {$cy + $l - 0.5}] [expr {$cx + 6}] [expr {$cy + $pitch_y + 0.9}]
+        }
     }
     return $corners
 }
@@ -322,7 +294,7 @@ proc label_at {net layer x y {index 0}} {
 }
 
 proc build {} {
-    global margin finger ring row_end units
+    global margin finger row_end
     read_netlist $::netlist
     file mkdir build/mag
     cd build/mag
@@ -340,12 +312,11 @@ proc build {} {
     set pa_y [expr {$bottom + 1.2 + $margin + 0.5}]
     set pb_y [expr {$pa_y + [dict get $finger M1] + 3.0}]
     foreach {name y flip} [list pa $pa_y 0 pb $pb_y 1] {
-        row $name $pair_x $y bottom [concat [list {dummy M1 top VDD left}] \
-            [centroid M1 M2 [count M1] $flip top bottom] [list {dummy M1 top VDD right}]]
+        row $name $pair_x $y bottom {{dummy M1 top VDD left}} [centroid M1 M2 [count M1] $flip top bottom] \
+            {{dummy M1 top VDD right}}
     }
     set pair_x1 [expr {max($row_end(pa), $row_end(pb))}]
-    set well [list $well_x [expr {$bottom + 1.2}] [expr {$pair_x1 + 3.6}] \
-                  [expr {$pb_y + [dict get $finger M1] + 0.5 + $margin}]]
+    set well [list $well_x [expr {$bottom + 1.2}] [expr {$pair_x1 + 3.6}] [expr {$pb_y + [dict get $finger M1] + 0.5 + $margin}]]
 
     # Place the n-band right of the pair's substrate ring
     # The two rings keep their own lines, because tap contacts collide where one ring meets another in a T.
@@ -354,10 +325,9 @@ proc build {} {
     set m7_y [expr {$bottom + $margin + 0.44}]
     set band_mid [expr {$m7_y + [dict get $finger M7] + 0.13 + $margin}]
     set mirror_y [expr {$band_mid + $margin + 0.13 + [dict get $finger M3]}]
-    row m7 [expr {$band_x + $margin}] $m7_y bottom [concat [all M7 bottom] [all MSN bottom] [all M9 bottom]]
-    row mirror [expr {$band_x + $margin}] $mirror_y top [concat [list {dummy M3 top VSS}] \
-        [centroid M3 M4 [expr {2 * [count M3]}] 0 top top] [list {dummy M3 top VSS}] \
-        [all M11 top] [all MZ top]]
+    row m7 [expr {$band_x + $margin}] $m7_y bottom [all M7 bottom] [all MSN bottom] [all M9 bottom]
+    row mirror [expr {$band_x + $margin}] $mirror_y top {{dummy M3 top VSS}} \
+        [centroid M3 M4 [expr {2 * [count M3]}] 0 top top] {{dummy M3 top VSS}} [all M11 top] [all MZ top]
     set band_x1 [expr {max($row_end(m7), $row_end(mirror))}]
     set band [list $band_x $bottom [expr {$band_x1 + 3.6}] [expr {$mirror_y + 0.44 + $margin}]]
 
@@ -365,15 +335,14 @@ proc build {} {
     puts "layout: placing the bank and M6"
     set bank_y0 [expr {max([lindex $well 3] + 1.2, [lindex $band 3]) + 1.5}]
     set bank_y [expr {$bank_y0 + $margin + 0.5}]
-    row bank 2.3 $bank_y bottom [concat [all MO bottom] {{gap 1.4}} [all MB bottom] [all M5 bottom] \
-        [all M10 bottom] [all MSP bottom]]
-    set mo_end [dict get $units(MO_[expr {[count MO] - 1}]) right]
-    set bank [list 0 $bank_y0 [expr {$row_end(bank) + $margin}] \
-                  [expr {$bank_y + [dict get $finger MB] + 0.31 + $margin}]]
+    row bank 2.3 $bank_y bottom [all MO bottom]
+    set mo_end $row_end(bank)
+    row bank [expr {$mo_end + 2.0}] $bank_y bottom [all MB bottom] [all M5 bottom] [all M10 bottom] [all MSP bottom]
+    set bank [list 0 $bank_y0 [expr {$row_end(bank) + $margin}] [expr {$bank_y + [dict get $finger MB] + 0.31 + $margin}]]
 
     # Place M6 with its gates on top and OUT below, in a ring as wide as the bank's
     set m6_y [expr {[lindex $bank 3] + $margin + 1.2 + [dict get $finger M6]}]
-    row load 2.3 $m6_y top [all M6 top] {M6 0.5}
+    row load 2.3 $m6_y top [all M6 top]
     set load [list 0 [lindex $bank 3] [expr {max($row_end(load), $row_end(bank)) + $margin}] [expr {$m6_y + 0.5 + $margin}]]
     lset bank 2 [lindex $load 2]
 
@@ -396,97 +365,70 @@ proc build {} {
 
     # Place Cc_b as two columns under the top edge, and Cc_a in a row below it
     puts "layout: placing Cc"
-    set cb_w [unit CB w]
-    set cb_pitch_x [expr {$cb_w + 3.06}]
-    set cb_pitch_y [expr {[unit CB l] + 1.6}]
-    set cb_y [expr {[lindex $load 3] + 1.2 - int(ceil([count CB] / 2.0)) * $cb_pitch_y}]
-    set cb [place_caps CB 2 $x_caps $cb_y $cb_pitch_x $cb_pitch_y]
-    set ca_w [unit CA w]
+    set cb_y [expr {[lindex $load 3] + 1.2 - int(ceil([count CB] / 2.0)) * ([unit CB l] + 1.6)}]
+    set cb [place_caps CB 2 $x_caps $cb_y]
     set ca_y [expr {$cb_y - 3.0 - [unit CA l] - 0.4}]
-    set ca [place_caps CA [count CA] $x_caps $ca_y [expr {$ca_w + 3.06}] 0]
+    set ca [place_caps CA [count CA] $x_caps $ca_y]
     set y_nb [expr {$cb_y - 1.5}]
     set y_nc [expr {$ca_y - 1.5}]
     set y_out [expr {$ca_y + 3.0}]
-    riser NC [expr {$band_x1 + 2.8}] {mirror} [list $y_nc]
+    set x_nc [expr {$band_x1 + 2.8}]
+    riser NC $x_nc {mirror} [list $y_nc]
     riser NB $x_nb {m7 bank} [list $y_nb]
     riser OUT $x_out {m7 bank load} [list $y_out]
 
     # Wire the rows
     puts "layout: wiring"
-    foreach name {pa pb} y [list $pa_y $pb_y] {
-        wire $name $y bottom {D1 8.5 TAIL 9.4 N1 10.3} [list $well_x [lindex $well 2]]
-    }
-    wire m7 $m7_y bottom {OUT 0.55 NB 1.45 VR 2.35 VSS 3.25}
-    wire mirror $mirror_y top {VZ 0.8 VR 1.7 D1 2.6 N1 3.5 VSS 4.4 NC 5.3}
-    wire bank $bank_y bottom {IBO 1.0 IBN 1.9 TAIL 2.8 VZ 3.7 VDD 4.6 NB 5.5 OUT 6.4}
-    wire load $m6_y top [list VDD 1.0 OUT [expr {[dict get $finger M6] + 0.8}]]
+    foreach name {pa pb} {wire $name {D1 8.5 TAIL 9.4 N1 10.3} [list $well_x [lindex $well 2]]}
+    wire m7 {OUT 0.55 NB 1.45 VR 2.35 VSS 3.25}
+    wire mirror {VZ 0.8 VR 1.7 D1 2.6 N1 3.5 VSS 4.4 NC 5.3}
+    wire bank {IBO 1.0 IBN 1.9 TAIL 2.8 VZ 3.7 VDD 4.6 NB 5.5 OUT 6.4}
+    wire load [list VDD 1.0 OUT [expr {[dict get $finger M6] + 0.8}]]
     foreach riser $::risers {draw_riser {*}$riser}
 
     # Draw the rings and join the supplies
-    draw_ring pair nwell {*}$well
-    draw_ring guard psub {*}[list 0 $bottom [expr {[lindex $well 2] + 1.2}] [expr {[lindex $well 3] + 1.2}]]
-    draw_ring band psub {*}[lreplace $band 3 3 $band_mid]
-    draw_ring band psub {*}[lreplace $band 1 1 $band_mid]
-    draw_ring bank nwell {*}$bank
-    draw_ring load nwell {*}$load
+    draw_ring nwell {*}$well
+    draw_ring subconn_guard 0 $bottom [expr {[lindex $well 2] + 1.2}] [expr {[lindex $well 3] + 1.2}]
+    draw_ring subconn_guard {*}[lreplace $band 3 3 $band_mid]
+    draw_ring subconn_guard {*}[lreplace $band 1 1 $band_mid]
+    draw_ring nwell {*}$bank
+    draw_ring nwell {*}$load
     foreach {name net} {bank VDD load VDD m7 VSS mirror VSS} {
-        via_at via1 [expr {$net eq "VDD" ? 0 : $band_x}] [dict get $::track_of($name) $net] 0.26
+        via_at via1 [expr {$net eq "VDD" ? 0 : $band_x}] [dict get $::track_of($name) $net]
     }
 
     # Strap the pair's well to the bank's VDD ring
     set x [expr {($pair_x + $pair_x1) / 2.0}]
-    via_at via1 $x [lindex $well 3] 0.26
-    via_at via1 $x $bank_y0 0.26
+    via_at via1 $x [lindex $well 3]
+    via_at via1 $x $bank_y0
     paint_rect metal2 [expr {$x - 0.15}] [lindex $well 3] [expr {$x + 0.15}] $bank_y0
 
-    # Join the Cc_b plates: bottom plates on metal3, top plates on metal4
-    set cb_l [unit CB l]
-    foreach corner $cb index [lsearch -all $cb *] {
-        lassign $corner x y
-        if {$index + 2 < [llength $cb]} {
-            paint_rect metal3 [expr {$x + $cb_w - 4}] [expr {$y + $cb_l}] [expr {$x + $cb_w}] [expr {$y + $cb_pitch_y + 0.5}]
-            paint_rect metal4 [expr {$x + 2}] [expr {$y + $cb_l - 0.5}] [expr {$x + 6}] [expr {$y + $cb_pitch_y + 0.9}]
-        }
-        if {$index % 2 == 0 && $index + 1 < [llength $cb]} {
-            set mid [expr {$y + $cb_l / 2.0}]
-            paint_rect metal3 [expr {$x + $cb_w + 1.4}] [expr {$mid - 2}] [expr {$x + $cb_pitch_x + 0.5}] [expr {$mid + 2}]
-        }
-    }
-
-    # Join the Cc_a plates and bring NC under them on metal4
-    set ca_l [unit CA l]
+    # Bring NC under the Cc_a top plates on metal4, and join them to the Cc_b columns
     foreach corner $ca index [lsearch -all $ca *] {
         lassign $corner x y
         paint_rect metal4 [expr {$x + 2}] [expr {$y_nc - 0.5}] [expr {$x + 6}] [expr {$y + 0.9}]
-        if {$index + 1 < [llength $ca]} {
-            paint_rect metal3 [expr {$x + $ca_w + 1.4}] [expr {$y + $ca_l / 2.0 - 2}] [expr {$x + $ca_w + 3.56}] [expr {$y + $ca_l / 2.0 + 2}]
-        }
         if {$index < 2} {
             lassign [lindex $cb $index] bx by
             set lo [expr {max($x, $bx) + 1.5}]
-            if {min($x + $ca_w, $bx + $cb_w) - $lo < 5} {error "Cc_a unit $index does not sit under a Cc_b column"}
-            paint_rect metal4 $lo [expr {$y + $ca_l - 0.5}] [expr {$lo + 4}] [expr {$by + 0.9}]
+            if {min($x + [unit CA w], $bx + [unit CB w]) - $lo < 5} {error "Cc_a unit $index does not sit under a Cc_b column"}
+            paint_rect metal4 $lo [expr {$y + [unit CA l] - 0.5}] [expr {$lo + 4}] [expr {$by + 0.9}]
         }
     }
-    set x_nc [expr {$band_x1 + 2.8}]
-    via_at via3 $x_nc $y_nc 0.32
+    via_at via3 $x_nc $y_nc
     paint_rect metal4 [expr {$x_nc - 0.3}] [expr {$y_nc - 0.5}] [expr {[lindex $ca end 0] + 6}] [expr {$y_nc + 0.5}]
 
     # Bring OUT to the Cc_a bottom plates and NB to the Cc_b bottom plates
     paint_rect metal3 [expr {$x_out - 0.2}] [expr {$y_out - 0.3}] [expr {$x_caps + 1}] [expr {$y_out + 0.3}]
     set x [expr {$x_caps + 8}]
     paint_rect metal3 [expr {$x - 0.2}] [expr {$y_nb - 0.3}] [expr {$x + 0.2}] [expr {$cb_y + 0.5}]
-    via_at via2 $x $y_nb 0.28
-    via_at via2 $x_nb $y_nb 0.28
+    via_at via2 $x $y_nb
+    via_at via2 $x_nb $y_nb
     paint_rect metal2 [expr {$x_nb - 0.3}] [expr {$y_nb - 0.15}] [expr {$x + 0.3}] [expr {$y_nb + 0.15}]
 
     # Label the ports in the schematic's order, then the nets that testbenches probe
+    # P1 and P1B keep the label spot on their gate buses, and every other net is labelled on its riser or ring.
     set ::spot(VDD) [list metal1 0 [expr {$bank_y0 + 3}]]
     set ::spot(VSS) [list metal1 [expr {$band_x + 3}] $bottom]
-    foreach segment $::segments {
-        lassign $segment row net y x
-        if {$net in {P1 P1B}} {set ::spot($net) [list metal2 $x $y]}
-    }
     set index 0
     foreach net $::ports {label_at $net {*}$::spot($net) [incr index]}
     foreach net {TAIL D1 N1 NC VZ VR NB} {label_at $net {*}$::spot($net)}
@@ -494,8 +436,8 @@ proc build {} {
     # Write the cell
     writeall force
     gds write $::top.gds
-    lassign [list [lindex $load 3] [expr {$x_caps + 2 * $cb_pitch_x}]] height width
-    puts [format "layout: %s written to build/mag, about %.0f x %.0f um" $::top $width $height]
+    set width [expr {$x_caps + 2 * ([unit CB w] + 3.06)}]
+    puts [format "layout: %s written to build/mag, about %.0f x %.0f um" $::top $width [lindex $load 3]]
 }
 
 if {[catch build message]} {
