@@ -62,7 +62,7 @@ Bvin vinsrc 0 V = 0.9 + cos(pi*moves(time))*(0.13 + 0.05*sin(1.7*moves(time)))
 
 .control
 set num_threads=1
-save clk speed ready ps vout hold vinsrc xtop.fast xtop.xcore.ibn xtop.xcore.xstage.xopamp.vz
+save clk speed ready ps vout hold vinsrc xtop.fast xtop.xcore.ibn xtop.xcore.ibo xtop.xcore.xstage.xopamp.vz
 echo "mode-change run, $&fall_count falls of CLK, run to $&stop_time s"
 tran 0.1n $&stop_time 0 $&max_step
 
@@ -79,7 +79,7 @@ meas tran fast_first when v(xtop.fast)=$&clk_mid rise=1 > /dev/null
 meas tran fast_fall when v(xtop.fast)=$&clk_mid fall=1 > /dev/null
 meas tran fast_back when v(xtop.fast)=$&clk_mid rise=2 > /dev/null
 
-* Read every sample with its input, READY, the bias line and the replica gate at its sampling instant
+* Read every sample with its input, READY, the two bias lines and the replica gate at its sampling instant
 * The held value is read 5 ns after PS is fully off, so that it carries the next stage's own pedestal.
 let samples = fall_count
 let fall_at = vector(samples)
@@ -87,11 +87,12 @@ let error_of = vector(samples)
 let instant_of = vector(samples)
 let ready_of = vector(samples)
 let bias_of = vector(samples)
+let load_of = vector(samples)
 let replica_of = vector(samples)
 let complete = 1
 let index = 0
 while index < samples
-  foreach name at_fall at_sample at_off held output source ready_level bias replica
+  foreach name at_fall at_sample at_off held output source ready_level bias outbias replica
     let $name = -1
   end
   let count = index + 1
@@ -108,13 +109,15 @@ while index < samples
     meas tran source find v(vinsrc) at=$&at_sample > /dev/null
     meas tran ready_level find v(ready) at=$&at_sample > /dev/null
     meas tran bias find v(xtop.xcore.ibn) at=$&at_sample > /dev/null
+    meas tran outbias find v(xtop.xcore.ibo) at=$&at_sample > /dev/null
     meas tran replica find v(xtop.xcore.xstage.xopamp.vz) at=$&at_sample > /dev/null
   end
-  if held > 0 & output > 0 & source > 0 & ready_level > -0.5 & bias > 0 & replica > 0
+  if held > 0 & output > 0 & source > 0 & ready_level > -0.5 & bias > 0 & outbias > 0 & replica > 0
     let fall_at[index] = at_fall
     let error_of[index] = 1000*abs(held - (2.7 - 2*source))
     let instant_of[index] = 1000*abs(output - (2.7 - 2*source))
     let bias_of[index] = bias
+    let load_of[index] = outbias
     let replica_of[index] = replica
     if ready_level > high_level
       let ready_of[index] = 1
@@ -191,7 +194,7 @@ if complete > 0
   end
 
   * Record every sample after each change of FAST
-  * A window's settling counts its samples up to the last one off by more than 20 mV, and for the bias line
+  * A window's settling counts its samples up to the last one off by more than 20 mV, and for the bias lines
   * and the replica gate up to the last one more than 1 mV from the window's last sample.
   let start_after_reset = fast_first
   let end_after_reset = speed_low_at
@@ -215,6 +218,7 @@ if complete > 0
     let last_bad = 0
     let last_bad_instant = 0
     let last_bias = 0
+    let last_load = 0
     let last_replica = 0
     let ready_after = -1
     let index = 0
@@ -225,10 +229,11 @@ if complete > 0
         let shown_instant = instant_of[index]
         let shown_ready = ready_of[index]
         let bias_step = 1000*(bias_of[index] - bias_of[last_index])
+        let load_step = 1000*(load_of[index] - load_of[last_index])
         let replica_step = 1000*(replica_of[index] - replica_of[last_index])
         echo "{$window}_error_mv_$&number = $&shown_error"
         echo "{$window}_ready_$&number = $&shown_ready"
-        echo "$window sample $&number: $&shown_instant mV off at the sampling instant, bias line $&bias_step mV and replica gate $&replica_step mV from the last sample"
+        echo "$window sample $&number: $&shown_instant mV off at the sampling instant, IBN $&bias_step mV, IBO $&load_step mV and replica gate $&replica_step mV from the last sample"
         if shown_error > 20
           let last_bad = number
         end
@@ -237,6 +242,9 @@ if complete > 0
         end
         if abs(bias_step) > 1
           let last_bias = number
+        end
+        if abs(load_step) > 1
+          let last_load = number
         end
         if abs(replica_step) > 1
           let last_replica = number
@@ -259,6 +267,7 @@ if complete > 0
     end
     if number > 2
       echo "bias_periods_$window = $&last_bias"
+      echo "load_bias_periods_$window = $&last_load"
       echo "replica_periods_$window = $&last_replica"
     end
     if ready_after >= 0
