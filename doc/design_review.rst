@@ -17,7 +17,7 @@ Severity is high where a binding row would fail outright, medium where a row los
    * - R1
      - A standard pfet_01v8 input pair at 0.6 V has a threshold near 1.05 V at ss, 1.7 V, 0 C. The tail node then rises to within 0.1 V of the supply, M5 falls into triode and the tail current drops by a third or more.
      - high
-     - The pair is pfet_01v8_lvt in an n-well tied to its common source, and M5 is sized for an abs(Vdsat) of 0.12 V or less.
+     - The pair is pfet_01v8_lvt in an n-well tied to its common source, and M5 is sized for an abs(Vdsat) of 0.12 V or less. The well moved to VDD later (case E1), once M5 had the headroom for it.
      - Bench opamp_op prints M5's Vsd minus abs(Vdsat) (row opamp_m5_margin). Run at tt in this step, every corner in the next.
    * - R2
      - The lvt pair matches at 10.9 mV um, so a pair of 25 um2 a device gives about 3.1 mV of offset sigma, over the stretch row.
@@ -42,7 +42,7 @@ Severity is high where a binding row would fail outright, medium where a row los
    * - R6
      - The noise budget missed the switch kT/C frozen on X when S_az opens, which brings the sum to 160 to 190 uV at ff_hot against 200 uV.
      - medium
-     - Cu is 0.6 pF and Cc 2.4 pF, and the model adds kT C_X / Cs squared. Cu goes to 0.75 pF if the sum from .noise exceeds 185 uV at any corner.
+     - At the time, Cu was 0.6 pF and Cc 2.4 pF, and the model added kT C_X / Cs squared, with Cu to go to 0.75 pF if the sum from .noise exceeded 185 uV at any corner. Today Cu is 1 pF, Cc_a 1.5 pF and Cc_b 7.8 pF, and the estimate takes the switches' share from .noise (case E4).
      - Row noise, built with the model. Pending until then.
    * - R7
      - A settling row measured against the output's own final value passes a stage with gain -1, a swapped phase or a reset residue.
@@ -87,13 +87,13 @@ The first circuit was then reviewed by simulation, at the five corners, at twelv
    * - D1
      - Fast settling took 84 to 90 ns at ss_hot and at the fs crossings with high capacitors, and in every mismatch sample at ss_hot. One Miller capacitor served both loops, so the reset loop set it and left the amplify loop over-damped.
      - high
-     - The Miller capacitor is split by phase. Cc_a (1.2 pF) stays in both phases and Cc_b (5.2 pF) is switched in by P1 for the reset loop only. The pair shrank to 100 um2 a side, which lowers Cx, and the second stage went to 360 uA. The attempts are in the design failure notes.
+     - The Miller capacitor is split by phase. Cc_a stays in both phases and Cc_b is switched in by P1 for the reset loop only. At the time Cc_a was 1.2 pF, Cc_b 5.2 pF, the pair 100 um2 a side and the second stage 360 uA. After the resize for the noise row they are 1.5 pF, 7.8 pF, 150 um2 and 540 uA. The attempts are in the design failure notes.
      - Rows settle_fast (extracted op-amp), settle_fast_mismatch (30 samples at ss_hot), pm and pm_reset, and the crossing table.
    * - D2
      - Op-amp gain fell to 62.8 dB at fs, 1.7 V, 70 C, because the lvt PMOS threshold drops to about 0.23 V there and squeezes the pair's Vsd.
      - high
-     - Not fixed. Moving the mirror and M7 to nfet_01v8_lvt raised the crossing gain to 65.6 to 67.4 dB but cost 2 to 4 dB at the other corners, and M7 at L 1.5 to 2 um brought back a slow settling tail. A longer mirror (L 2 um) and a longer M6 each gave about 1 dB.
-     - Row gain at the five corners. The crossing miss stands in signoff/pending as crossing_gain.
+     - Not fixed at the time. Moving the mirror and M7 to nfet_01v8_lvt raised the crossing gain to 65.6 to 67.4 dB but cost 2 to 4 dB at the other corners, and M7 at L 1.5 to 2 um brought back a slow settling tail. A longer mirror (L 2 um) and a longer M6 each gave about 1 dB. Fixed later by the pair's well on VDD (case E1).
+     - Row gain at the five corners and in the crossing table.
    * - D3
      - The end-of-phase figures were read 0.6 ns before the stage's own P2 fell, and the amplify switches then moved the output by about 47 mV as the next stage sampled.
      - high
@@ -107,12 +107,12 @@ The first circuit was then reviewed by simulation, at the five corners, at twelv
    * - D5
      - The slow-mode output overshot by about 260 mV, because the tail current exceeds the Miller current while M6 slews the output, so N1 collapses.
      - medium
-     - Not fixed. The larger second-stage current lowered the overshoot, but the smaller amplify-phase Miller capacitor works against it. settle_slow prints overshoot_mv, and row overshoot_slow holds it to 50 mV.
-     - Row overshoot_slow, which stands in signoff/pending.
+     - Not fixed at the time. The larger second-stage current lowered the overshoot, but the smaller amplify-phase Miller capacitor worked against it. settle_slow prints overshoot_mv, and row overshoot_slow holds it to 50 mV. M6 on its own bias line removed it (case E2).
+     - Row overshoot_slow.
    * - D6
      - The replica PMOS kept 11 mV of saturation margin at fs, 1.7 V, 0 C.
      - medium
-     - M11 grew from 3.5 to 6 um, which lowers VZ. MZ keeps its overdrive row with little to spare at ss_cold.
+     - M11 grew from 3.5 to 6 um at the time, which lowers VZ (7.5 um after the resize for the noise row, and 3.75 um today at half the replica current). MZ keeps its overdrive row with little to spare at ss_cold.
      - Rows opamp_replica_margin and opamp_mz_overdrive at the crossings.
    * - D7
      - The netlist tests did not read testbench includes, and nothing checked which phase drives each switch.
@@ -132,7 +132,7 @@ The first circuit was then reviewed by simulation, at the five corners, at twelv
    * - D10
      - A slow doublet made settle_ns creep near the band and move with the time step.
      - low
-     - The step is capped in the fourth amplify phase, and halving the cap moves settle_ns by less than 0.01 ns. The doublet came back with the drawn op-amp, because the output step couples into the bias line IBN through M6 and the wiring. The bias diode now carries 80 uA in fast mode, which shortens IBN's recovery, and the layout moves the OUT and IBN risers apart. Most of the 161 fF that remains between them sits inside M6's rows.
+     - The step is capped in the fourth amplify phase, and halving the cap moves settle_ns by less than 0.01 ns. The doublet came back with the drawn op-amp, because the output step couples into the bias line IBN through M6 and the wiring. The bias diode then carried 80 uA in fast mode (120 uA after the resize for the noise row), which shortens IBN's recovery, and the layout moved the OUT and IBN risers apart. Most of the 161 fF that remained between them sat inside M6's rows. M6 now has its own bias line, so IBN sees almost none of the output step and its diode carries 20 uA (case E2).
      - settle_fast on the extracted op-amp.
 
 Review of the sampling phase
