@@ -274,3 +274,148 @@ To meet the noise row, an op-amp with an lvt NMOS input pair at VREF09, cascodes
      - high
      - The change was not landed. The noise row was met instead within the specified amplifier.
      - This review.
+
+Review of the drawn op-amp
+--------------------------
+
+The circuit with the op-amp resized for the noise row and drawn was then reviewed by simulation and by reading: the noise estimate and the model, the layout and its extraction, the testbenches, and the project as a newcomer meets it. Each finding was seen in a run or read in a named file. Figures given as today's come from the crossing table (``make crossings`` on the tree of commit 282dbff, doc/crossings.rst) unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 28 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - E1
+     - The pair had no headroom at fs, 1.7 V, 70 C: its Vsd was 234 mV against a Vdsat of 239 mV, because the lvt PMOS threshold falls to about 0.23 V there while the lvt mirror takes 0.39 V of overdrive for the noise row. Its gds rose eightfold, and the extracted op-amp settled in 81.1 ns there and gave 63.05 to 63.1 dB at three fs 70 C crossings.
+     - high
+     - The pair's n-well moved from TAIL to VDD. The body effect lifts TAIL, so the pair's Vsd minus abs(Vdsat) is now 118.7 mV at its worst crossing (fs, 1.7 V, 70 C with high capacitors), and M5 keeps 132.9 mV at sf, 1.7 V, 0 C. The well adds capacitance on the summing node, which costs some noise (W1 below), and the noise row still holds at every crossing. fs and sf at 1.7 V, 70 C joined the crossings.
+     - Row opamp_pair_margin (at least 100 mV) at the five corners and in the crossing table; gain and settle_fast in the crossing table (67.83 dB and 65.39 ns at their worst crossings).
+   * - E2
+     - M6 (8 x 390/2 um for 540 uA) ran at the shared line's current density, with 20.3 pF of gate and 134.7 fF from OUT on IBN, so the output step kicked the tail's bias and the bias diode carried 120 uA to recover it.
+     - high
+     - M6 has a line of its own, IBO, with its own diode and bank units: 8 x 150/2 um at 540 uA, 2.6 times the old current density, on a 24 uA diode. The IBN diode fell to 20 uA and the replica to 18.75 uA, so the stage draws 0.909 mA at tt against 1.028 mA. OUT couples 0.32 fF into IBN and 52.1 fF into IBO on the extracted op-amp. The slow-mode overshoot went with it (row overshoot_slow, 0.347 mV at its worst crossing against 136.6 mV). The review of this change is below.
+     - Rows opamp_m6_margin (175.0 mV at its worst crossing), settle_fast at ss_hot and ff_hot, current_fast and current_slow, gain at ff_hot and at the fs crossings.
+   * - E3
+     - The drawn cell was 34,615 um2 and 45% empty, its script (907 lines) retyped every size and had grown a .mag reader, a track packer and a riser search, the mirror had no dummies, the D1 riser ran over one M3 unit, and no substrate ring stood between the pair's well and M7.
+     - medium
+     - A floorplan by hand at 19,581 um2 (M6 along the top, the bank and the pair under it, Cc_b as a 2 x 3 array), drawn by a script of 448 lines that reads every size from spice/fresma_opamp.spice and keeps fixed track heights and riser columns. The mirror has dummies at both ends, the D1 riser runs in the pair's ring margin, and a substrate ring separates the pair's well from the n-band. The planted fault now ties the pair's well to TAIL, which lvs catches.
+     - fresma_opamp.area_um2 and lvs in signoff/fresma_opamp.toml; row offset_sigma; the planted fault pair_well_to_tail.
+   * - E4
+     - The noise estimate counted S_ref's noise twice, dropped the reset run's passive part, read the amplify part at OUT and counted the testbench's 2 kOhm source as the stage's.
+     - medium
+     - Each charge is counted once, the amplify part is read at the held sample, and the source and the next stage's switch are printed apart and left out of noise_uvrms. A run with R_az shorted showed that R_az does band-limit the frozen noise (design failure notes, Noise estimate that counted some charge twice). The datasheet states the reference noise that the estimate assumes.
+     - Row noise (172.1 uVrms at ff_hot); the estimate's tests, which catch a factor of 2 in each part.
+   * - E5
+     - The model's dynamics are never compared with the transistors', and its settle_ns runs 13 to 18 ns late.
+     - medium
+     - Open. The next step, on checks that can fail, takes it up.
+     - None yet.
+   * - E6
+     - The READY rows judge the sample as the bench's bare load switch holds it, and power-up runs in fast mode only.
+     - medium
+     - Open. The next step takes it up.
+     - None yet.
+   * - E7
+     - The mismatch rows ran where they could not fail: pm_reset_mismatch at ss_hot, while pm_reset is least at ff_cold.
+     - medium
+     - pm_reset_mismatch runs at ff_cold. make crossings runs 10 mismatch samples of settle_fast at its slowest crossing: 64.46 to 65.86 ns at fs, 1.7 V, 70 C with high capacitors.
+     - Row pm_reset_mismatch; the crossing table's mismatch section.
+   * - E8
+     - The extracted wiring was the same at every corner, and fast settling leaned on the OUT to IBN coupling.
+     - low
+     - make crossings runs settle_fast at ss_hot and at its slowest crossing with the wiring capacitors scaled by 0.8 and 1.2. settle_ns moves by 0.04 ns at ss_hot and 0.17 ns at the crossing. The OUT to IBN coupling is gone with E2.
+     - The crossing table's wiring section.
+   * - E9
+     - ``make`` took over 10 minutes, failed on a pending row and let Magic print error lines.
+     - low
+     - Open, apart from Magic's error lines, which the new layout script no longer causes. The next step takes up the rest.
+     - None yet.
+   * - E10
+     - CI's spec phase is CPU-bound, with fine time steps and gmin stepping where no row needs them.
+     - low
+     - Open. The next step takes it up.
+     - None yet.
+   * - E11
+     - Documents gave old figures as current.
+     - low
+     - The earlier rows of this review give their sizes at the time beside today's, the crossing table, the README and the datasheet name their runs, and the layout script reads its sizes from the netlist. The shared testbench parameters remain for the next step.
+     - Reading.
+   * - E12
+     - Comments in spice/ labelled devices without the reason.
+     - low
+     - Each group of the op-amp and the bias bank carries one line of why.
+     - Reading.
+
+Review of the pair's well on VDD and M6's own bias line
+-------------------------------------------------------
+
+Moving the pair's well and giving M6 its own line were reviewed before anything was drawn on them, by a reader who took no part in the change and worked the cases from the specification on the first cut (commit 9e09d08: M6 6 x 150/2 um on a 36 uA diode, a 40 uA IBN diode, the old noise script), in ``signoff sim`` runs on the schematic netlists. The fixes were then run on the resized and drawn op-amp.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 28 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - W1
+     - The noise estimate of that time gave 203.2 uVrms at ff_hot (192.6 before the change). The pair's gate-to-well capacitance now goes to VDD and is no longer bootstrapped by TAIL, so C_X rose from 0.42 to 0.51 pF, and IBN lost the filtering of M6's 20 pF of gate.
+     - high
+     - The corrected estimate (E4) gives 172.1 uVrms at ff_hot on the drawn op-amp, within the 185 uV budget at every crossing. IBN was not given a filter of its own.
+     - Row noise in the crossing table.
+   * - W2
+     - The least gain moved to 1.3 V output, where M6 ran 262 mV of overdrive: 66.85 dB at fs, 1.7 V, 70 C.
+     - medium
+     - M6 at 8 x 150/2 um (1,200 um at the same current), which gives 67.83 dB at its worst crossing.
+     - Row gain in the crossing table.
+   * - W3
+     - The pair's margin had no row, and CI's five corners never reach its worst case.
+     - medium
+     - Row opamp_pair_margin, at least 100 mV, in the sign-off and in the crossing table.
+     - Row opamp_pair_margin.
+   * - W4
+     - M5 keeps 133 mV at sf, 1.7 V, 0 C, less than the 227 mV quoted for ss_cold before the change.
+     - low
+     - None needed. The measured figure is quoted (E1).
+     - Row opamp_m5_margin.
+   * - W5
+     - After FAST rises, IBO took about 90 ns longer than IBN to settle within 1 mV, and the mode-change testbench did not read IBO.
+     - medium
+     - mode_change now reads IBO beside IBN and prints the periods each line takes to come within 1 mV of its final level. On the drawn op-amp, after the change to fast mode, IBO takes 3 periods at tt, 4 at ss_cold and 5 at ss_hot against READY's count of 4, so at ss_hot it still moves by more than 1 mV in the first period with READY high. Every sample with READY high holds 20 mV all the same (15.1 mV at tt, 10.5 mV at ss_cold and 12.7 mV at ss_hot, ``signoff sim`` of mode_change with the testbench of commit c907ef8), so READY's count was left alone.
+     - Rows mode_change_error and mode_change_count.
+   * - W6
+     - IBO recovers from the output step with a time constant near 27 ns in fast mode.
+     - low
+     - None needed. Coupling from OUT into IBO speeds settling in the review's runs, and scaling the drawn wiring by 0.8 and 1.2 moves settle_ns by 0.17 ns at most (E8).
+     - settle_fast at ss_hot and at the slowest crossing, with the wiring scaled.
+   * - W7
+     - The drawn op-amp and its planted fault still had the old topology.
+     - high
+     - Redrawn (E3), with the fault tying the pair's well to TAIL.
+     - signoff/fresma_opamp.toml.
+   * - W8
+     - The slow-mode overshoot was gone on the schematic (0.06 mV at tt against 88.1 mV before), to be confirmed on the drawn op-amp.
+     - positive
+     - Confirmed: 0.347 mV at its worst crossing on the drawn op-amp.
+     - Row overshoot_slow.
+   * - W9
+     - The replica stays on IBN while M6 moves to IBO, so MZ's gate follows the tail's line, not the second stage's. I6/I5 spans 1.64 to 2.04 over the corners.
+     - low
+     - Kept. The two lines copy one input diode in the same bank and scale together with FAST. MZ keeps at least 111.5 mV of overdrive and pm_reset at least 72.6 deg at every crossing.
+     - Rows opamp_mz_overdrive and pm_reset in the crossing table.
+   * - W10
+     - D1 minus N1 is 89 mV at tt and 125 mV at fs, 1.7 V, 70 C, a systematic offset that the auto-zero removes.
+     - low
+     - None needed.
+     - Row offset_sigma.
+   * - W11
+     - Comments in the op-amp, the bias bank and the fixture still described the old topology.
+     - low
+     - Rewritten with the resize.
+     - Reading.
