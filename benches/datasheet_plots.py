@@ -98,13 +98,13 @@ def loops(folder, corner, out):
 
 
 def densities(folder, corner, out):
-    """Output noise density of the op-amp and of the rest, in reset and in amplify."""
+    """Noise density of the op-amp and of the stage's switches, in reset and in amplify."""
     figure, axis = plt.subplots(figsize=SIZE)
     for phase in ("reset", "amplify"):
-        frequency, amplifier, rest = noise.split_density(noise.read_raw(folder / "spec" / "noise" / corner / f"{phase}_noise.raw"))
-        where = "charge on X over C_X" if phase == "reset" else "output"
-        axis.loglog(frequency, amplifier * 1e9, label=f"op-amp and bias, {phase} ({where})")
-        axis.loglog(frequency, rest * 1e9, linestyle="--", label=f"switches and sources, {phase} ({where})")
+        frequency, groups = noise.split_density(noise.read_raw(folder / "spec" / "noise" / corner / f"{phase}_noise.raw"))
+        where = "charge on X over C_X" if phase == "reset" else "held sample"
+        axis.loglog(frequency, groups[noise.AMPLIFIER] * 1e9, label=f"op-amp and bias, {phase} ({where})")
+        axis.loglog(frequency, groups[noise.SWITCHES] * 1e9, linestyle="--", label=f"switches, {phase} ({where})")
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("density (nV/sqrt(Hz))")
     axis.set_title(f"Noise density at {corner} (noise, .noise)")

@@ -108,22 +108,56 @@ Results
 Noise estimate
 --------------
 
-ngspice has no periodic noise analysis, so the noise row is an estimate from .noise plus kT/C (model/noise.py, bench noise). It runs .noise on the stage held in reset and in amplify at the corner and adds five parts in quadrature, each referred to the input: the op-amp's noise frozen on X when S_az opens, the switch kT/C frozen on X, the kT/C sampled on Cs, the op-amp's noise in the amplify phase, and the source and switches in the amplify phase. The op-amp's parts are weighted by 1 - cos(2 pi f T) with T half a clock period, because the auto-zero subtracts what the two phases share. The reset phase is read as the charge on X over C_X, v(X) - (Cs v(L) + Cf v(F)) / C_X, because at high frequency S_ref and S_fr no longer hold L and F, which then follow X through Cs and Cf and move no charge. The bench's own source resistance (2 kOhm) and the next stage's switch are counted in the last part.
+ngspice has no periodic noise analysis, so the noise row is an estimate from .noise (model/noise.py, bench noise). The script runs .noise on the stage held in reset and held in amplify at the corner, and integrates each device's density. The reset run is read as the charge on X over C_X, which is what S_az freezes when it opens, and is referred to the input by C_X / Cs. The amplify run is read at the held sample, the voltage on the next stage's 1 pF capacitor behind its switch, and is referred to the input by Cf / Cs. Every device of the two runs falls in exactly one part, and each part enters the sum once. The op-amp's parts are weighted by 1 - cos(2 pi f T), with T half a clock period, because the auto-zero subtracts the noise that the two phases share. The switches' kT/C is inside their own parts, because their densities integrate to it through the real loop. With the op-amp holding X in reset, that share is smaller than the kT C_X / Cs of a passive reset, which the script prints beside it for comparison.
+
+The row is the noise that the stage adds to a noiseless input. The testbench's 2 kOhm source stands for the multiplexer, so its share is printed apart and left out of noise_uvrms. The next stage's switch is treated the same way, because its noise is the next stage's own sampling kT/C. The script also prints the sum with both, which you can use in a budget of the whole channel.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part (uVrms at the input)
+     - tt
+     - ff_hot
+   * - op-amp and bias frozen on X
+     - 78.7
+     - 96.0
+   * - switches, R_az and VREF09 frozen on X
+     - 45.1
+     - 53.3
+   * - op-amp and bias in the held sample
+     - 110.2
+     - 131.8
+   * - switches in the held sample
+     - 15.2
+     - 14.7
+   * - noise_uvrms (row noise)
+     - 143.56
+     - 172.14
+   * - source resistor, not counted
+     - 32.6
+     - 37.4
+   * - next stage's switch, not counted
+     - 23.6
+     - 25.7
+   * - the stage with both
+     - 149.10
+     - 178.03
+
+The table comes from bench noise in ``make crossings`` on the tree of commit 282dbff (the drawn op-amp, extracted). The estimate assumes that VREF06 and VREF09 are noiseless sources behind 100 Ohm each, as the testbench drives them, and that IBIAS is a noiseless 10 uA with 10 MOhm beside it. The two 100 Ohm resistors account for 24.4 uV of 144.6 uV at tt and 28.2 uV of 174.6 uV at ff_hot (``signoff sim`` of bench noise on the schematic netlists of commit 9e09d08 with the script of commit 53392f5). If your references carry more noise than that, you must add the difference. Noise on VREF09 is frozen with the charge on X. Noise on VREF06 below about 1 MHz is cancelled by the auto-zero, and above it reaches the input like the op-amp's own.
+
+The held sample depends on the next stage's switch, which band-limits the op-amp's output noise. A next stage with a wider sampling bandwidth sees more of it, up to the value at OUT (147.8 uV instead of 134.3 uV for the op-amp's amplify part at ff_hot, the first read at OUT by the script of commit 9e09d08 on the same schematic netlists). The bias bank's 51 kOhm gate filter is a res_xhigh_po, whose body makes no noise in ngspice. A scratch copy with a plain 51 kOhm resistor in its place gave 144.83 uV at tt against 144.64 uV.
 
 Figures not met
 ---------------
 
-Two figures are not met. Each stands in signoff/pending with its best figure, and the attempts made on each are in doc/failures.rst.
-
-* In slow mode the output overshoots after the 0.8 V step by more than the project's own limit of 50 mV (row overshoot_slow), worst at ff_cold. The sample still settles well within the settling row.
-* The op-amp's DC gain misses 66 dB in fast mode at fs, 1.7 V, 70 C, a crossing outside the five sign-off corners (doc/crossings.rst).
+None. Every row is met at the five sign-off corners and at the crossing corners (doc/crossings.rst), and signoff/pending is empty.
 
 Curves
 ------
 
 .. figure:: settling.png
 
-   The output in the fast-mode amplify phase of the step from 0.5 to 1.3 V, at tt and ff_hot (settle_fast, from ``make plots`` at commit 10692ac, the circuit committed here).
+   The output in the fast-mode amplify phase of the step from 0.5 to 1.3 V, at tt and ff_hot (settle_fast, from ``make plots`` on the tree of commit c4af9a4).
 
 .. figure:: settling_band.png
 
@@ -135,7 +169,7 @@ Curves
 
 .. figure:: noise_density.png
 
-   Noise density at tt in the reset phase (charge on X over C_X) and the amplify phase (output), split into the op-amp with its bias and the rest (noise, the same run).
+   Noise density at tt in the reset phase (charge on X over C_X) and the amplify phase (held sample), for the op-amp with its bias and for the stage's switches (noise, the same run). The testbench's source and the next stage's switch are left out, as in the row.
 
 Model
 -----
@@ -165,6 +199,6 @@ Layout
 
 .. figure:: fresma_opamp_layout.png
 
-   The op-amp with its compensation, 157.9 by 147.3 um, drawn by layout/fresma_opamp.tcl from the kit's device generators (``make layout_png``).
+   The op-amp with its compensation, 181.8 by 107.7 um (19,581 um2), drawn by layout/fresma_opamp.tcl from the kit's device generators and the sizes in spice/fresma_opamp.spice (``make layout_png`` at commit 282dbff). M6 runs along the top with the PMOS row of the bias diodes, M5, M10 and the switch below it, the pair sits in its own ring beside the NMOS band, and Cc_b is a 2 x 3 array on the right with Cc_a under it.
 
 The op-amp passes DRC in KLayout and Magic and LVS in netgen, and its extracted netlist (capacitance only) stands in every simulation that holds it.

@@ -12,7 +12,7 @@ so an input from 0.7 to 1.1 V gives an output from 1.3 to 0.5 V.
 
     CLK ───> fresma_clkgen ───> P1E, P1, P2, PS and complements ───> every switch, PS/PSB to the next stage
     SPEED, RST_N ──> fresma_ctrl (gates) ──> FAST, READY
-    FAST ──> fresma_bias (x4 in fast mode) ──> IBN ──> fresma_opamp
+    FAST ──> fresma_bias (x4 in fast mode) ──> IBN, IBO ──> fresma_opamp
     IBIAS ─┘
 
     VIN ───── S_in (P2) ───┐
@@ -24,7 +24,7 @@ so an input from 0.7 to 1.1 V gives an output from 1.3 to 0.5 V.
                                        ├── S_az (P1E) ── AZ ── R_az (3.4 kOhm) ─┘
                                        └── S_az dummy (P1EB), shorted on X
 
-The op-amp is a two-stage Miller amplifier with an lvt PMOS input pair. Its nulling resistor is an lvt NMOS in triode whose gate comes from a replica biased from the second-stage PMOS line, so the left-half-plane zero follows gm7 when FAST changes the bias by four. The Miller capacitor is split by phase: Cc_a (1.5 pF) is always in place, and Cc_b (7.8 pF) is switched in by P1, so the unity-gain reset loop is compensated without slowing the amplify loop. R_az band-limits the op-amp's noise on X before S_az opens, and the dummy takes back the charge that S_az leaves on X. The unit capacitor Cu is 1 pF, and the bias bank filters its mirror gates, both for the noise row.
+The op-amp is a two-stage Miller amplifier with an lvt PMOS input pair, whose n-well sits on VDD so that the pair keeps its headroom at fs, 70 C. The bias bank feeds two lines from one input diode: IBN for the tail and the replica, and IBO for the second stage's load M6, so the output step does not kick the tail's bias. The nulling resistor is an lvt NMOS in triode whose gate comes from a replica biased from IBN, so the left-half-plane zero follows gm7 when FAST changes both lines by four. The Miller capacitor is split by phase: Cc_a (1.5 pF) is always in place, and Cc_b (7.8 pF) is switched in by P1, so the unity-gain reset loop is compensated without slowing the amplify loop. R_az band-limits the op-amp's noise on X before S_az opens, and the dummy takes back the charge that S_az leaves on X. The unit capacitor Cu is 1 pF, and the bias bank filters its mirror gates, both for the noise row.
 
 ## Ports of fresma_core
 
@@ -45,33 +45,34 @@ The next stage must sample VOUT on PS and PSB. The sampling instant is PS's fall
 
 ## Results
 
-The figures come from the CI run of `signoff run signoff/fresma.toml` at commit 0cf9083 (.ci/run in a fresh clone, 1471 s), which simulates the drawn op-amp from its extracted layout (capacitance only), the other blocks from their schematics with junction areas and estimated wire loads, and the controller from its routed gate netlist. The worst column is the worst of the five corners: tt (1.8 V, 27 C), ss_hot (1.7 V, 70 C), ss_cold (1.7 V, 0 C), ff_hot (1.9 V, 70 C) and ff_cold (1.9 V, 0 C). In the same run the op-amp's own configuration (signoff/fresma_opamp.toml) passed DRC in KLayout and Magic, LVS, extraction and its gain row, and all four planted faults were caught. The datasheet (doc/datasheet.rst) gives every row at every corner in both modes, and doc/crossings.rst the crossing corners.
+The figures come from `make check` on the tree of commit c4af9a4 (9 min 45 s on eight cores), whose `signoff run signoff/fresma.toml` simulates the drawn op-amp from its extracted layout (capacitance only), the other blocks from their schematics with junction areas and estimated wire loads, and the controller from its routed gate netlist. The worst column is the worst of the five corners: tt (1.8 V, 27 C), ss_hot (1.7 V, 70 C), ss_cold (1.7 V, 0 C), ff_hot (1.9 V, 70 C) and ff_cold (1.9 V, 0 C). Both configurations ended SIGNOFF PASS: the op-amp's own (signoff/fresma_opamp.toml) passed DRC in KLayout and Magic, LVS, extraction and its gain row, and all four planted faults were caught. The datasheet (doc/datasheet.rst) gives every row at every corner in both modes, and doc/crossings.rst the crossing corners, where every row is met as well.
 
 | Figure | Limit | tt | Worst | Status |
 |---|---|---|---|---|
-| Settling, fast mode (settle_fast) | 80 ns | 48.1 ns | 62.1 ns at ss_hot | met |
-| Settling, fast mode, 30 mismatch samples at ss_hot (settle_fast_mismatch) | 80 ns | | 62.7 ns | met |
-| Settling, slow mode (settle_slow) | 320 ns | 116.3 ns | 121.1 ns at ff_hot | met |
-| End-of-phase error, fast mode (function_fast) | 20 mV | 1.4 mV | 5.6 mV at ff_hot | met |
-| End-of-phase error, slow mode (function_slow) | 20 mV | 1.5 mV | 5.7 mV at ff_hot | met |
-| Op-amp DC gain, both modes (gain) | 66 dB min | 71.4 dB (slow) | 68.6 dB at ff_hot, fast | met, missed at the fs crossings |
-| Amplify-loop phase margin (pm) | 55 deg min | 88.2 deg (slow) | 82.7 deg at ff_cold, slow | met |
-| Reset-loop phase margin (pm_reset) | 55 deg min | 78.2 deg (fast) | 73.3 deg at ff_cold, fast | met |
-| Reset-loop margin, 30 mismatch samples at ss_hot (pm_reset_mismatch) | 55 deg min | | 83.4 deg | met |
-| Input-referred noise, estimate (noise) | 200 uVrms | 163.2 uVrms | 189.3 uVrms at ff_hot | met |
-| Supply current, fast mode (current_fast) | 1.2 mA | 1.028 mA | tt only | met |
-| Supply current, slow mode (current_slow) | 0.4 mA | 0.263 mA | tt only | met |
-| Model against transistors (model_agreement) | 1 mV | 0.03 mV | 0.12 mV at ff_hot | met |
-| Samples with READY high across mode changes (mode_change_error) | 20 mV | 14.9 mV | 17.6 mV at ff_cold | met |
+| Settling, fast mode (settle_fast) | 80 ns | 52.7 ns | 65.9 ns at ss_hot | met |
+| Settling, fast mode, 30 mismatch samples at ss_hot (settle_fast_mismatch) | 80 ns | | 67.0 ns | met |
+| Settling, slow mode (settle_slow) | 320 ns | 80.0 ns | 104.9 ns at ss_hot | met |
+| End-of-phase error, fast mode (function_fast) | 20 mV | 1.6 mV | 5.8 mV at ff_hot | met |
+| End-of-phase error, slow mode (function_slow) | 20 mV | 1.6 mV | 5.8 mV at ff_hot | met |
+| Op-amp DC gain, both modes (gain) | 66 dB min | 72.9 dB (slow) | 71.3 dB at ss_hot, fast | met, and 67.8 dB at the worst crossing |
+| Amplify-loop phase margin (pm) | 55 deg min | 95.0 deg (fast) | 89.3 deg at ff_hot, slow | met |
+| Reset-loop phase margin (pm_reset) | 55 deg min | 79.7 deg (fast) | 75.9 deg at ff_cold, fast | met |
+| Reset-loop margin, 30 mismatch samples at ff_cold (pm_reset_mismatch) | 55 deg min | | 73.8 deg | met |
+| Input-referred noise, estimate (noise) | 200 uVrms | 143.6 uVrms | 172.1 uVrms at ff_hot | met |
+| Supply current, fast mode (current_fast) | 1.2 mA | 0.909 mA | tt only | met |
+| Supply current, slow mode (current_slow) | 0.4 mA | 0.237 mA | tt only | met |
+| Model against transistors (model_agreement) | 1 mV | 0.08 mV | 0.19 mV at ff_hot | met |
+| Samples with READY high across mode changes (mode_change_error) | 20 mV | 15.1 mV | 18.4 mV at ff_cold | met |
 | Invalid samples with READY high after power-up (power_up_invalid) | 0 | 0 | 0 | met |
-| Settling after an overload, fast mode (overload_fast_settle) | 80 ns | 48.5 ns | 61.8 ns at ss_hot | met |
+| Settling after an overload, fast mode (overload_fast_settle) | 80 ns | 52.5 ns | 65.6 ns at ss_hot | met |
 | Controller testbench and reset test (ctrl_bench, ctrl_reset) | 0 | 0 and 0 | | met |
 | Routed controller: violations, setup and hold slack (ctrl_violations, ctrl_setup, ctrl_hold) | 0, 0 ns, 0 ns | 0, 8.46 ns, 0.16 ns | worst of slow and fast | met |
-| Slow-mode overshoot (overshoot_slow) | 50 mV | 62.7 mV | 136.6 mV at ff_cold | missed, see signoff/pending |
-| Static gain error, fast mode | reported | -0.076 % | -0.093 % at ff_hot | reported |
-| Op-amp offset sigma, 30 samples (stretch) | 3 mV | 1.55 mV | tt only | met |
+| Slow-mode overshoot (overshoot_slow) | 50 mV | 0.29 mV | 0.32 mV at ff_cold | met |
+| Input pair's saturation margin (opamp_pair_margin) | 100 mV min | 386 mV | 257 mV at ff_hot | met, and 119 mV at the worst crossing |
+| Static gain error, fast mode | reported | -0.074 % | -0.084 % at ss_hot | reported |
+| Op-amp offset sigma, 30 samples (stretch) | 3 mV | 0.96 mV | tt only | met |
 
-The noise figure is an estimate from .noise plus kT/C, because ngspice has no periodic noise analysis (the datasheet's section Noise estimate). The project's own rows on the block budgets, the clock generator, the switches and the overload recovery are all met at the five corners, with their figures in the datasheet. Everything that is not met or not built stands in signoff/pending, which `make check` prints.
+The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis (the datasheet's section Noise estimate). The project's own rows on the block budgets, the clock generator, the switches and the overload recovery are all met at the five corners, with their figures in the datasheet. Anything not met or not built would stand in signoff/pending, which `make check` prints; it is empty at this commit.
 
 ## Set-up
 
@@ -80,15 +81,15 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Magic, netgen, KLayout with 
     make
     make check
 
-`make` draws the op-amp, installs the Python packages into build/venv and simulates the whole stage at tt in both modes, printing its figures (a few minutes). `make check` installs the same, runs the tests, prints signoff/pending and runs `signoff run` on every configuration in signoff/. It took 1471 s on eight cores, in a fresh clone through .ci/run at commit 0cf9083. JOBS limits the parallel runs (`make check JOBS=4`); it defaults to every core.
+`make` draws the op-amp, installs the Python packages into build/venv and simulates the whole stage at tt in both modes, printing its figures (a few minutes). `make check` installs the same, runs the tests, prints signoff/pending and runs `signoff run` on every configuration in signoff/. It took 9 min 45 s on eight cores on the tree of commit c4af9a4. JOBS limits the parallel runs (`make check JOBS=4`); it defaults to every core.
 
-Other targets run what CI does not: `make corners` runs every testbench at every corner, `make crossings` runs the block testbenches at the crossing corners and writes doc/crossings.rst, `make sweeps` sweeps the model over the input range and clock rate and draws its plots, `make plots` draws the datasheet's curves, `make ctrl` runs the controller through OpenROAD and types its gate netlist into SPICE, and `make layout_png` draws the layout picture.
+Other targets run what CI does not: `make corners` runs every testbench at every corner, `make crossings` runs the block testbenches at the crossing corners, repeats fast settling with mismatch at its slowest crossing and with the drawn wiring scaled by 0.8 and 1.2, and writes doc/crossings.rst, `make sweeps` sweeps the model over the input range and clock rate and draws its plots, `make plots` draws the datasheet's curves, `make ctrl` runs the controller through OpenROAD and types its gate netlist into SPICE, and `make layout_png` draws the layout picture.
 
 ## Files
 
 | Block or part | Files | Testbenches | Rows |
 |---|---|---|---|
-| op-amp | spice/fresma_opamp.spice, layout/fresma_opamp.tcl | opamp_gain, opamp_op, offset, loop_pm, reset_pm | gain, pm, pm_reset, pm_reset_mismatch, offset_sigma, opamp_m5_margin, opamp_mz_overdrive, opamp_replica_margin, opamp_m6_margin, and the op-amp's own configuration signoff/fresma_opamp.toml |
+| op-amp | spice/fresma_opamp.spice, layout/fresma_opamp.tcl | opamp_gain, opamp_op, offset, loop_pm, reset_pm | gain, pm, pm_reset, pm_reset_mismatch, offset_sigma, opamp_m5_margin, opamp_pair_margin, opamp_mz_overdrive, opamp_replica_margin, opamp_m6_margin, and the op-amp's own configuration signoff/fresma_opamp.toml |
 | bias bank | spice/fresma_bias.spice | settle_fast, settle_slow | current_fast, current_slow |
 | clock generator | spice/fresma_clkgen.spice | clocks | clock_gap_rise, clock_gap_fall, clock_p1e_lead, clock_sample_margin, clock_to_p2 |
 | switch | spice/fresma_tg.spice | switch_ron | switch_ron_az, switch_ron_fo, switch_ron_in |
