@@ -7,7 +7,7 @@ Vref06 vref06 0 0.6
 Rref06 vref06 inp 100
 
 * Bias current, as the bias bank sinks it in each mode
-* Feed IBN from the testbench, so that the op-amp's own rows hold on the drawn op-amp alone.
+* Feed IBN and IBO from the testbench, so that the op-amp's own rows hold on the drawn op-amp alone.
 Ibn ibn 0 {5u + 15u*speed}
 Rbn ibn 0 10Meg
 Ibo ibo 0 {6u + 18u*speed}

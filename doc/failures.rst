@@ -231,7 +231,7 @@ Benches
 -------
 
 Op-amp gain row held on an undrawn block
-   The first CI run of the op-amp's own configuration failed its gain row, because the op-amp testbenches held the bias bank, which is not drawn, so the row was not judged on the drawn op-amp alone. The op-amp fixture now sinks the bank's current from IBN itself (20 uA slow, 80 uA fast, with 10 MOhm beside it), and the bias bank is exercised by the stage's testbenches.
+   The first CI run of the op-amp's own configuration failed its gain row, because the op-amp testbenches held the bias bank, which is not drawn, so the row was not judged on the drawn op-amp alone. The op-amp fixture now sinks the bank's currents itself, with 10 MOhm beside each (20 uA slow and 80 uA fast on IBN at the time; 5 and 20 uA on IBN and 6 and 24 uA on IBO today), and the bias bank is exercised by the stage's testbenches.
 
 Gain testbench without a DC solution
    With the reset-phase Miller capacitor switched out, NB floats at DC, and opamp_gain found no operating point at ff, 1.7 V, 70 C and locked on a false solution at fs, 1.7 V, 70 C. The op-amp fixture now holds P1 high, which switches Cc_b in and changes nothing at DC.
