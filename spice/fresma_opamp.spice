@@ -2,12 +2,12 @@
 .subckt fresma_opamp VDD VSS INP INN OUT IBN IBO P1 P1B
 
 * Bias diode, 20 uA
-* IBN now drives only the tail and the replica, so 20 uA recovers it from the tail's kick within the settling window.
+* IBN drives only the tail and the replica, so 20 uA recovers it from the tail's kick within the settling window (E2).
 XMBA IBN IBN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=26 ad=7.54 as=7.54 pd=52.58 ps=52.58
 XMBB IBN IBN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=26 ad=7.54 as=7.54 pd=52.58 ps=52.58
 
 * Tail M5, 300 uA
-* Long enough for output resistance, wide enough to stay saturated at ss_cold with the pair's well on VDD.
+* L 1 um for output resistance, and wide enough to stay saturated at sf and ss, 1.7 V, 0 C with the pair's well on VDD (R1, E1).
 XM5A TAIL IBN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=156 ad=45.24 as=45.24 pd=312.58 ps=312.58
 XM5B TAIL IBN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=156 ad=45.24 as=45.24 pd=312.58 ps=312.58
 XM5C TAIL IBN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=156 ad=45.24 as=45.24 pd=312.58 ps=312.58
@@ -15,8 +15,8 @@ XM5D TAIL IBN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=156 ad=45.24 as=45.24 pd
 XM5E TAIL IBN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=156 ad=45.24 as=45.24 pd=312.58 ps=312.58
 
 * Input pair, 150 um2 a side
-* Area for the offset sigma. The n-well sits on VDD, because the body effect lifts TAIL and keeps the pair
-* 100 mV out of triode at fs, 1.7 V, 70 C, where a well on TAIL left it 4 to 5 mV in triode.
+* Area for the offset sigma (R2). The n-well sits on VDD, because the body effect lifts TAIL and keeps the pair
+* 100 mV out of triode at fs, 1.7 V, 70 C, where a well on TAIL left it 4 to 5 mV in triode (E1).
 XM1A D1 INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=37.5 ad=10.875 as=10.875 pd=75.58 ps=75.58
 XM1B D1 INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=37.5 ad=10.875 as=10.875 pd=75.58 ps=75.58
 XM1C D1 INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=37.5 ad=10.875 as=10.875 pd=75.58 ps=75.58
@@ -34,7 +34,7 @@ XM4A N1 D1 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=3 W=15 ad=4.35 as=4.35 pd=30.58
 XM4B N1 D1 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=3 W=15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * Output load M6, 540 uA
-* On its own line IBO, so that the output step no longer kicks the tail's bias. W sets the headroom at 1.3 V
+* On its own line IBO, so that the output step no longer kicks the tail's bias (E2). W sets the headroom at 1.3 V
 * output, which holds the gain at fs, 1.7 V, 70 C, and L 2 um its output resistance.
 XM6A OUT IBO VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=150 ad=43.5 as=43.5 pd=300.58 ps=300.58
 XM6B OUT IBO VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=150 ad=43.5 as=43.5 pd=300.58 ps=300.58
@@ -51,6 +51,7 @@ XMOA IBO IBO VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=26.7 ad=7.743 as=7.743 pd
 XMOB IBO IBO VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=26.7 ad=7.743 as=7.743 pd=54.0 ps=54.0
 
 * Common source M7
+* Wide at L 1 um, so that its gm puts the second pole above both loops' crossovers at 540 uA.
 XM7A OUT N1 VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=74.4 ad=21.576 as=21.576 pd=149.38 ps=149.38
 XM7B OUT N1 VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=74.4 ad=21.576 as=21.576 pd=149.38 ps=149.38
 XM7C OUT N1 VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=74.4 ad=21.576 as=21.576 pd=149.38 ps=149.38
@@ -64,10 +65,12 @@ XM11 VZ VZ VR VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=3.75 ad=1.0875 as=1.0875 pd=
 XM9 VR VR VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=9.3 ad=2.697 as=2.697 pd=19.18 ps=19.18
 
 * Nulling MOS
-* lvt, because a standard NMOS needs more gate than the replica can give at ss, 1.7 V, 0 C.
+* lvt, because a standard NMOS needs more gate than the replica can give at ss, 1.7 V, 0 C (R4). Its W and L
+* set Rz for the reset loop's margin at ff_cold (R5).
 XMZ N1 VZ NC VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * Miller cap Cc_a, 1.5 pF in both phases
+* The amplify loop's compensation, small for fast settling at ss_hot (D1).
 XCCA NC OUT sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22
 XCCB NC OUT sky130_fd_pr__cap_mim_m3_1 W=19.22 L=19.22
 
