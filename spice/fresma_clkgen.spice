@@ -73,7 +73,6 @@ XMHOLD3N hold holdbar VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0
 XMHOLD3P hold holdbar VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * P1E drivers
-* PMOS at twice the NMOS width, for rising and falling edges of about the same speed.
 XMP1EBN P1EB early VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMP1EBP P1EB early VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMP1EPREN earlybar early VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
