@@ -248,3 +248,6 @@ Loop level read from the AC plot
 
 Flip-flops that switched on the wrong edge
    The first top-level runs of the mode-change testbench counted wrongly: the count jumped from 4 to 6 or from 8 to 0, and FAST moved one or two periods early, at ff_hot and ff_cold. ngspice's default charge tolerance let it step over a whole clock edge of the standard-cell flip-flops. ``.options chgtol=1e-16`` in mode_change and power_up fixed it at every corner, at about 2.5 times the run time. method=gear did not help. The figures of those first runs were discarded.
+
+Fault patch broken by a comment
+   A comment added above the P1E drivers in fresma_clkgen changed the context lines of the planted fault p1e_from_p1_gate, which then failed to apply, and the faults check of a clean-clone CI run failed (.ci/run on a clean clone of commit d296a6f). The comment was dropped and the hunk moved one line down to follow the other new comment. Every patch under tests/faults/ now applies with ``git apply --check``.
