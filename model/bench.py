@@ -257,13 +257,13 @@ def sequence_windows(timing, period):
     return timing.window(np.array([period] * (SAMPLES - 1) + [2 * HOLD]))
 
 
-def capacitors_and_noise(header, netlist, folder, temp_c):
-    parts, circuit = noise.estimate(header, netlist, folder, temp_c)
+def capacitors_and_noise(header, netlist, folder):
+    parts, circuit = noise.estimate(header, netlist, folder)
     capacitors = model.Capacitors(sampling=circuit["Cs"], feedback=circuit["Cf"], node=circuit["C_X"])
     print(f"capacitors (pF): Cs {capacitors.sampling * 1e12:.4f}, Cf {capacitors.feedback * 1e12:.4f}, "
           f"C_X {capacitors.node * 1e12:.4f}; feedback factor {capacitors.beta:.4f}")
     referred, output = model.sampling_noise(parts, capacitors)
-    print(f"sampling noise (estimate from .noise plus kT/C): {referred * 1e6:.1f} uVrms at the input, "
+    print(f"sampling noise (estimate from .noise): {referred * 1e6:.1f} uVrms at the input, "
           f"{output * 1e6:.1f} uVrms at the output")
     return capacitors, (referred, output)
 
@@ -303,7 +303,7 @@ def main():
         folder, header, netlist, temp_c, corner = environment()
         print(f"model at {corner}, {temp_c:g} C, fast mode: parameters from block simulations, "
               "compared with the transistors' settling sequence", flush=True)
-        capacitors, _ = capacitors_and_noise(header, netlist, folder, temp_c)
+        capacitors, _ = capacitors_and_noise(header, netlist, folder)
         stage, windows = characterise(header, netlist, folder, 1, capacitors)
         result = compare(header, netlist, folder, 1, stage, windows)
     except (BenchError, model.ModelError, noise.NoiseError) as error:

@@ -199,7 +199,7 @@ def split_density(vectors):
         raise NoiseError("the noise output lists no device contributions")
     power = {group: np.zeros_like(total) for group in (AMPLIFIER, SWITCHES, SOURCE, NEXT_STAGE)}
     for name in devices:
-        power[device_group(name)] = power[device_group(name)] + vectors[name] ** 2
+        power[device_group(name)] += vectors[name] ** 2
     if not np.any(power[AMPLIFIER] > 0):
         raise NoiseError("no op-amp device contributes to the output noise")
     if not np.allclose(sum(power.values()), total ** 2, rtol=0.01, atol=0):
@@ -385,7 +385,7 @@ def estimate_parts(header, netlist, folder):
     return stage, bench, circuit
 
 
-def estimate(header, netlist, folder, temp_c):
+def estimate(header, netlist, folder):
     """Stage parts referred to the input, in V, with the capacitors that set them."""
     stage, _, circuit = estimate_parts(header, netlist, folder)
     return stage, circuit

@@ -53,7 +53,7 @@ def main():
         print(f"model sweeps at {corner}, {temp_c:g} C: parameters from block simulations in both modes, "
               "the transistors' settling sequence at the mode's own clock and at "
               + " and ".join(f"{clock:g}" for clock in CHECK_MHZ) + " MHz", flush=True)
-        capacitors, (referred, output) = bench.capacitors_and_noise(header, netlist, folder, temp_c)
+        capacitors, (referred, output) = bench.capacitors_and_noise(header, netlist, folder)
         comparisons, figures = [], {}
         for speed in (1, 0):
             mode = bench.MODES[speed]
