@@ -41,15 +41,20 @@ def read_records(path):
     return records
 
 
-def read_values(path):
-    """{row: [(where, value)]} from a values.csv, failing on anything unreadable."""
+def values_of(records, source):
+    """{row: [(where, value)]} from the records of one values.csv, failing where it holds no figure."""
     found = {}
-    for name, where, value in read_records(path):
+    for name, where, value in records:
         if value is not None:
             found.setdefault(name, []).append((where, value))
     if not found:
-        raise SystemExit(f"{path}: no figure at all")
+        raise SystemExit(f"{source}: no figure at all")
     return found
+
+
+def read_values(path):
+    """{row: [(where, value)]} from a values.csv, failing on anything unreadable."""
+    return values_of(read_records(path), path)
 
 
 def corner_of(where):
@@ -187,10 +192,11 @@ def main():
     arguments = parser.parse_args()
 
     # Find the slowest crossing
-    records = []
+    read = {}
     for path in arguments.values:
         print(f"reading {path}", file=sys.stderr)
-        records += read_records(path)
+        read[path] = read_records(path)
+    records = [record for found in read.values() for record in found]
     worst_corner, worst_settle = worst_crossing(records, source=" and ".join(arguments.values))
     print(f"settle_fast is slowest at {worst_corner} among the crossings ({worst_settle:.4g} ns)", file=sys.stderr)
     if arguments.worst_crossing:
@@ -199,8 +205,8 @@ def main():
 
     rows = rows_of(ROOT / "signoff" / "fresma.limits.toml", ROOT / "signoff" / "fresma.toml")
     values = {}
-    for path in arguments.values:
-        for name, entries in read_values(path).items():
+    for path, found in read.items():
+        for name, entries in values_of(found, path).items():
             values.setdefault(name, []).extend(entries)
     lines = table(values, rows)
 
