@@ -19,7 +19,9 @@ venv: $(VENV)/installed
 
 # Simulate the whole stage at tt in both modes
 stage: layout venv
-	signoff sim signoff/fresma.toml settle_fast settle_slow --corner tt --out build/sim/stage -j $(JOBS)
+	@mkdir -p build/sim
+	signoff sim signoff/fresma.toml settle_fast settle_slow --corner tt --samples 0 --out build/sim/stage -j $(JOBS) > build/sim/stage.log 2>&1; \
+		code=$$?; cat build/sim/stage.log; bash benches/stage_status.sh build/sim/stage.log $$code
 
 # Simulate every bench at every corner, outside sign-off
 corners: layout venv

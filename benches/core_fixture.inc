@@ -6,9 +6,9 @@ Vsup vsup 0 {vdd}
 Rsup vsup vdd 1
 
 * References and bias
-Vref06 ref06 0 0.6
+Vref06 ref06 0 {vref06}
 Rref06 ref06 vref06 100
-Vref09 ref09 0 0.9
+Vref09 ref09 0 {vref09}
 Rref09 ref09 vref09 100
 Ibias 0 ibias 10u
 Rbias ibias 0 10Meg

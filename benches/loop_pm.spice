@@ -1,4 +1,5 @@
 * Amplify loop phase margin
+.include stage_levels.inc
 .param speed=1
 
 .include stage_loop.inc
@@ -6,9 +7,9 @@
 * Share the ideal sources between the copies
 Vsupply supply 0 {vdd}
 Vfast fastsource 0 {speed*vdd}
-Vref06 ref06source 0 0.6
-Vref09 ref09source 0 0.9
-Vinput inputsource 0 0.9
+Vref06 ref06source 0 {vref06}
+Vref09 ref09source 0 {vref09}
+Vinput inputsource 0 {vref09}
 Vtarget target 0 0.9
 
 * Inject a voltage into the first copy

@@ -1,11 +1,11 @@
 * Fresma mode change on the top level
+.include stage_levels.inc
 .include top_fixture.inc
 
 * Sequence
 * The clock starts fast with SPEED high, goes slow with SPEED, and comes back fast with it.
 * Each stretch leaves count_room periods after its change of FAST, then the samples checked with READY high.
 * Keep count_room at READY_PERIODS of the controller, so that a longer count leaves fewer samples checked.
-.param fast_period=200n slow_period=800n
 .param release=250n
 .param count_room=4
 .param checked_first=3 checked_slow=4 checked_back=4
@@ -34,8 +34,8 @@
 
 * Supply and references
 Vsup vsup 0 {vdd}
-Vref06 ref06 0 0.6
-Vref09 ref09 0 0.9
+Vref06 ref06 0 {vref06}
+Vref09 ref09 0 {vref09}
 
 * Clock, three pulse trains in series
 * The rate changes with SPEED, and the phase in progress ends at the new rate. The last slow amplify phase
@@ -55,6 +55,9 @@ Vrst rstsrc 0 PWL(0 0 {release} 0 {release+1n} {vdd})
 .func moves(u) {stairs(u, fast_period+50n, fast_period, fast_pulses) + stairs(u, slow_start+slow_period+50n, slow_period, slow_pulses) + stairs(u, back_start+fast_period/2+50n, fast_period, back_falls)}
 Bvin vinsrc 0 V = 0.9 + cos(pi*moves(time))*(0.13 + 0.05*sin(1.7*moves(time)))
 
+* Ideal output of the input at each instant
+Bideal ideal 0 V = ideal_out(v(vinsrc))
+
 * Tighten the charge tolerance for the standard cells
 * Their inner nodes hold about 1 fC, under the default chgtol of 10 fC, so the time step grew across a clock
 * edge and a flip-flop could change state on the wrong edge.
@@ -62,7 +65,7 @@ Bvin vinsrc 0 V = 0.9 + cos(pi*moves(time))*(0.13 + 0.05*sin(1.7*moves(time)))
 
 .control
 set num_threads=1
-save clk speed ready ps vout hold vinsrc xtop.fast xtop.xcore.ibn xtop.xcore.ibo xtop.xcore.xstage.xopamp.vz
+save clk speed ready ps vout hold ideal xtop.fast xtop.xcore.ibn xtop.xcore.ibo xtop.xcore.xstage.xopamp.vz
 echo "mode-change run, $&fall_count falls of CLK, run to $&stop_time s"
 tran 0.1n $&stop_time 0 $&max_step
 
@@ -92,7 +95,7 @@ let replica_of = vector(samples)
 let complete = 1
 let index = 0
 while index < samples
-  foreach name at_fall at_sample at_off held output source ready_level bias outbias replica
+  foreach name at_fall at_sample at_off held output wanted ready_level bias outbias replica
     let $name = -1
   end
   let count = index + 1
@@ -106,16 +109,16 @@ while index < samples
     let held_time = at_off + 5n
     meas tran held find v(hold) at=$&held_time > /dev/null
     meas tran output find v(vout) at=$&at_sample > /dev/null
-    meas tran source find v(vinsrc) at=$&at_sample > /dev/null
+    meas tran wanted find v(ideal) at=$&at_sample > /dev/null
     meas tran ready_level find v(ready) at=$&at_sample > /dev/null
     meas tran bias find v(xtop.xcore.ibn) at=$&at_sample > /dev/null
     meas tran outbias find v(xtop.xcore.ibo) at=$&at_sample > /dev/null
     meas tran replica find v(xtop.xcore.xstage.xopamp.vz) at=$&at_sample > /dev/null
   end
-  if held > 0 & output > 0 & source > 0 & ready_level > -0.5 & bias > 0 & outbias > 0 & replica > 0
+  if held > 0 & output > 0 & wanted > 0 & ready_level > -0.5 & bias > 0 & outbias > 0 & replica > 0
     let fall_at[index] = at_fall
-    let error_of[index] = 1000*abs(held - (2.7 - 2*source))
-    let instant_of[index] = 1000*abs(output - (2.7 - 2*source))
+    let error_of[index] = 1000*abs(held - wanted)
+    let instant_of[index] = 1000*abs(output - wanted)
     let bias_of[index] = bias
     let load_of[index] = outbias
     let replica_of[index] = replica

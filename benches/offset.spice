@@ -1,4 +1,5 @@
 * Fresma op-amp input offset
+.include stage_levels.inc
 .param speed=1
 .param mc_mm_switch=1
 

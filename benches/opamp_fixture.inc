@@ -3,7 +3,7 @@
 * Supply and reference
 Vdd vdd_src 0 {vdd}
 Rdd vdd_src vdd 1
-Vref06 vref06 0 0.6
+Vref06 vref06 0 {vref06}
 Rref06 vref06 inp 100
 
 * Bias current, as the bias bank sinks it in each mode

@@ -1,4 +1,5 @@
 * Fresma op-amp DC gain
+.include stage_levels.inc
 .param speed=1
 
 .include opamp_fixture.inc

@@ -1,4 +1,5 @@
 * Fresma op-amp operating point
+.include stage_levels.inc
 .param speed=1
 
 .include opamp_fixture.inc

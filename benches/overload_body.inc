@@ -27,16 +27,17 @@
 .csparam stop_time={stop_time}
 .csparam clk_mid={vdd/2}
 .csparam sample_level={sample_fraction*vdd}
-.csparam vin4={vin4}
-.csparam vin5={vin5}
-.csparam vin6={vin6}
-.csparam vin7={vin7}
-.csparam vin8={vin8}
-.csparam vin11={vin11}
-.csparam vin12={vin12}
-.csparam vin13={vin13}
-.csparam vin14={vin14}
-.csparam vin15={vin15}
+.csparam settle_band={settle_band}
+.csparam ideal4={ideal_out(vin4)}
+.csparam ideal5={ideal_out(vin5)}
+.csparam ideal6={ideal_out(vin6)}
+.csparam ideal7={ideal_out(vin7)}
+.csparam ideal8={ideal_out(vin8)}
+.csparam ideal11={ideal_out(vin11)}
+.csparam ideal12={ideal_out(vin12)}
+.csparam ideal13={ideal_out(vin13)}
+.csparam ideal14={ideal_out(vin14)}
+.csparam ideal15={ideal_out(vin15)}
 
 * Tighten reltol as the settling testbench does
 .options reltol=1e-4
@@ -97,7 +98,6 @@ foreach k 4 5 6 7 8 11 12 13 14 15
   let fall$k = -1
   let sample$k = -1
   let out$k = -1
-  let ideal$k = 2.7 - 2*vin$k
 end
 foreach k 8 15
   let final$k = -1
@@ -155,7 +155,7 @@ if complete > 0
     let start_time = edge$k
     meas tran final$k find v(vout) at=$&final_time > /dev/null
     let band_error = abs(v(vout) - final$k)
-    meas tran leave$k when band_error=0.8m cross=last from=$&start_time to=$&final_time > /dev/null
+    meas tran leave$k when band_error=$&settle_band cross=last from=$&start_time to=$&final_time > /dev/null
     let shown_final = final$k
     echo "sample $k: held output $&shown_final V"
   end

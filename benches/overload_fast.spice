@@ -1,5 +1,6 @@
 * Fresma overload, fast mode
+.include stage_levels.inc
 .param speed=1
-.param period=200n
+.param period={fast_period}
 .include overload_body.inc
 .end

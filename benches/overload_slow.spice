@@ -1,5 +1,6 @@
 * Fresma overload, slow mode
+.include stage_levels.inc
 .param speed=0
-.param period=800n
+.param period={slow_period}
 .include overload_body.inc
 .end

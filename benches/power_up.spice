@@ -1,11 +1,12 @@
 * Fresma power-up on the top level
+.include stage_levels.inc
 .include top_fixture.inc
 
 * Sequence
 * The supply, the references and every logic level ramp together from zero, and the clock runs at 5 MHz
 * from the start with SPEED high. RST_N is released in a reset phase once the supply is up, so FAST rises
 * at the 15th fall of CLK, and the run leaves count_room periods and then the samples checked with READY high.
-.param period=200n
+.param period={fast_period}
 .param ramp=2u
 .param release={ramp+250n}
 .param count_room=4
@@ -33,8 +34,8 @@
 
 * Supply and references
 Vsup vsup 0 PWL(0 0 {ramp} {vdd})
-Vref06 ref06 0 PWL(0 0 {ramp} 0.6)
-Vref09 ref09 0 PWL(0 0 {ramp} 0.9)
+Vref06 ref06 0 PWL(0 0 {ramp} {vref06})
+Vref09 ref09 0 PWL(0 0 {ramp} {vref09})
 
 * Clock and SPEED at the level of the supply
 Vtick tick 0 PULSE(0 1 {period/2} 1n 1n {period/2-1n} {period})
@@ -46,6 +47,9 @@ Vrst rstsrc 0 PWL(0 0 {release} 0 {release+1n} {vdd})
 .func stairs(u, start, step, count) {u < start ? 0 : min(count, floor((u-start)/step) + min(1, ((u-start)/step - floor((u-start)/step))*step/5n))}
 Bvin vinsrc 0 V = (0.9 + cos(pi*stairs(time, period+50n, period, fall_count))*(0.13 + 0.05*sin(1.7*stairs(time, period+50n, period, fall_count))))*v(vsup)/{vdd}
 
+* Ideal output of the input at each instant
+Bideal ideal 0 V = ideal_out(v(vinsrc))
+
 * Tighten the charge tolerance for the standard cells
 * Their inner nodes hold about 1 fC, under the default chgtol of 10 fC, so the time step grew across a clock
 * edge and a flip-flop could change state on the wrong edge.
@@ -53,7 +57,7 @@ Bvin vinsrc 0 V = (0.9 + cos(pi*stairs(time, period+50n, period, fall_count))*(0
 
 .control
 set num_threads=1
-save clk ready ps hold vinsrc vdd xtop.fast xtop.xcore.xstage.x
+save clk ready ps hold ideal vdd xtop.fast xtop.xcore.xstage.x
 echo "power-up run, $&fall_count falls of CLK, run to $&stop_time s"
 tran 0.1n $&stop_time 0 $&max_step
 
@@ -94,7 +98,7 @@ while count <= fall_count
       let invalid = invalid + 1
     end
   else
-    foreach name at_fall at_sample at_off held source ready_level
+    foreach name at_fall at_sample at_off held wanted ready_level
       let $name = -1
     end
     let from_time = nominal_fall - 20n
@@ -107,11 +111,11 @@ while count <= fall_count
     if at_sample > 0 & at_off > 0
       let held_time = at_off + 5n
       meas tran held find v(hold) at=$&held_time > /dev/null
-      meas tran source find v(vinsrc) at=$&at_sample > /dev/null
+      meas tran wanted find v(ideal) at=$&at_sample > /dev/null
       meas tran ready_level find v(ready) at=$&at_sample > /dev/null
     end
-    if held > 0 & source > 0 & ready_level > -0.5
-      let error = 1000*abs(held - (2.7 - 2*source))
+    if held > 0 & wanted > 0 & ready_level > -0.5
+      let error = 1000*abs(held - wanted)
       let state = -1
       if ready_level > high_level
         let state = 1

@@ -29,6 +29,11 @@
 .csparam vin2={vin2}
 .csparam vin3={vin3}
 .csparam vin4={vin4}
+.csparam ideal1={ideal_out(vin1)}
+.csparam ideal2={ideal_out(vin2)}
+.csparam ideal3={ideal_out(vin3)}
+.csparam ideal4={ideal_out(vin4)}
+.csparam settle_band={settle_band}
 
 * Tighten reltol and cap the step loosely, letting the truncation error keep the step fine through the response and coarse in the hold
 .options reltol=1e-4
@@ -111,11 +116,11 @@ if edge4 > 0 & complete > 0
 end
 
 if out1 > 0 & out2 > 0 & out3 > 0 & out4 > 0 & out_final > 0
-  * Compare with 0.9 - 2 (VIN - 0.9)
-  let error1 = abs(out1 - (2.7 - 2*vin1))
-  let error2 = abs(out2 - (2.7 - 2*vin2))
-  let error3 = abs(out3 - (2.7 - 2*vin3))
-  let error4 = abs(out4 - (2.7 - 2*vin4))
+  * Compare with the ideal output
+  let error1 = abs(out1 - ideal1)
+  let error2 = abs(out2 - ideal2)
+  let error3 = abs(out3 - ideal3)
+  let error4 = abs(out4 - ideal4)
   let worst = error1
   if error2 > worst
     let worst = error2
@@ -141,9 +146,9 @@ if out1 > 0 & out2 > 0 & out3 > 0 & out4 > 0 & out_final > 0
   end
 
   * Time the step only on a stage with the right gain and sign
-  if abs(out3 - (2.7 - 2*vin3)) < 0.04 & abs(out4 - (2.7 - 2*vin4)) < 0.04
+  if abs(out3 - ideal3) < 0.04 & abs(out4 - ideal4) < 0.04
     let band_error = abs(v(vout) - out_final)
-    meas tran leave_time when band_error=0.8m cross=last from=$&edge4 to=$&final_time > /dev/null
+    meas tran leave_time when band_error=$&settle_band cross=last from=$&edge4 to=$&final_time > /dev/null
     if leave_time > edge4
       let settle_ns = 1e9*(leave_time - edge4)
       echo "settle_ns = $&settle_ns"

@@ -1,5 +1,6 @@
 * Fresma settling, fast mode
+.include stage_levels.inc
 .param speed=1
-.param period=200n
+.param period={fast_period}
 .include settle_body.inc
 .end
