@@ -11,10 +11,13 @@ LOCKED = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
 
 
 def rows_of(*configs):
-    """Every [[spec]] row of the configurations, by name."""
+    """Every [[spec]] row of the configurations and their includes, by name, the included rows first."""
     rows = {}
     for config in configs:
-        for row in tomllib.loads(Path(config).read_text()).get("spec", []):
+        data = tomllib.loads((ROOT / config).read_text())
+        if "include" in data:
+            rows.update(rows_of(data["include"]))
+        for row in data.get("spec", []):
             rows[row["name"]] = row
     return rows
 
@@ -113,7 +116,7 @@ def limit_text(row):
         parts.append(f"at least {row['min']:g}")
     if "max" in row:
         parts.append(f"at most {row['max']:g}")
-    return " and ".join(parts) + (f" {row['unit']}" if row.get("unit") else "")
+    return " and ".join(parts) or "reported"
 
 
 def table(values, rows):
@@ -124,7 +127,7 @@ def table(values, rows):
         entries = values.get(name, [])
         locked = [entry for entry in entries if entry[0].split()[0] in LOCKED]
         crossing = [entry for entry in entries if entry[0].split()[0] not in LOCKED]
-        cells = [name, limit_text(row)]
+        cells = [name, limit_text(row) + (f" {row['unit']}" if row.get("unit") else "")]
         for group in (locked, crossing):
             if group:
                 where, value = worst(group, row)
@@ -203,7 +206,7 @@ def main():
         print(worst_corner)
         return
 
-    rows = rows_of(ROOT / "signoff" / "fresma.limits.toml", ROOT / "signoff" / "fresma.toml")
+    rows = rows_of("signoff/fresma.toml")
     values = {}
     for path, found in read.items():
         for name, entries in values_of(found, path).items():

@@ -3,11 +3,10 @@
 import argparse
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 import crossing_table
-from crossing_table import holds, margin
+from crossing_table import holds, limit_text, margin, rows_of
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
@@ -37,19 +36,7 @@ SOURCES = {
 WHERE = re.compile(r"^(?P<corner>[a-z_0-9]+?)(?: (?P<mode>speed=[01]))?(?: sample \d+)?$")
 
 
-def rows_of(*configs):
-    """Every [[spec]] row of the configurations and their includes, in order."""
-    rows = {}
-    for config in configs:
-        data = tomllib.loads((ROOT / config).read_text())
-        if "include" in data:
-            rows.update(rows_of(data["include"]))
-        for row in data.get("spec", []):
-            rows[row["name"]] = row
-    return rows
-
-
-def read_values(path):
+def values_by_place(path):
     """{(row, corner, mode): [values]} from a values.csv, failing on anything unreadable."""
     found = {}
     for name, entries in crossing_table.read_values(path).items():
@@ -63,16 +50,6 @@ def read_values(path):
                 corner, mode = match["corner"], MODES.get(match["mode"] or "", "")
             found.setdefault((name, corner, mode), []).append(value)
     return found
-
-
-def limit_text(row):
-    if "min" in row and "max" in row:
-        return f"{row['min']:g} to {row['max']:g}"
-    if "min" in row:
-        return f"at least {row['min']:g}"
-    if "max" in row:
-        return f"at most {row['max']:g}"
-    return "reported"
 
 
 def worst(values, row):
@@ -133,7 +110,7 @@ def main(argv=None):
 
     print(f"Reading {args.values}", file=sys.stderr)
     rows = rows_of(args.config)
-    values = read_values(args.values)
+    values = values_by_place(args.values)
     unknown = sorted({name for (name, _, _) in values} - set(rows))
     if unknown:
         raise SystemExit(f"{args.values}: rows not in {args.config}: {', '.join(unknown)}")

@@ -24,7 +24,7 @@ def test_modes_and_samples_are_kept_apart(tmp_path):
     values.write_text(HEADER + "gain,tt speed=0,70.5,dB,schematic\ngain,tt speed=1,68.1,dB,schematic\n"
                       "pm_reset_mismatch,ss_hot speed=1 sample 2,84,deg,schematic\n"
                       "offset_sigma,\"tt, sigma of 30 samples\",1.6,mV,schematic\n")
-    found = datasheet_tables.read_values(values)
+    found = datasheet_tables.values_by_place(values)
     assert found[("gain", "tt", "slow")] == [70.5]
     assert found[("gain", "tt", "fast")] == [68.1]
     assert found[("pm_reset_mismatch", "ss_hot", "fast")] == [84.0]
@@ -40,21 +40,21 @@ def test_garbled_value_fails(tmp_path):
     values = tmp_path / "values.csv"
     values.write_text(HEADER + "settle_fast,tt,fast,ns,schematic\n")
     with pytest.raises(SystemExit):
-        datasheet_tables.read_values(values)
+        datasheet_tables.values_by_place(values)
 
 
 def test_unreadable_place_fails(tmp_path):
     values = tmp_path / "values.csv"
     values.write_text(HEADER + "settle_fast,somewhere else,40,ns,schematic\n")
     with pytest.raises(SystemExit):
-        datasheet_tables.read_values(values)
+        datasheet_tables.values_by_place(values)
 
 
 def test_empty_table_fails(tmp_path):
     values = tmp_path / "values.csv"
     values.write_text(HEADER)
     with pytest.raises(SystemExit):
-        datasheet_tables.read_values(values)
+        datasheet_tables.values_by_place(values)
 
 
 def test_row_without_figures_is_listed_as_not_run():
