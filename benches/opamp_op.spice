@@ -17,12 +17,7 @@ Ed1 d1copy 0 xdut.d1 0 1
 En1 n1copy 0 xdut.n1 0 1
 Evz vzcopy 0 xdut.vz 0 1
 Eout outcopy 0 out 0 1
-XP5 tailcopy ibn vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=156 ad=45.24 as=45.24 pd=312.58 ps=312.58
-XP1 d1copy inn tailcopy vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=37.5 ad=10.875 as=10.875 pd=75.58 ps=75.58
-* MZ carries no DC current, so its copy has drain and source on N1.
-XPZ n1copy vzcopy n1copy 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=15 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XP10 vzcopy ibn vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=48.75 ad=14.1375 as=14.1375 pd=98.08 ps=98.08
-XP6 outcopy ibo vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=150 ad=43.5 as=43.5 pd=300.58 ps=300.58
+.include opamp_probes.inc
 
 .control
 set num_threads=1

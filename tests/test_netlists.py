@@ -2,6 +2,7 @@
 
 import pytest
 
+import opamp_probes
 from netlist_rules import (LEVELS, PORTS, ROOT, NetlistError, bench_faults, bench_files, cell_files, faults, subcircuits,
                            switch_positions)
 
@@ -66,3 +67,15 @@ def test_rules_catch_swapped_phases():
 def test_network_holds_every_switch_position():
     text = (ROOT / "spice" / "levels" / "fresma_network.spice").read_text()
     assert switch_positions(text, "fresma_network") == ["S_az", "S_az dummy", "S_fo", "S_fr", "S_in", "S_ref"]
+
+
+def test_probe_copies_follow_the_opamp():
+    print("comparing benches/opamp_probes.inc with a fresh copy from spice/fresma_opamp.spice")
+    assert (ROOT / "benches" / "opamp_probes.inc").read_text() == opamp_probes.probe_lines()
+
+
+def test_probe_copies_fail_on_a_missing_unit(tmp_path):
+    netlist = tmp_path / "fresma_opamp.spice"
+    netlist.write_text((ROOT / "spice" / "fresma_opamp.spice").read_text().replace("XM10 ", "XM10X "))
+    with pytest.raises(SystemExit, match="no device XM10"):
+        opamp_probes.probe_lines(netlist)
