@@ -9,15 +9,18 @@ from pathlib import Path
 
 import numpy as np
 
+# Find the shared levels beside this script, or in the project's model folder when a copy of it runs from the project root
+sys.path.append(str(Path.cwd() / "model"))
+import levels  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 BOLTZMANN = 1.380649e-23
 ZERO_CELSIUS = 273.15
 
 # Fast mode: S_az opens half a period before the next stage samples the output.
-CLOCK_PERIOD = 200e-9
-HOLD_TIME = CLOCK_PERIOD / 2
+HOLD_TIME = levels.FAST_PERIOD / 2
 
-OUTPUT_LEVEL = 0.9
+OUTPUT_LEVEL = levels.VREF09
 START_HZ = 1e3
 STOP_HZ = 10e9
 POINTS_PER_DECADE = 50
@@ -230,15 +233,16 @@ def deck(title, header, netlist, body, analyses, reference_ac=""):
         f"* {title}",
         f".include {header}",
         f".include {netlist}",
+        f".include {ROOT / 'benches' / 'stage_levels.inc'}",
         f".include {ROOT / 'benches' / 'stage_loop.inc'}",
         ".options sparse",
         "",
         "* Sources shared with the loop benches",
         "Vsupply supply 0 {vdd}",
         "Vfast fastsource 0 {vdd}",
-        f"Vref06 ref06source 0 0.6 {reference_ac}".rstrip(),
-        "Vref09 ref09source 0 0.9",
-        f"Vinput inputsource 0 {1.35 - OUTPUT_LEVEL / 2}",
+        f"Vref06 ref06source 0 {{vref06}} {reference_ac}".rstrip(),
+        "Vref09 ref09source 0 {vref09}",
+        f"Vinput inputsource 0 {levels.VREF09 - (OUTPUT_LEVEL - levels.VREF09) / 2:g}",
         "",
         body,
         "",
@@ -281,7 +285,7 @@ def amplify_deck(header, netlist):
         "",
         "* Hold the output level through X",
         "* Feed X through 1e15 H, so that the servo sets the DC level and is inert and silent above 1 Hz.",
-        f"Bservo servo 0 V = 0.6 + 0.2*tanh(500*(v(out) - {OUTPUT_LEVEL}))",
+        f"Bservo servo 0 V = {{vref06}} + 0.2*tanh(500*(v(out) - {OUTPUT_LEVEL:g}))",
         "Lservo servo x 1e15",
         "",
         "* Read the corner's MIM area density and width offset",
@@ -374,7 +378,7 @@ def estimate_parts(header, netlist, folder):
     # Check the operating points
     reset_level = printed(reset_log, "level")
     amplify_level = printed(amplify_log, "level")
-    if abs(reset_level - 0.6) > 0.05 or abs(amplify_level - OUTPUT_LEVEL) > 0.01:
+    if abs(reset_level - levels.VREF06) > 0.05 or abs(amplify_level - OUTPUT_LEVEL) > 0.01:
         raise NoiseError(f"operating point off: X at {reset_level:.4f} V in reset, output at {amplify_level:.4f} V in amplify")
 
     # Split and integrate the two runs
