@@ -9,19 +9,23 @@ from pathlib import Path
 import numpy as np
 
 import fresma_model as model
+import levels
 import noise
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 
 # Settling sequence of each mode: deck and clock period
-SEQUENCES = {1: ("settle_fast.spice", 200e-9), 0: ("settle_slow.spice", 800e-9)}
+SEQUENCES = {1: ("settle_fast.spice", levels.FAST_PERIOD), 0: ("settle_slow.spice", levels.SLOW_PERIOD)}
 MODES = {1: "fast", 0: "slow"}
 SAMPLES = 4
 PEDESTAL_SAMPLES = 3
 
-# The settling testbench holds its fourth amplify phase for 2 us
-HOLD = 2e-6
+# Clock of the fast-mode check on samples read before they settle
+CHECK_CLOCK = 8e6
+
+# Input swing of the slew run about VREF09, twice the input range so that the pair steers its whole tail current
+SLEW_SWING = 0.4
 
 TIMING = re.compile(r"^timing (\d): input (\S+) V, clock rise (\S+) s, amplify (\S+) s, clock fall (\S+) s, "
                     r"sample (\S+) s, start (\S+) V$", re.M)
@@ -62,18 +66,21 @@ def loop_deck(header, netlist, speed):
 
 def slew_deck(header, netlist, speed, period):
     half = period / 2
+    high, low = levels.VREF09 + SLEW_SWING, levels.VREF09 - SLEW_SWING
     return "\n".join(opening("Fresma model, amplify-phase slew", header, netlist) + [
+        f".include {BENCHES / 'stage_levels.inc'}",
         f".include {BENCHES / 'stage_loop.inc'}",
         f".param speed={speed}",
         "",
         "* Sources shared with the loop benches",
         "Vsupply supply 0 {vdd}",
         "Vfast fastsource 0 {speed*vdd}",
-        "Vref06 ref06source 0 0.6",
-        "Vref09 ref09source 0 0.9",
+        "Vref06 ref06source 0 {vref06}",
+        "Vref09 ref09source 0 {vref09}",
         "",
-        "* Step the input across its range and back, 5 ns edges",
-        f"Vinput inputsource 0 PWL(0 1.1 20n 1.1 25n 0.7 {20e-9 + half:.4g} 0.7 {25e-9 + half:.4g} 1.1)",
+        "* Step the input past both ends of its range and back, 1 ns edges",
+        "* A 5 ns edge lets the loop follow the input, and its steepest output was the linear response, not the slew.",
+        f"Vinput inputsource 0 PWL(0 {high:g} 20n {high:g} 21n {low:g} {20e-9 + half:.4g} {low:g} {21e-9 + half:.4g} {high:g})",
         "",
         "* Stage held in amplify, the op-amp output closed on its network",
         "XSTAGE supply fastsource ref06source ref09source inputsource opout out x stage_loop reset=0",
@@ -82,7 +89,7 @@ def slew_deck(header, netlist, speed, period):
         "* Start the output at 0.5 V through X",
         "* The 1e9 H choke sets X at the operating point and keeps its charge through the run. "
         "The 1e15 H of the AC benches stops a transient at its first step.",
-        "Bservo servo 0 V = 0.6 + 0.2*tanh(500*(v(out) - 0.5))",
+        "Bservo servo 0 V = {vref06} + 0.2*tanh(500*(v(out) - 0.5))",
         "Lservo servo x 1e9",
         "",
         ".control",
@@ -208,13 +215,23 @@ def characterise(header, netlist, folder, speed, capacitors):
     noise.simulate(f"gain_{mode}", gain_deck(header, netlist, speed), folder)
     curve = read_curve(curve_file)
 
-    # Fit the amplify loop at 0.9 V
-    loop_file = fresh(folder, "loop_0.9.txt")
+    # Fit the amplify loop at each output level of the loop bench
+    for old in Path(folder).glob("loop_*.txt"):
+        old.unlink()
     log = noise.simulate(f"loop_{mode}", loop_deck(header, netlist, speed), folder)
     if not re.search(r"^pm_deg = ", log, re.M):
         raise BenchError("the loop bench printed no phase margin")
-    frequency, loop_gain = read_loop(loop_file)
-    loop, misfit = model.fit_loop(frequency, loop_gain)
+    fitted = {}
+    for path in sorted(Path(folder).glob("loop_*.txt")):
+        try:
+            level = float(path.stem[len("loop_"):])
+        except ValueError:
+            raise BenchError(f"the loop bench wrote {path.name}, whose name gives no output level") from None
+        frequency, loop_gain = read_loop(path)
+        fitted[level] = model.fit_loop(frequency, loop_gain) + (model.measured_crossover(frequency, loop_gain),)
+    if len(fitted) < 2:
+        raise BenchError(f"the loop bench wrote {len(fitted)} loop curves, fewer than two output levels")
+    loops = model.Loops({level: loop for level, (loop, _, _) in fitted.items()})
 
     # Time the slew in both directions
     wave_file = fresh(folder, "slew_wave.txt")
@@ -234,16 +251,20 @@ def characterise(header, netlist, folder, speed, capacitors):
     windows = rest["sample"] - rest["amplify"]
     if np.any(np.abs(windows - sequence_windows(timing, period)) > 0.1e-9):
         raise BenchError("the settling testbench's amplify phases no longer last half a period, and 2 us for the fourth")
-    stage = model.Stage(capacitors, curve, loop, slew, timing, start=float(np.mean(rest["start"])))
+    stage = model.Stage(capacitors, curve, loops, slew, timing, start=float(np.mean(rest["start"])))
     stage = replace(stage, pedestal=model.pedestal(rest["output"][held], stage, windows[held]))
 
     # Report the parameters
     print(f"{mode} mode: op-amp gain {20 * np.log10(curve.least_gain()):.1f} dB least over 0.5 to 1.3 V, "
           f"unity-gain level {curve.reset_level():.5f} V, finite-gain error "
-          f"{100 * model.gain_error(curve.gain_at(0.9), capacitors.beta):.3f} % at 0.9 V")
-    print(f"{mode} mode: loop crossover {model.measured_crossover(frequency, loop_gain) / 1e6:.2f} MHz "
-          f"measured, {loop.crossover / 1e6:.2f} MHz fitted; K {loop.bandwidth / 2e6 / np.pi:.2f} MHz, "
-          f"second pole {loop.pole / 2e6 / np.pi:.2f} MHz, zero {loop.zero / 2e6 / np.pi:.2f} MHz, fit rms {misfit:.3f}")
+          f"{100 * model.gain_error(curve.gain_at(model.VREF09), capacitors.beta):.3f} % at {model.VREF09:g} V")
+    for level, (loop, misfit, crossover) in sorted(fitted.items()):
+        print(f"{mode} mode: loop at {level:g} V, crossover {crossover / 1e6:.2f} MHz measured, {loop.crossover / 1e6:.2f} MHz "
+              f"fitted; K {loop.bandwidth / 2e6 / np.pi:.2f} MHz, input branch zero {loop.zero / 2e6 / np.pi:.2f} MHz "
+              f"and pole {loop.pole / 2e6 / np.pi:.2f} MHz (ratio {loop.pole / loop.zero:.3f}), op-amp pair "
+              f"{loop.pair / 2e6 / np.pi:.1f} MHz at Q {loop.quality:.3f}, fit rms {misfit:.4f}")
+    print(f"{mode} mode: C_X / (C_X - Cs) {capacitors.node / (capacitors.node - capacitors.sampling):.3f}, "
+          "the ratio of the input branch's pole to its zero")
     print(f"{mode} mode: slew {slew.rise / 1e6:.1f} V/us rising and {slew.fall / 1e6:.1f} V/us falling; "
           f"CLK to P2 {timing.clock_to_amplify * 1e9:.3f} ns, sampling delay {timing.sample_delay * 1e9:.3f} ns, "
           f"output {stage.start:.4f} V as amplify starts")
@@ -254,7 +275,7 @@ def characterise(header, netlist, folder, speed, capacitors):
 
 def sequence_windows(timing, period):
     """Amplify windows of the four samples of the settling testbench at a clock period."""
-    return timing.window(np.array([period] * (SAMPLES - 1) + [2 * HOLD]))
+    return timing.window(np.array([period] * (SAMPLES - 1) + [2 * levels.HOLD]))
 
 
 def capacitors_and_noise(header, netlist, folder):
@@ -306,15 +327,22 @@ def main():
         capacitors, _ = capacitors_and_noise(header, netlist, folder)
         stage, windows = characterise(header, netlist, folder, 1, capacitors)
         result = compare(header, netlist, folder, 1, stage, windows)
+
+        # Predict samples read before they settle, with every parameter kept from the mode's own clock
+        check_period = 1 / CHECK_CLOCK
+        check = compare(header, netlist, folder, 1, stage, sequence_windows(stage.timing, check_period), period=check_period)
     except (BenchError, model.ModelError, noise.NoiseError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
 
     # Print the figures
+    settle_error = abs(result["model_settle"] - result["circuit_settle"]) / result["circuit_settle"]
     print(f"pedestal_mv = {stage.pedestal * 1e3:.4f}")
     print(f"model_settle_ns = {result['model_settle'] * 1e9:.3f}")
     print(f"circuit_settle_ns = {result['circuit_settle'] * 1e9:.3f}")
+    print(f"settle_error_pct = {100 * settle_error:.2f}")
     print(f"end_error_mv = {result['end_error'] * 1e3:.4f}")
+    print(f"end_error_{CHECK_CLOCK / 1e6:g}mhz_mv = {check['end_error'] * 1e3:.4f}")
     return 0
 
 

@@ -5,13 +5,12 @@ from dataclasses import dataclass, replace
 import numpy as np
 from scipy import interpolate, linalg, optimize
 
+import levels
 import noise
 
-VREF09 = 0.9
+VREF09 = levels.VREF09
+BAND = levels.SETTLE_BAND
 NOMINAL_GAIN = 2.0
-
-# 0.1% of the 0.8 V step of the settling rows
-BAND = 0.8e-3
 
 
 class ModelError(RuntimeError):
@@ -38,20 +37,47 @@ class Capacitors:
 
 @dataclass(frozen=True)
 class Loop:
-    """Amplify loop gain T(s) = K (1 + s/z) / (s (1 + s/p2)) above the dominant pole, in rad/s."""
+    """Amplify loop gain T(s) = K (1 + s/z) / (s (1 + s/p) (1 + s/(w Q) + s^2/w^2)) above the dominant pole, in rad/s.
+
+    The zero z and the pole p belong to the input branch, where Cs meets X through S_in and the source resistance,
+    so p/z is C_X / (C_X - Cs). The pair w, Q holds the op-amp's poles above the crossover.
+    """
     bandwidth: float
-    pole: float
     zero: float
+    pole: float
+    pair: float
+    quality: float
 
     def gain(self, frequency):
         s = 2j * np.pi * np.asarray(frequency, dtype=float)
-        return self.bandwidth * (1 + s / self.zero) / (s * (1 + s / self.pole))
+        return (self.bandwidth * (1 + s / self.zero)
+                / (s * (1 + s / self.pole) * (1 + s / (self.pair * self.quality) + (s / self.pair) ** 2)))
 
     @property
     def crossover(self):
         """Frequency in Hz where |T| falls through 1."""
         low, high = self.bandwidth / (2 * np.pi) / 1e3, self.bandwidth / (2 * np.pi) * 1e3
         return optimize.brentq(lambda f: abs(self.gain(f)) - 1, low, high, xtol=1e-3)
+
+    def at(self, level):
+        return self
+
+
+LOOP_FIELDS = ("bandwidth", "zero", "pole", "pair", "quality")
+
+
+class Loops:
+    """Loops fitted at several output levels, each parameter taken linearly between the levels that bracket the output."""
+
+    def __init__(self, fitted):
+        if not fitted:
+            raise ModelError("no fitted loop")
+        self.levels = np.array(sorted(fitted), dtype=float)
+        self.loops = [fitted[level] for level in sorted(fitted)]
+
+    def at(self, level):
+        return Loop(**{name: float(np.interp(level, self.levels, [getattr(loop, name) for loop in self.loops]))
+                       for name in LOOP_FIELDS})
 
 
 @dataclass(frozen=True)
@@ -178,59 +204,96 @@ def slew_time(step, rate):
 
 
 class Settling:
-    """The slew-limited amplify loop, stepped exactly in time.
+    """The slew-limited amplify loop, stepped exactly in time, a row for each start and target.
 
-    The loop integrates its error at K, no faster than the slew rates, and the second pole
-    and the zero act on the integrator's output w: y = (p2/z) w + (1 - p2/z) q, dq/dt = p2 (w - q).
+    The states, about the settled output r, are the first stage's integrator w, the output y, its rate over the
+    pair's frequency, and g, the swing of L that X sees through Cs. The first stage integrates the error at X at K,
+    no faster than the slew rates, and the pair carries w to y. X holds the output error and the share 1 - z/p of g:
+    e = (y - r) + (1 - z/p) g, with dg/dt = (p/z) dy/dt - p g. S_in brings L to VIN as amplify starts, so g starts
+    at 0 and X at the whole output error, and the input branch then acts only through the loop.
     """
 
     def __init__(self, start, target, loop, slew):
-        if min(loop.bandwidth, loop.pole, loop.zero, slew.rise, slew.fall) <= 0:
-            raise ModelError("the loop and slew parameters must be positive")
         self.start, self.target = np.broadcast_arrays(np.atleast_1d(np.asarray(start, dtype=float)),
                                                       np.atleast_1d(np.asarray(target, dtype=float)))
-        self.loop, self.slew = loop, slew
-        self.ratio = loop.pole / loop.zero
-        self.system = np.array([[-loop.bandwidth * self.ratio, -loop.bandwidth * (1 - self.ratio)],
-                                [loop.pole, -loop.pole]])
+        self.start, self.target = self.start.ravel(), self.target.ravel()
+        loops = [loop.at(level) for level in self.target]
+        values = {name: np.array([getattr(each, name) for each in loops], dtype=float) for name in LOOP_FIELDS}
+        if min(slew.rise, slew.fall) <= 0 or not all(np.all(value > 0) for value in values.values()):
+            raise ModelError("the loop and slew parameters must be positive")
+        self.slew = slew
+        bandwidth, zero, pole, pair, quality = (values[name] for name in LOOP_FIELDS)
+        share = 1 - zero / pole
 
-        # Step finely against the loop's demand, which moves at up to K p2/z times the slew rate
+        # Build the loop about its settled state
+        self.system = np.zeros((self.target.size, 4, 4))
+        self.system[:, 0, 1] = -bandwidth
+        self.system[:, 0, 3] = -bandwidth * share
+        self.system[:, 1, 2] = pair
+        self.system[:, 2, 0] = pair
+        self.system[:, 2, 1] = -pair
+        self.system[:, 2, 2] = -pair / quality
+        self.system[:, 3, 2] = pole / zero * pair
+        self.system[:, 3, 3] = -pole
+        self.demand = self.system[:, 0, :].copy()
+        decay = -np.linalg.eigvals(self.system).real
+        if np.any(decay <= 0):
+            raise ModelError("the fitted amplify loop is unstable in closed loop")
+        self.slowest = float(np.max(1 / decay.min(axis=1)))
+
+        # Step finely against the demand, which moves at up to K p/z times the output's rate
         # Both kinds of step are exact, so only the switch between slewing and the linear loop needs the fine step.
-        self.step = 0.02 / (loop.bandwidth * max(1.0, self.ratio))
+        self.step = 0.02 / float(np.max(bandwidth * np.maximum(1.0, pole / zero)))
+        self.reach = self.transient_growth()
+
+    def transitions(self, interval):
+        """Linear and slewing transitions over an interval, the latter with its response to a unit slew rate."""
+        count = self.target.size
+        held = np.zeros((count, 5, 5))
+        held[:, :4, :4] = self.system
+        held[:, 0, :] = 0
+        held[:, 0, 4] = 1
+        ramp = linalg.expm(held * interval)
+        return linalg.expm(self.system * interval), ramp[:, :4, :4], ramp[:, :4, 4]
+
+    def transient_growth(self):
+        """Largest demand over all later times that the linear loop can draw from a state of unit size, for each row."""
+        # Sample ten of the slowest time constants in 2000 steps
+        times = np.linspace(0, 10 * self.slowest, 2001)
+        step = linalg.expm(self.system * times[1])
+        propagated = np.broadcast_to(np.eye(4), self.system.shape).copy()
+        largest = np.zeros(self.target.size)
+        for _ in times:
+            rows = np.einsum("ri,rij->rj", self.demand, propagated)
+            largest = np.maximum(largest, np.linalg.norm(rows, axis=1))
+            propagated = np.einsum("rij,rjk->rik", step, propagated)
+        return largest
+
+    def initial(self):
+        offset = self.start - self.target
+        return np.stack([offset, offset, np.zeros_like(offset), np.zeros_like(offset)], axis=1)
 
     def output(self, state):
-        integrated, lagged = state
-        return self.ratio * integrated + (1 - self.ratio) * lagged
+        return self.target + state[:, 1]
 
-    def advance(self, state, interval, transition=None):
-        """State after interval, exact in the linear loop and exact while slewing."""
-        integrated, lagged = state
-        demand = self.loop.bandwidth * (self.target - self.output(state))
+    def advance(self, state, transitions):
+        """State after one interval, exact in the linear loop and exact while slewing."""
+        linear, held, ramp = transitions
+        demand = np.einsum("ri,ri->r", self.demand, state)
         rate = np.clip(demand, -self.slew.fall, self.slew.rise)
         slewing = rate != demand
-
-        # Step the linear loop about its final state
-        if transition is None:
-            transition = linalg.expm(self.system * interval)
-        offset = integrated - self.target, lagged - self.target
-        linear = (self.target + transition[0, 0] * offset[0] + transition[0, 1] * offset[1],
-                  self.target + transition[1, 0] * offset[0] + transition[1, 1] * offset[1])
-
-        # Ramp w at the slew rate, with q following through the second pole
-        lag = rate / self.loop.pole
-        ramp_integrated = integrated + rate * interval
-        ramp_lagged = ramp_integrated - lag + (lagged - integrated + lag) * np.exp(-self.loop.pole * interval)
-
-        return (np.where(slewing, ramp_integrated, linear[0]), np.where(slewing, ramp_lagged, linear[1]))
+        stepped = np.einsum("rij,rj->ri", linear, state)
+        slewed = np.einsum("rij,rj->ri", held, state) + ramp * rate[:, None]
+        return np.where(slewing[:, None], slewed, stepped)
 
     def trajectory(self, step, count):
         """Output at 0, step, ... count steps, a row for each start and target."""
-        transition = linalg.expm(self.system * step)
-        state = (self.start.copy(), self.start.copy())
-        found = np.empty((self.start.size, count + 1))
+        transitions = self.transitions(step)
+        state = self.initial()
+        found = np.empty((self.target.size, count + 1))
         found[:, 0] = self.output(state)
         for index in range(1, count + 1):
-            state = self.advance(state, step, transition)
+            state = self.advance(state, transitions)
             found[:, index] = self.output(state)
         return found
 
@@ -239,26 +302,24 @@ class Settling:
         time = np.atleast_1d(np.asarray(time, dtype=float))
         if time.ndim != 1 or np.any(time < 0) or np.any(np.diff(time) < 0):
             raise ModelError("response times must start at 0 or later and rise")
-        transition = linalg.expm(self.system * self.step)
-        state = (self.start.copy(), self.start.copy())
+        transitions = self.transitions(self.step)
+        state = self.initial()
         now = 0.0
-        found = np.empty((self.start.size, time.size))
+        found = np.empty((self.target.size, time.size))
         for index, wanted in enumerate(time):
             for _ in range(int((wanted - now) / self.step)):
                 if self.quiet(state):
                     break
-                state = self.advance(state, self.step, transition)
+                state = self.advance(state, transitions)
                 now += self.step
             if wanted > now:
-                state, now = self.advance(state, wanted - now), wanted
+                state, now = self.advance(state, self.transitions(wanted - now)), wanted
             found[:, index] = self.output(state)
         return found
 
     def quiet(self, state):
-        """True once no state is near enough the slew limit that the linear loop could reach it again."""
-        # Allow a hundredfold transient growth, far above what these two-pole loops show
-        offset = np.maximum(np.abs(state[0] - self.target), np.abs(state[1] - self.target))
-        return bool(np.all(100 * self.loop.bandwidth * max(1.0, self.ratio) * offset < min(self.slew.rise, self.slew.fall)))
+        """True once the linear loop can no longer draw a demand near the slew limit from any row's state."""
+        return bool(np.all(2 * self.reach * np.linalg.norm(state, axis=1) < min(self.slew.rise, self.slew.fall)))
 
 
 def response(time, start, target, loop, slew):
@@ -269,7 +330,7 @@ def response(time, start, target, loop, slew):
 def settling_time(start, target, loop, slew, band=BAND):
     """Time after which the output stays within band of its final value."""
     settling = Settling(start, target, loop, slew)
-    span = 30 * (1 / loop.bandwidth + 1 / loop.pole + 1 / loop.zero) + slew_time(target - start, min(slew.rise, slew.fall))
+    span = 30 * settling.slowest + slew_time(np.max(np.abs(np.asarray(target) - start)), min(slew.rise, slew.fall))
     step = min(settling.step, span / 10000)
     count = int(np.ceil(span / step))
     distance = np.abs(settling.trajectory(step, count)[0] - target) - band
@@ -336,8 +397,8 @@ def measured_crossover(frequency, loop_gain):
     return float(np.exp(np.log(frequency[last]) + share * np.log(frequency[last + 1] / frequency[last])))
 
 
-def fit_loop(frequency, loop_gain, reach=2.0):
-    """Loop fitted as T0 (1 + s/z) / ((1 + s/p1)(1 + s/p2)) up to reach times the crossover.
+def fit_loop(frequency, loop_gain, reach=3.0):
+    """Loop fitted as T0 (1 + s/z) / ((1 + s/p1)(1 + s/p)(1 + s/(w Q) + s^2/w^2)) up to reach times the crossover.
 
     Returns the loop, with K = T0 p1, and the rms of the fit's log error.
     """
@@ -357,21 +418,28 @@ def fit_loop(frequency, loop_gain, reach=2.0):
     measured = loop_gain[inside]
 
     def shape(logs):
-        dc, first, second, zero = np.exp(logs)
-        return dc * (1 + s / zero) / ((1 + s / first) * (1 + s / second))
+        dc, first, zero, pole, pair, quality = np.exp(logs)
+        return dc * (1 + s / zero) / ((1 + s / first) * (1 + s / pole) * (1 + s / (pair * quality) + (s / pair) ** 2))
 
     def misfit(logs):
         error = np.log(shape(logs) / measured)
         return np.concatenate([error.real, error.imag])
 
+    # Start from a zero at half the crossover, the input branch's pole at it and the op-amp's pair four times above
     dc = abs(measured[0])
-    guess = np.log([dc, 2 * np.pi * crossover / dc, 4 * np.pi * crossover, 2 * np.pi * crossover])
-    fitted = optimize.least_squares(misfit, guess, x_scale=1.0, xtol=1e-12, ftol=1e-12, max_nfev=2000)
+    angular = 2 * np.pi * crossover
+    guess = np.log([dc, angular / dc, angular / 2, angular, 4 * angular, 0.7])
+    fitted = optimize.least_squares(misfit, guess, x_scale=1.0, xtol=1e-12, ftol=1e-12, max_nfev=4000)
     if not fitted.success:
         raise ModelError(f"the loop fit failed: {fitted.message}")
-    dc, first, second, zero = np.exp(fitted.x)
+    dc, first, zero, pole, pair, quality = np.exp(fitted.x)
     rms = float(np.sqrt(np.mean(fitted.fun ** 2)))
-    return Loop(bandwidth=dc * first, pole=second, zero=zero), rms
+    if rms > 0.05:
+        raise ModelError(f"the loop fit misses the measured gain by {rms:.3f} rms in its log")
+    if not zero < pole < pair:
+        raise ModelError(f"the fitted zero ({zero / 2e6 / np.pi:.1f} MHz), pole ({pole / 2e6 / np.pi:.1f} MHz) "
+                         f"and pair ({pair / 2e6 / np.pi:.1f} MHz) are not in the input branch's order")
+    return Loop(bandwidth=dc * first, zero=zero, pole=pole, pair=pair, quality=quality), rms
 
 
 def slew_rates(time, output, width):

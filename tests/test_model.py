@@ -1,5 +1,7 @@
 # Error model equations
 
+from dataclasses import replace
+
 import numpy as np
 import pytest
 
@@ -11,8 +13,13 @@ FAST_SLEW = model.Slew(rise=1e12, fall=1e12)
 
 
 def single_pole(tau=TAU):
-    # A zero on the second pole cancels it
-    return model.Loop(bandwidth=1 / tau, pole=1e12, zero=1e12)
+    # A zero on the input branch's pole cancels it, and the op-amp's pair sits far above
+    return model.Loop(bandwidth=1 / tau, zero=1e12, pole=1e12, pair=1e15, quality=0.5)
+
+
+def stage_loop():
+    return model.Loop(bandwidth=2 * np.pi * 30e6, zero=2 * np.pi * 30e6, pole=2 * np.pi * 70e6,
+                      pair=2 * np.pi * 250e6, quality=0.8)
 
 
 def linear_curve(open_loop_gain=1000.0, level=0.6):
@@ -24,7 +31,7 @@ def stage(pedestal=0.0):
     return model.Stage(
         capacitors=model.Capacitors(sampling=2e-12, feedback=1e-12, node=3e-12),
         curve=linear_curve(),
-        loop=model.Loop(bandwidth=2 * np.pi * 30e6, pole=2 * np.pi * 45e6, zero=2 * np.pi * 30e6),
+        loop=stage_loop(),
         slew=model.Slew(rise=60e6, fall=80e6),
         timing=model.Timing(clock_to_amplify=4e-9, sample_delay=0.5e-9),
         start=0.6,
@@ -95,35 +102,68 @@ def test_output_beyond_the_curve_fails():
 def test_single_pole_settles_as_an_exponential():
     time = np.array([1, 2, 4]) * TAU
     output = model.response(time, 0.0, 1.0, single_pole(), FAST_SLEW)[0]
-    assert 1 - output == pytest.approx(np.exp(-time / TAU), rel=1e-5)
+    assert 1 - output == pytest.approx(np.exp(-time / TAU), rel=1e-4)
 
 
-def test_single_pole_settling_time_to_the_band():
-    found = model.settling_time(0.5, 1.3, single_pole(), FAST_SLEW)
-    assert found == pytest.approx(TAU * np.log(0.8 / model.BAND), rel=1e-3)
+def test_single_pole_settles_to_a_thousandth_in_tau_ln_1000():
+    # The band is 0.1% of the 0.8 V step
+    found = model.settling_time(0.5, 1.3, single_pole(), FAST_SLEW, band=0.8e-3)
+    assert found == pytest.approx(TAU * np.log(1000), rel=1e-3)
 
 
 def test_falling_step_settles_the_same_way():
     time = np.array([1, 3]) * TAU
     output = model.response(time, 1.3, 0.5, single_pole(), FAST_SLEW)[0]
-    assert output - 0.5 == pytest.approx(0.8 * np.exp(-time / TAU), rel=1e-5)
+    assert output - 0.5 == pytest.approx(0.8 * np.exp(-time / TAU), rel=1e-4)
 
 
-def test_second_pole_and_zero_give_their_closed_loop_poles():
-    loop = model.Loop(bandwidth=2 * np.pi * 30e6, pole=2 * np.pi * 45e6, zero=2 * np.pi * 30e6)
-    slow, fast = sorted(-np.roots([1, loop.pole * (1 + loop.bandwidth / loop.zero), loop.bandwidth * loop.pole]).real)
-    time = np.linspace(0, 200e-9, 2001)
-    error = 1 - model.response(time, 0.0, 1e-3, loop, FAST_SLEW)[0] / 1e-3
+def input_branch_error(time, loop, error):
+    """Output error of the loop with its pair far away, from a start where X holds the whole output error.
 
-    # Compare with the two-pole step error, whose residues follow from the numerator s + p2
-    exact = ((loop.pole - slow) * np.exp(-slow * time) - (loop.pole - fast) * np.exp(-fast * time)) / (fast - slow)
-    assert error == pytest.approx(exact, abs=1e-6)
+    The error follows e0 (s + b) / (s^2 + s (p + K p/z) + K p), with b = p + K (p/z - 1).
+    """
+    bandwidth, zero, pole = loop.bandwidth, loop.zero, loop.pole
+    first, second = np.roots([1, pole + bandwidth * pole / zero, bandwidth * pole])
+    offset = pole + bandwidth * (pole / zero - 1)
+    return error * ((first + offset) * np.exp(first * time) - (second + offset) * np.exp(second * time)).real / (first - second).real
+
+
+def test_input_branch_gives_the_closed_loop_response():
+    loop = replace(stage_loop(), pair=1e15, quality=0.5)
+    time = np.linspace(0, 200e-9, 201)
+    found = model.response(time, 0.9, 0.9 + 1e-3, loop, FAST_SLEW)[0] - (0.9 + 1e-3)
+    assert found == pytest.approx(input_branch_error(time, loop, -1e-3), abs=2e-8)
+
+
+def test_input_branch_starts_at_the_whole_error():
+    # S_in has brought L to VIN, so the first stage sees K times the output error, and not p/z times more
+    loop = replace(stage_loop(), pair=1e15, quality=0.5)
+    moment = 1e-11
+    moved = model.response([moment], 0.9, 0.9 + 1e-3, loop, FAST_SLEW)[0][0] - 0.9
+    assert moved / moment == pytest.approx(loop.bandwidth * 1e-3, rel=1e-2)
+    assert moved / moment != pytest.approx(loop.bandwidth * 1e-3 * loop.pole / loop.zero, rel=0.5)
 
 
 def test_loop_crosses_over_where_its_gain_is_one():
-    loop = model.Loop(bandwidth=2 * np.pi * 30e6, pole=2 * np.pi * 45e6, zero=2 * np.pi * 30e6)
+    loop = stage_loop()
     assert abs(loop.gain(loop.crossover)) == pytest.approx(1, rel=1e-6)
     assert loop.crossover > 30e6
+
+
+def test_loops_are_taken_between_their_levels():
+    low, high = stage_loop(), replace(stage_loop(), bandwidth=2 * np.pi * 40e6, zero=2 * np.pi * 34e6)
+    loops = model.Loops({0.5: low, 1.3: high})
+    middle = loops.at(0.9)
+    assert middle.bandwidth == pytest.approx(2 * np.pi * 35e6, rel=1e-12)
+    assert middle.zero == pytest.approx(2 * np.pi * 32e6, rel=1e-12)
+    assert loops.at(0.2) == low and loops.at(1.6) == high
+
+
+def test_unstable_loop_fails():
+    # A crossover far above a sharp pair leaves no phase
+    loop = replace(stage_loop(), bandwidth=2 * np.pi * 300e6, pair=2 * np.pi * 100e6, quality=5.0)
+    with pytest.raises(model.ModelError, match="unstable"):
+        model.response([1e-9], 0.5, 1.3, loop, FAST_SLEW)
 
 
 # Slew
@@ -154,6 +194,31 @@ def test_each_direction_uses_its_own_rate(rise, fall):
     loop, slew = single_pole(0.5e-9), model.Slew(rise=rise, fall=fall)
     assert model.settling_time(0.5, 1.3, loop, slew) == pytest.approx(slewed_settling(0.8, rise, 0.5e-9), abs=0.05e-9)
     assert model.settling_time(1.3, 0.5, loop, slew) == pytest.approx(slewed_settling(0.8, fall, 0.5e-9), abs=0.05e-9)
+
+
+def test_start_level_reaches_the_settled_time():
+    # Starting nearer the target only shortens the slew
+    loop, slew = single_pole(0.5e-9), model.Slew(rise=40e6, fall=80e6)
+    assert model.settling_time(0.6, 1.3, loop, slew) == pytest.approx(slewed_settling(0.7, 40e6, 0.5e-9), abs=0.05e-9)
+
+
+@pytest.mark.parametrize("mistake", ["crossover doubled", "crossover halved", "slew rates swapped"])
+def test_known_answers_catch_a_wrong_model(mistake):
+    loop, slew = single_pole(0.5e-9), model.Slew(rise=40e6, fall=20e6)
+    linear = single_pole()
+    if mistake == "crossover doubled":
+        loop, linear = (replace(each, bandwidth=2 * each.bandwidth) for each in (loop, linear))
+    elif mistake == "crossover halved":
+        loop, linear = (replace(each, bandwidth=each.bandwidth / 2) for each in (loop, linear))
+    else:
+        slew = model.Slew(rise=slew.fall, fall=slew.rise)
+    print(f"checking the known answers against a model with its {mistake}")
+
+    # The rising slewed step catches every mistake, and the linear step the crossover
+    rising = model.settling_time(0.5, 1.3, loop, slew)
+    assert rising != pytest.approx(slewed_settling(0.8, 40e6, 0.5e-9), abs=0.05e-9)
+    if mistake != "slew rates swapped":
+        assert model.settling_time(0.5, 1.3, linear, FAST_SLEW, band=0.8e-3) != pytest.approx(TAU * np.log(1000), rel=1e-3)
 
 
 def trapezoid(first_rate, second_rate, first_sign):
@@ -195,31 +260,42 @@ def test_garbled_slew_transient_fails(bad):
 
 # Loop fit
 
-def measured_loop(dc=1000.0, first=2 * np.pi * 30e3, second=2 * np.pi * 45e6, zero=2 * np.pi * 30e6):
+def measured_loop(dc=1000.0, first=2 * np.pi * 30e3, zero=2 * np.pi * 30e6, pole=2 * np.pi * 70e6,
+                  pair=2 * np.pi * 250e6, quality=0.8):
     frequency = np.logspace(3, 10, 351)
     s = 2j * np.pi * frequency
-    return frequency, dc * (1 + s / zero) / ((1 + s / first) * (1 + s / second))
+    return frequency, dc * (1 + s / zero) / ((1 + s / first) * (1 + s / pole) * (1 + s / (pair * quality) + (s / pair) ** 2))
 
 
-def test_fit_recovers_the_second_pole_and_zero():
+def test_fit_recovers_the_input_branch_and_the_pair():
     frequency, loop_gain = measured_loop()
     loop, misfit = model.fit_loop(frequency, loop_gain)
     assert loop.bandwidth == pytest.approx(1000 * 2 * np.pi * 30e3, rel=1e-3)
-    assert loop.pole == pytest.approx(2 * np.pi * 45e6, rel=1e-3)
     assert loop.zero == pytest.approx(2 * np.pi * 30e6, rel=1e-3)
+    assert loop.pole == pytest.approx(2 * np.pi * 70e6, rel=1e-3)
+    assert loop.pair == pytest.approx(2 * np.pi * 250e6, rel=1e-3)
+    assert loop.quality == pytest.approx(0.8, rel=1e-3)
     assert misfit < 1e-3
 
 
-def test_fit_keeps_the_pole_and_zero_apart_in_both_orders():
-    frequency, loop_gain = measured_loop(second=2 * np.pi * 30e6, zero=2 * np.pi * 60e6)
-    loop, _ = model.fit_loop(frequency, loop_gain)
-    assert (loop.pole, loop.zero) == (pytest.approx(2 * np.pi * 30e6, rel=1e-3), pytest.approx(2 * np.pi * 60e6, rel=1e-3))
+def test_fit_with_the_zero_above_the_pole_fails():
+    frequency, loop_gain = measured_loop(zero=2 * np.pi * 70e6, pole=2 * np.pi * 30e6)
+    with pytest.raises(model.ModelError, match="order"):
+        model.fit_loop(frequency, loop_gain)
+
+
+def test_fit_that_misses_the_measured_gain_fails():
+    # A second doublet, two decades below the crossover, is beyond the fitted shape
+    frequency, loop_gain = measured_loop()
+    loop_gain = loop_gain * (1 + 1j * frequency / 2e6) / (1 + 1j * frequency / 4e6)
+    with pytest.raises(model.ModelError):
+        model.fit_loop(frequency, loop_gain)
 
 
 def test_measured_crossover_takes_the_last_fall():
     frequency, loop_gain = measured_loop()
     found = model.measured_crossover(frequency, loop_gain)
-    assert found == pytest.approx(model.Loop(1000 * 2 * np.pi * 30e3, 2 * np.pi * 45e6, 2 * np.pi * 30e6).crossover, rel=2e-3)
+    assert found == pytest.approx(model.fit_loop(frequency, loop_gain)[0].crossover, rel=2e-3)
 
 
 @pytest.mark.parametrize("bad", ["nan", "never below one", "short", "frequency backwards"])

@@ -140,11 +140,12 @@ elif deck == "gain_fast.sp" and broken != "gain":
 elif deck == "gain_fast.sp":
     open("gain_curve.txt", "w").write("0.5 0.5 0.5 nan\\n" * 40)
 elif deck == "loop_fast.sp" and broken != "loop":
-    print("pm_deg = 95")
+    print("pm_deg = 75")
     frequency = np.logspace(3, 10, 351)
     s = 2j * np.pi * frequency
-    gain = 1200 * (1 + s / 1.9e8) / ((1 + s / 1.7e5) * (1 + s / 2.6e8))
-    columns("loop_0.9.txt", frequency, 20 * np.log10(np.abs(gain)), np.degrees(np.unwrap(np.angle(gain))))
+    for level, zero in (("0.5", 2.0e8), ("0.9", 2.1e8), ("1.3", 2.2e8)):
+        gain = 1200 * (1 + s / zero) / ((1 + s / 1.7e5) * (1 + s / (2.3 * zero)) * (1 + s / 1.4e9 + (s / 1.6e9) ** 2))
+        columns(f"loop_{level}.txt", frequency, 20 * np.log10(np.abs(gain)), np.degrees(np.unwrap(np.angle(gain))))
 elif deck == "slew_fast.sp" and broken != "slew":
     time = np.linspace(0, 220e-9, 2201)
     columns("slew_wave.txt", time, 0.5 + np.clip((time - 20e-9) * 70e6, 0, 0.8) - np.clip((time - 120e-9) * 75e6, 0, 0.8))
@@ -152,6 +153,8 @@ elif deck == "pedestal_fast.sp" and broken != "pedestal":
     timing([0.9, 0.9, 0.9, 0.7], [0.8988, 0.8988, 0.8988, 1.2983])
 elif deck == "sequence_fast.sp" and broken != "sequence":
     print(open(os.path.join(cases, "model_sequence.log")).read())
+elif deck == "sequence_fast_8mhz.sp" and broken != "check":
+    print(open(os.path.join(cases, "model_sequence_8mhz.log")).read())
 '''
 
 
@@ -177,14 +180,22 @@ def test_bench_prints_its_figures(tmp_path):
     done = run_bench(tmp_path, "")
     assert done.returncode == 0, done.stderr
     figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout))
-    assert set(figures) == {"pedestal_mv", "model_settle_ns", "circuit_settle_ns", "end_error_mv"}
+    assert set(figures) == {"pedestal_mv", "model_settle_ns", "circuit_settle_ns", "settle_error_pct", "end_error_mv",
+                            "end_error_8mhz_mv"}
     assert float(figures["circuit_settle_ns"]) == pytest.approx(53.534, abs=1e-3)
+    model_settle, circuit_settle = float(figures["model_settle_ns"]), float(figures["circuit_settle_ns"])
+    assert float(figures["settle_error_pct"]) == pytest.approx(100 * abs(model_settle - circuit_settle) / circuit_settle, abs=0.01)
 
     # Recompute the distance from the printed samples, which carry 10 uV steps
-    pairs = re.findall(r"(?m)^fast sample \d: VIN \S+ V, model (\S+) V, transistors (\S+) V", done.stdout)
-    assert len(pairs) == 4
-    worst = max(abs(float(ours) - float(theirs)) for ours, theirs in pairs)
-    assert float(figures["end_error_mv"]) == pytest.approx(1e3 * worst, abs=0.011)
+    for clock, figure in (("", "end_error_mv"), (" at 8 MHz", "end_error_8mhz_mv")):
+        pairs = re.findall(rf"(?m)^fast sample \d{clock}: VIN \S+ V, model (\S+) V, transistors (\S+) V", done.stdout)
+        assert len(pairs) == 4
+        worst = max(abs(float(ours) - float(theirs)) for ours, theirs in pairs)
+        assert float(figures[figure]) == pytest.approx(1e3 * worst, abs=0.011)
+
+    # Check that the 8 MHz run is the settling testbench at a 125 ns period
+    deck = (tmp_path / "run" / "sequence_fast_8mhz.sp").read_text()
+    assert ".param period=1.25e-07" in deck and "settle_fast.spice" in deck
 
 
 @pytest.mark.parametrize("broken, reason", [
@@ -193,9 +204,10 @@ def test_bench_prints_its_figures(tmp_path):
     ("slew", "no slew_wave.txt"),
     ("pedestal", "settling run timed samples []"),
     ("sequence", "settling run timed samples []"),
+    ("check", "settling run timed samples []"),
 ])
 def test_bench_fails_on_a_missing_or_garbled_block(tmp_path, broken, reason):
     done = run_bench(tmp_path, broken)
     assert done.returncode != 0
-    assert "end_error_mv" not in done.stdout
+    assert "end_error_mv" not in done.stdout and "settle_error_pct" not in done.stdout
     assert f"model bench failed: " in done.stderr and reason in done.stderr
