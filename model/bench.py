@@ -103,7 +103,7 @@ def slew_deck(header, netlist, speed, period):
     ])
 
 
-def sequence_deck(header, netlist, speed, inputs=None, period=None, wave=None):
+def sequence_deck(header, netlist, speed, inputs=None, period=None, wave=None, reset_wave=None):
     """The settling testbench of a mode, with its inputs or clock period changed where asked."""
     deck, _ = SEQUENCES[speed]
     changes = []
@@ -133,10 +133,12 @@ def sequence_deck(header, netlist, speed, inputs=None, period=None, wave=None):
     ]
     if wave:
         after.append(f"wrdata {wave} v(clk) v(vout) v(xcore.p2)")
+    if reset_wave:
+        after.append(f"wrdata {reset_wave} v(xcore.xstage.x) v(xcore.p1e)")
     after.append(".endc")
     return "\n".join(opening("Fresma model, settling sequence", header, netlist) + [
         ".control",
-        "save xcore.p2",
+        "save xcore.p2" + (" xcore.xstage.x xcore.p1e" if reset_wave else ""),
         ".endc",
         f".include {BENCHES / deck}",
         *changes,
@@ -239,9 +241,11 @@ def characterise(header, netlist, folder, speed, capacitors):
     time, (output,) = columns(wave_file, 1)
     slew = model.slew_rates(time, output, period / 200)
 
-    # Run the stage with VIN at VREF09 for the pedestal and the clock edges
+    # Run the stage with VIN at VREF09 for the pedestal, the clock edges and the reset's relaxation
     # Keep the fourth input off VREF09, because the testbench takes the static gain from samples 3 and 4.
-    log = noise.simulate(f"pedestal_{mode}", sequence_deck(header, netlist, speed, inputs=[model.VREF09] * PEDESTAL_SAMPLES), folder)
+    reset_file = fresh(folder, "reset_wave.txt")
+    log = noise.simulate(f"pedestal_{mode}", sequence_deck(header, netlist, speed, inputs=[model.VREF09] * PEDESTAL_SAMPLES,
+                                                           reset_wave=reset_file.name), folder)
     rest = read_sequence(log)
     held = slice(0, PEDESTAL_SAMPLES)
     if np.any(np.abs(rest["input"][held] - model.VREF09) > 1e-9):
@@ -253,6 +257,12 @@ def characterise(header, netlist, folder, speed, capacitors):
         raise BenchError("the settling testbench's amplify phases no longer last half a period, and 2 us for the fourth")
     stage = model.Stage(capacitors, curve, loops, slew, timing, start=float(np.mean(rest["start"])))
     stage = replace(stage, pedestal=model.pedestal(rest["output"][held], stage, windows[held]))
+
+    # Read what each reset leaves on X after a sample at VREF09, from the resets ahead of samples 2 to 4
+    time, (node, switch) = columns(reset_file, 2)
+    reset = model.reset_relaxation(time, node, switch, rest["amplify"][1:], rest["output"][:SAMPLES - 1],
+                                   curve.reset_level(), period)
+    stage = replace(stage, reset=reset)
 
     # Report the parameters
     print(f"{mode} mode: op-amp gain {20 * np.log10(curve.least_gain()):.1f} dB least over 0.5 to 1.3 V, "
@@ -270,6 +280,9 @@ def characterise(header, netlist, folder, speed, capacitors):
           f"output {stage.start:.4f} V as amplify starts")
     print(f"{mode} mode: pedestal {stage.pedestal * 1e3:.3f} mV, from samples "
           + ", ".join(f"{value:.5f}" for value in rest["output"][held]) + " V at VIN = VREF09")
+    print(f"{mode} mode: reset read over {reset.closed * 1e9:.2f} ns of S_az closed, X left at "
+          + ", ".join(f"{1e6 * reset.left_at(1 / clock):+.1f} uV at {clock / 1e6:g} MHz"
+                      for clock in (1 / period, CHECK_CLOCK)) + " for each volt of the output before the reset")
     return stage, windows
 
 
@@ -295,12 +308,14 @@ def compare(header, netlist, folder, speed, stage, windows, period=None, wave=No
     name = f"sequence_{mode}" if period is None else f"sequence_{mode}_{1e-6 / period:g}mhz"
     log = noise.simulate(name, sequence_deck(header, netlist, speed, period=period, wave=wave), folder)
     circuit = read_sequence(log)
-    modelled = model.end_of_phase(circuit["input"], stage, windows)
+    modelled = model.end_of_sequence(circuit["input"], stage, windows, SEQUENCES[speed][1] if period is None else period)
     for index, (vin, ours, theirs) in enumerate(zip(circuit["input"], modelled, circuit["output"]), 1):
         print(f"{mode} sample {index}{'' if period is None else f' at {1e-6 / period:g} MHz'}: VIN {vin:.3f} V, "
               f"model {ours:.5f} V, transistors {theirs:.5f} V, difference {(ours - theirs) * 1e3:+.3f} mV")
     settled = model.static_output(circuit["input"][-1], stage.capacitors, stage.curve)[0]
-    modelled_settle = stage.timing.clock_to_amplify + model.settling_time(stage.start, settled, stage.loop, stage.slew)
+    branch = model.branch_start(circuit["input"][-1], stage.start, stage.capacitors)
+    modelled_settle = stage.timing.clock_to_amplify + model.settling_time(stage.start, settled, stage.loop, stage.slew,
+                                                                          branch=branch)
     return {
         "inputs": circuit["input"],
         "modelled": modelled,

@@ -155,6 +155,27 @@ class GainCurve:
 
 
 @dataclass(frozen=True)
+class Reset:
+    """What the reset phase leaves on X as S_az opens, per volt of the previous output above the unity-gain level.
+
+    S_az closes onto the AZ node, which R_az has held at the previous output, and the reset loop then pulls X
+    back to its unity-gain level. The part left on X scales with the previous output's distance from that level.
+    It is measured at one clock, as X against the closing of S_az less X as S_az opens, and a faster clock
+    cuts the reset short by half the change in period, because S_az's edges follow CLK's at fixed delays.
+    """
+    time: np.ndarray
+    left: np.ndarray
+    closed: float
+    period: float
+
+    def left_at(self, period):
+        closed = self.closed - (self.period - np.asarray(period, dtype=float)) / 2
+        if np.any(closed <= 0):
+            raise ModelError(f"no reset phase left at a period of {np.min(period) * 1e9:.1f} ns")
+        return np.interp(closed, self.time, self.left, right=0.0)
+
+
+@dataclass(frozen=True)
 class Stage:
     capacitors: Capacitors
     curve: GainCurve
@@ -163,6 +184,13 @@ class Stage:
     timing: Timing
     start: float
     pedestal: float = 0.0
+    reset: Reset = None
+
+    def left_on_node(self, previous, period):
+        """Charge left on X from the sample before, as a voltage, at a clock period."""
+        if self.reset is None:
+            return np.zeros_like(np.asarray(previous, dtype=float))
+        return self.reset.left_at(period) * (np.asarray(previous, dtype=float) - self.curve.reset_level())
 
 
 # Static transfer
@@ -176,24 +204,25 @@ def gain_error(open_loop_gain, beta):
     return 1 / (1 + open_loop_gain * beta)
 
 
-def static_output(vin, capacitors, curve):
+def static_output(vin, capacitors, curve, left=0.0):
     """Settled output from the charge kept on X.
 
-    Cf (V - VREF09) = -Cs (VIN - VREF09) + C_X (INN(V) - X0), where X0 is the
-    unity-gain level frozen on X and INN(V) the op-amp input that holds V.
+    Cf (V - VREF09) = -Cs (VIN - VREF09) + C_X (INN(V) - X0 - left), where X0 is the unity-gain level
+    frozen on X, left what an unfinished reset adds to it, and INN(V) the op-amp input that holds V.
     """
     reset = curve.reset_level()
     low, high = curve.span
+    vin, left = np.broadcast_arrays(np.atleast_1d(np.asarray(vin, dtype=float)), np.asarray(left, dtype=float))
 
-    def balance(level, vin):
+    def balance(level, vin, left):
         return (capacitors.feedback * (level - VREF09) + capacitors.sampling * (vin - VREF09)
-                - capacitors.node * (float(curve.spline(level)) - reset))
+                - capacitors.node * (float(curve.spline(level)) - reset - left))
 
     found = []
-    for vin in np.atleast_1d(np.asarray(vin, dtype=float)):
-        if balance(low, vin) * balance(high, vin) > 0:
-            raise ModelError(f"VIN of {vin:.4f} V drives the output beyond the op-amp curve")
-        found.append(optimize.brentq(balance, low, high, args=(vin,), xtol=1e-10))
+    for each, offset in zip(vin, left):
+        if balance(low, each, offset) * balance(high, each, offset) > 0:
+            raise ModelError(f"VIN of {each:.4f} V drives the output beyond the op-amp curve")
+        found.append(optimize.brentq(balance, low, high, args=(each, offset), xtol=1e-10))
     return np.array(found)
 
 
@@ -207,16 +236,17 @@ class Settling:
     """The slew-limited amplify loop, stepped exactly in time, a row for each start and target.
 
     The states, about the settled output r, are the first stage's integrator w, the output y, its rate over the
-    pair's frequency, and g, the swing of L that X sees through Cs. The first stage integrates the error at X at K,
-    no faster than the slew rates, and the pair carries w to y. X holds the output error and the share 1 - z/p of g:
-    e = (y - r) + (1 - z/p) g, with dg/dt = (p/z) dy/dt - p g. S_in brings L to VIN as amplify starts, so g starts
-    at 0 and X at the whole output error, and the input branch then acts only through the loop.
+    pair's frequency, and g, L's distance from VIN referred to the output (over Cf / C_X). The first stage
+    integrates the error at X at K, no faster than the slew rates, and the pair carries w to y. X holds the output
+    error and the share Cs / C_X = 1 - z/p of g, e = (y - r) + (1 - z/p) g, and L charges towards VIN through
+    S_in and the source, dg/dt = (p/z) dy/dt - p g. The branch argument gives g as amplify starts.
     """
 
-    def __init__(self, start, target, loop, slew):
-        self.start, self.target = np.broadcast_arrays(np.atleast_1d(np.asarray(start, dtype=float)),
-                                                      np.atleast_1d(np.asarray(target, dtype=float)))
-        self.start, self.target = self.start.ravel(), self.target.ravel()
+    def __init__(self, start, target, loop, slew, branch=0.0):
+        self.start, self.target, self.branch = (
+            np.ravel(values) for values in np.broadcast_arrays(np.atleast_1d(np.asarray(start, dtype=float)),
+                                                                 np.atleast_1d(np.asarray(target, dtype=float)),
+                                                                 np.atleast_1d(np.asarray(branch, dtype=float))))
         loops = [loop.at(level) for level in self.target]
         values = {name: np.array([getattr(each, name) for each in loops], dtype=float) for name in LOOP_FIELDS}
         if min(slew.rise, slew.fall) <= 0 or not all(np.all(value > 0) for value in values.values()):
@@ -271,7 +301,7 @@ class Settling:
 
     def initial(self):
         offset = self.start - self.target
-        return np.stack([offset, offset, np.zeros_like(offset), np.zeros_like(offset)], axis=1)
+        return np.stack([offset, offset, np.zeros_like(offset), self.branch], axis=1)
 
     def output(self, state):
         return self.target + state[:, 1]
@@ -322,14 +352,24 @@ class Settling:
         return bool(np.all(2 * self.reach * np.linalg.norm(state, axis=1) < min(self.slew.rise, self.slew.fall)))
 
 
-def response(time, start, target, loop, slew):
+def branch_start(vin, start, capacitors):
+    """L's distance from VIN as amplify starts, referred to the output, for the branch state of Settling.
+
+    S_fo puts F at the output's level, and X and L, floating on Cs, follow F's step through Cf before the
+    source can move any charge: L starts at VREF09 + Cf (start - VREF09) / (C_X - Cs), whatever VIN is.
+    """
+    level = VREF09 + capacitors.feedback * (start - VREF09) / (capacitors.node - capacitors.sampling)
+    return (level - np.asarray(vin, dtype=float)) / capacitors.beta
+
+
+def response(time, start, target, loop, slew, branch=0.0):
     """Output of the slew-limited amplify loop at the given times, a row for each start and target."""
-    return Settling(start, target, loop, slew).at(time)
+    return Settling(start, target, loop, slew, branch).at(time)
 
 
-def settling_time(start, target, loop, slew, band=BAND):
+def settling_time(start, target, loop, slew, band=BAND, branch=0.0):
     """Time after which the output stays within band of its final value."""
-    settling = Settling(start, target, loop, slew)
+    settling = Settling(start, target, loop, slew, branch)
     span = 30 * settling.slowest + slew_time(np.max(np.abs(np.asarray(target) - start)), min(slew.rise, slew.fall))
     step = min(settling.step, span / 10000)
     count = int(np.ceil(span / step))
@@ -345,14 +385,26 @@ def settling_time(start, target, loop, slew, band=BAND):
 
 # End of the amplify phase
 
-def end_of_phase(vin, stage, window):
+def end_of_phase(vin, stage, window, left=0.0):
     """Sampled output: settled level, what the loop has left at the sampling instant, and the pedestal."""
     vin = np.atleast_1d(np.asarray(vin, dtype=float))
     window = np.broadcast_to(np.asarray(window, dtype=float), vin.shape)
-    settled = static_output(vin, stage.capacitors, stage.curve)
+    settled = static_output(vin, stage.capacitors, stage.curve, left)
     times, index = np.unique(window, return_inverse=True)
-    late = response(times, stage.start, settled, stage.loop, stage.slew)
+    late = response(times, stage.start, settled, stage.loop, stage.slew, branch_start(vin, stage.start, stage.capacitors))
     return late[np.arange(vin.size), index.ravel()] + stage.pedestal
+
+
+def end_of_sequence(vin, stage, windows, period, first=VREF09):
+    """Sampled outputs of a run of samples at a clock period, each reset leaving on X its share of the sample before."""
+    vin = np.atleast_1d(np.asarray(vin, dtype=float))
+    windows = np.broadcast_to(np.asarray(windows, dtype=float), vin.shape)
+    previous = end_of_phase([first], stage, windows[0])[0]
+    found = np.empty(vin.size)
+    for index, (level, window) in enumerate(zip(vin, windows)):
+        found[index] = end_of_phase([level], stage, window, stage.left_on_node(previous, period))[0]
+        previous = found[index]
+    return found
 
 
 def pedestal(measured, stage, window):
@@ -458,3 +510,49 @@ def slew_rates(time, output, width):
     if rise <= 0 or fall <= 0:
         raise ModelError("the slew transient lacks a rising or a falling edge")
     return Slew(rise=rise, fall=fall)
+
+
+def edges(time, signal, rising):
+    """Times where a clock crosses half its swing."""
+    middle = (np.max(signal) + np.min(signal)) / 2
+    above = signal > middle
+    found = np.flatnonzero(above[1:] & ~above[:-1]) if rising else np.flatnonzero(~above[1:] & above[:-1])
+    share = (middle - signal[found]) / (signal[found + 1] - signal[found])
+    return time[found] + share * (time[found + 1] - time[found])
+
+
+def reset_relaxation(time, node, switch, amplify, previous, reset_level, period, guard=0.5e-9):
+    """What a reset leaves on X, per volt of the previous output, from X and S_az's gate over a run.
+
+    amplify holds the starts of the amplify phases whose resets are read, and previous the output before each
+    of those resets. X is read guard before S_az opens, ahead of the charge that S_az's own edge puts on X,
+    and the resets are averaged.
+    """
+    time, node, switch = (np.asarray(values, dtype=float) for values in (time, node, switch))
+    amplify, previous = (np.atleast_1d(np.asarray(values, dtype=float)) for values in (amplify, previous))
+    if time.ndim != 1 or node.shape != time.shape or switch.shape != time.shape or np.any(np.diff(time) <= 0):
+        raise ModelError("the reset waveform needs X and S_az's gate on one rising time grid")
+    if amplify.shape != previous.shape or amplify.size == 0:
+        raise ModelError("each reset needs the output before it")
+    closes, opens = edges(time, switch, True), edges(time, switch, False)
+    spans = []
+    for start in amplify:
+        ended = opens[opens < start]
+        begun = closes[closes < ended[-1]] if ended.size else closes[:0]
+        if begun.size == 0:
+            raise ModelError(f"no whole reset before the amplify phase at {start * 1e9:.1f} ns")
+        spans.append((begun[-1], ended[-1]))
+    closed = min(end - begun for begun, end in spans) - guard
+    if closed < period / 4:
+        raise ModelError(f"S_az stays closed for {closed * 1e9:.1f} ns only")
+
+    # Scale each reset by its swing
+    grid = np.linspace(0, closed, 1001)
+    left = []
+    for (begun, end), level in zip(spans, previous):
+        swing = level - reset_level
+        if abs(swing) < 0.05:
+            raise ModelError(f"an output of {level:.3f} V before a reset leaves too little swing to scale by")
+        final = np.interp(end - guard, time, node)
+        left.append((np.interp(begun + grid, time, node) - final) / swing)
+    return Reset(time=grid, left=np.mean(left, axis=0), closed=closed, period=period)

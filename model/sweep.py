@@ -31,18 +31,24 @@ def sweep(stage, speed, folder):
     rows = []
     ideal = model.ideal_output(INPUTS)
     for clock in CLOCKS_MHZ:
-        output = model.end_of_phase(INPUTS, stage, stage.timing.window(1e-6 / clock))
+        period = 1e-6 / clock
+        output = model.end_of_phase(INPUTS, stage, stage.timing.window(period))
+
+        # Hold each input, so that every reset follows a sample of the same input
+        output = model.end_of_phase(INPUTS, stage, stage.timing.window(period), stage.left_on_node(output, period))
         rows += [[mode, clock, vin, f"{vout:.7f}", f"{1e3 * (vout - target):.4f}"]
                  for vin, vout, target in zip(INPUTS, output, ideal)]
     write_table(Path(folder) / f"sweep_{mode}.csv", ["mode", "clock_mhz", "vin_v", "vout_v", "error_mv"], rows)
 
 
-def settling_curve(stage, speed, folder, settled):
+def settling_curve(stage, speed, folder, vin):
     """Model output through the fourth amplify phase of the settling testbench, from the CLK edge."""
     mode = bench.MODES[speed]
     _, period = bench.SEQUENCES[speed]
     time = np.linspace(0, period, 801)
-    output = model.response(time, stage.start, settled, stage.loop, stage.slew)[0] + stage.pedestal
+    settled = model.static_output(vin, stage.capacitors, stage.curve)[0]
+    branch = model.branch_start(vin, stage.start, stage.capacitors)
+    output = model.response(time, stage.start, settled, stage.loop, stage.slew, branch)[0] + stage.pedestal
     write_table(Path(folder) / f"model_wave_{mode}.csv", ["time_from_clk_s", "vout_v"],
                 [[f"{moment + stage.timing.clock_to_amplify:.6e}", f"{level:.7f}"] for moment, level in zip(time, output)])
 
@@ -73,8 +79,7 @@ def main():
 
             # Sweep the model and keep its settling curve
             sweep(stage, speed, folder)
-            settled = model.static_output(own["inputs"][-1], stage.capacitors, stage.curve)[0]
-            settling_curve(stage, speed, folder, settled)
+            settling_curve(stage, speed, folder, own["inputs"][-1])
             own_clock = model.end_of_phase(INPUTS, stage, stage.timing.window(period)) - model.ideal_output(INPUTS)
             figures[f"{mode}_end_error_mv"] = own["end_error"] * 1e3
             for clock in CHECK_MHZ:

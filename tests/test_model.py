@@ -144,6 +144,25 @@ def test_input_branch_starts_at_the_whole_error():
     assert moved / moment != pytest.approx(loop.bandwidth * 1e-3 * loop.pole / loop.zero, rel=0.5)
 
 
+def test_start_away_from_vin_settles_through_the_input_branch():
+    # From the settled output with L short of VIN, the error is -K c g0 (exp(l1 t) - exp(l2 t)) / (l1 - l2)
+    loop = replace(stage_loop(), pair=1e15, quality=0.5)
+    first, second = np.roots([1, loop.pole + loop.bandwidth * loop.pole / loop.zero, loop.bandwidth * loop.pole])
+    share = 1 - loop.zero / loop.pole
+    time = np.linspace(0, 200e-9, 201)
+    found = model.response(time, 0.9, 0.9, loop, FAST_SLEW, branch=-0.01)[0] - 0.9
+    exact = (loop.bandwidth * share * 0.01 * (np.exp(first * time) - np.exp(second * time)) / (first - second)).real
+    assert found == pytest.approx(exact, abs=2e-8)
+
+
+def test_l_starts_where_f_pulls_it():
+    # F steps from VREF09 to the output as S_fo closes, and X and L follow through Cf over C_X - Cs
+    capacitors = model.Capacitors(sampling=2e-12, feedback=1e-12, node=3.5e-12)
+    level = model.VREF09 + (0.57 - model.VREF09) / 1.5
+    found = model.branch_start([0.7, 1.1], 0.57, capacitors)
+    assert found == pytest.approx((level - np.array([0.7, 1.1])) * 3.5, rel=1e-12)
+
+
 def test_loop_crosses_over_where_its_gain_is_one():
     loop = stage_loop()
     assert abs(loop.gain(loop.crossover)) == pytest.approx(1, rel=1e-6)
@@ -338,6 +357,63 @@ def test_pedestal_is_what_the_model_leaves_at_vref09():
     modelled = model.end_of_phase(np.full(3, 0.9), stage(), windows)
     assert model.pedestal(modelled - 1.5e-3, stage(), windows) == pytest.approx(-1.5e-3, abs=1e-9)
     assert model.pedestal(modelled + 2.0e-3, stage(), windows) == pytest.approx(2.0e-3, abs=1e-9)
+
+
+def relaxing_reset(swing, amplitude=0.05, decay=12e-9, closed=96e-9, period=200e-9):
+    """X and S_az's gate over four resets, X starting amplitude times the swing above 0.6 V and relaxing."""
+    time = np.arange(0, 4 * period, 0.1e-9)
+    since = np.mod(time - 5e-9, period)
+    shut = since < closed
+    node = 0.6 + np.where(shut, amplitude * swing * np.exp(-since / decay), 0.0)
+    starts = 5e-9 + period * np.arange(1, 4) + closed + 3e-9
+    return time, node, np.where(shut, 1.8, 0.0), starts
+
+
+def test_reset_leaves_its_relaxation_at_a_faster_clock():
+    time, node, switch, starts = relaxing_reset(0.3)
+    reset = model.reset_relaxation(time, node, switch, starts, [0.9, 0.9, 0.9], 0.6, 200e-9)
+    assert reset.left_at(200e-9) == pytest.approx(0.0, abs=1e-9)
+
+    # At 8 MHz S_az opens 37.5 ns sooner, so X is read that much earlier on its relaxation
+    # The gate's edges fall between two points of the waveform, which leaves half a point of doubt.
+    read = reset.closed - 37.5e-9
+    assert reset.left_at(125e-9) == pytest.approx(0.05 * (np.exp(-read / 12e-9) - np.exp(-reset.closed / 12e-9)), rel=1e-2)
+    assert reset.left_at(400e-9) == 0.0
+    with pytest.raises(model.ModelError):
+        reset.left_at(2e-9)
+
+
+@pytest.mark.parametrize("how", ["no reset", "no swing"])
+def test_unreadable_reset_fails(how):
+    time, node, switch, starts = relaxing_reset(0.3)
+    previous = [0.9, 0.9, 0.9]
+    if how == "no reset":
+        switch = np.zeros_like(switch)
+    else:
+        previous = [0.6, 0.61, 0.6]
+    with pytest.raises(model.ModelError):
+        model.reset_relaxation(time, node, switch, starts, previous, 0.6, 200e-9)
+
+
+def test_unfinished_reset_moves_the_output_by_c_x_over_cf():
+    capacitors = stage().capacitors
+    clean, moved = model.static_output([0.9, 0.9], capacitors, stage().curve, [0.0, 1e-4])
+    assert moved - clean == pytest.approx(-1e-4 * capacitors.node / capacitors.feedback, rel=0.01)
+
+
+def test_sequence_carries_each_sample_into_the_next_reset():
+    time, node, switch, starts = relaxing_reset(0.3)
+    reset = model.reset_relaxation(time, node, switch, starts, [0.9, 0.9, 0.9], stage().curve.reset_level(), 200e-9)
+    with_reset = replace(stage(), reset=reset)
+    inputs, windows = np.array([1.02, 0.84, 1.1]), np.full(3, 2e-6)
+
+    # At the measured clock nothing is left, and at 8 MHz each sample moves with the one before
+    assert model.end_of_sequence(inputs, with_reset, windows, 200e-9) == pytest.approx(model.end_of_phase(inputs, stage(), windows), abs=1e-8)
+    found = model.end_of_sequence(inputs, with_reset, windows, 125e-9)
+    previous = np.concatenate([model.end_of_phase([model.VREF09], stage(), 2e-6), found[:-1]])
+    left = reset.left_at(125e-9) * (previous - stage().curve.reset_level())
+    assert found == pytest.approx(model.end_of_phase(inputs, stage(), windows, left), abs=1e-8)
+    assert np.all(np.abs(found - model.end_of_phase(inputs, stage(), windows)) > 1e-5)
 
 
 def test_largest_distance_in_both_orders():

@@ -55,6 +55,25 @@ def test_pedestal_deck_overrides_the_inputs_after_the_testbench():
     assert lines.index("save xcore.p2") < include
 
 
+def test_pedestal_deck_writes_the_reset_waveform():
+    lines = lines_of(bench.sequence_deck("header.spice", "cells.spice", 1, inputs=[0.9, 0.9, 0.9], reset_wave="reset_wave.txt"))
+    assert lines.index("save xcore.p2 xcore.xstage.x xcore.p1e") < lines.index(f".include {bench.BENCHES / 'settle_fast.spice'}")
+    assert "wrdata reset_wave.txt v(xcore.xstage.x) v(xcore.p1e)" in lines
+
+
+def test_slew_deck_steps_past_the_range_with_fast_edges():
+    lines = lines_of(bench.slew_deck("header.spice", "cells.spice", 1, 200e-9))
+    assert lines.index(f".include {bench.BENCHES / 'stage_levels.inc'}") < lines.index(f".include {bench.BENCHES / 'stage_loop.inc'}")
+    assert "Vref06 ref06source 0 {vref06}" in lines and "Vref09 ref09source 0 {vref09}" in lines
+
+    # Read the input's corners: high, a 1 ns fall to low, a hold, and a 1 ns rise back
+    source = next(line for line in lines if line.startswith("Vinput"))
+    points = [float(value.rstrip("n")) * (1e-9 if value.endswith("n") else 1) for value in source[source.index("(") + 1:-1].split()]
+    times, values = points[0::2], points[1::2]
+    assert values[0] - values[2] == pytest.approx(2 * bench.SLEW_SWING, rel=1e-9)
+    assert times[2] - times[1] == pytest.approx(1e-9, rel=1e-6) and times[4] - times[3] == pytest.approx(1e-9, rel=1e-6)
+
+
 def test_sequence_deck_of_each_mode_and_clock():
     slow = lines_of(bench.sequence_deck("header.spice", "cells.spice", 0, period=125e-9))
     include = slow.index(f".include {bench.BENCHES / 'settle_slow.spice'}")
@@ -151,6 +170,13 @@ elif deck == "slew_fast.sp" and broken != "slew":
     columns("slew_wave.txt", time, 0.5 + np.clip((time - 20e-9) * 70e6, 0, 0.8) - np.clip((time - 120e-9) * 75e6, 0, 0.8))
 elif deck == "pedestal_fast.sp" and broken != "pedestal":
     timing([0.9, 0.9, 0.9, 0.7], [0.8988, 0.8988, 0.8988, 1.2983])
+
+    # S_az closed 5 ns after each clock fall, until 1 ns after the next rise, with X relaxing over 12 ns
+    time = np.arange(0, 1.0e-6, 0.25e-9)
+    since = np.mod(time - 5e-9, 200e-9)
+    closed = since < 96.5e-9
+    node = 0.598 + np.where(closed, 0.02 * np.exp(-since / 12e-9), 0.0)
+    columns("reset_wave.txt", time, node, np.where(closed, 1.8, 0.0))
 elif deck == "sequence_fast.sp" and broken != "sequence":
     print(open(os.path.join(cases, "model_sequence.log")).read())
 elif deck == "sequence_fast_8mhz.sp" and broken != "check":
