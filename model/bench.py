@@ -24,7 +24,7 @@ PEDESTAL_SAMPLES = 3
 # Clock of the fast-mode check on samples read before they settle
 CHECK_CLOCK = 8e6
 
-# Input swing of the slew run about VREF09, twice the input range so that the pair steers its whole tail current
+# Input swing of the slew run about VREF09, twice the input range, so that the op-amp slews
 SLEW_SWING = 0.4
 
 TIMING = re.compile(r"^timing (\d): input (\S+) V, clock rise (\S+) s, amplify (\S+) s, clock fall (\S+) s, "
@@ -79,7 +79,7 @@ def slew_deck(header, netlist, speed, period):
         "Vref09 ref09source 0 {vref09}",
         "",
         "* Step the input past both ends of its range and back, 1 ns edges",
-        "* A 5 ns edge lets the loop follow the input, and its steepest output was the linear response, not the slew.",
+        "* With 5 ns edges the loop follows the input, and the steepest output is its linear response rather than the slew.",
         f"Vinput inputsource 0 PWL(0 {high:g} 20n {high:g} 21n {low:g} {20e-9 + half:.4g} {low:g} {21e-9 + half:.4g} {high:g})",
         "",
         "* Stage held in amplify, the op-amp output closed on its network",
@@ -230,7 +230,8 @@ def characterise(header, netlist, folder, speed, capacitors):
         except ValueError:
             raise BenchError(f"the loop bench wrote {path.name}, whose name gives no output level") from None
         frequency, loop_gain = read_loop(path)
-        fitted[level] = model.fit_loop(frequency, loop_gain) + (model.measured_crossover(frequency, loop_gain),)
+        loop, misfit = model.fit_loop(frequency, loop_gain, capacitors.branch_ratio)
+        fitted[level] = loop, misfit, model.measured_crossover(frequency, loop_gain)
     if len(fitted) < 2:
         raise BenchError(f"the loop bench wrote {len(fitted)} loop curves, fewer than two output levels")
     loops = model.Loops({level: loop for level, (loop, _, _) in fitted.items()})
@@ -271,10 +272,8 @@ def characterise(header, netlist, folder, speed, capacitors):
     for level, (loop, misfit, crossover) in sorted(fitted.items()):
         print(f"{mode} mode: loop at {level:g} V, crossover {crossover / 1e6:.2f} MHz measured, {loop.crossover / 1e6:.2f} MHz "
               f"fitted; K {loop.bandwidth / 2e6 / np.pi:.2f} MHz, input branch zero {loop.zero / 2e6 / np.pi:.2f} MHz "
-              f"and pole {loop.pole / 2e6 / np.pi:.2f} MHz (ratio {loop.pole / loop.zero:.3f}), op-amp pair "
-              f"{loop.pair / 2e6 / np.pi:.1f} MHz at Q {loop.quality:.3f}, fit rms {misfit:.4f}")
-    print(f"{mode} mode: C_X / (C_X - Cs) {capacitors.node / (capacitors.node - capacitors.sampling):.3f}, "
-          "the ratio of the input branch's pole to its zero")
+              f"and pole {loop.pole / 2e6 / np.pi:.2f} MHz, op-amp pair {loop.pair / 2e6 / np.pi:.1f} MHz at "
+              f"Q {loop.quality:.3f}, fit rms {misfit:.4f}")
     print(f"{mode} mode: slew {slew.rise / 1e6:.1f} V/us rising and {slew.fall / 1e6:.1f} V/us falling; "
           f"CLK to P2 {timing.clock_to_amplify * 1e9:.3f} ns, sampling delay {timing.sample_delay * 1e9:.3f} ns, "
           f"output {stage.start:.4f} V as amplify starts")

@@ -34,13 +34,18 @@ class Capacitors:
     def beta(self):
         return self.feedback / self.node
 
+    @property
+    def branch_ratio(self):
+        """Pole over zero of the input branch, C_X / (C_X - Cs)."""
+        return self.node / (self.node - self.sampling)
+
 
 @dataclass(frozen=True)
 class Loop:
     """Amplify loop gain T(s) = K (1 + s/z) / (s (1 + s/p) (1 + s/(w Q) + s^2/w^2)) above the dominant pole, in rad/s.
 
     The zero z and the pole p belong to the input branch, where Cs meets X through S_in and the source resistance,
-    so p/z is C_X / (C_X - Cs). The pair w, Q holds the op-amp's poles above the crossover.
+    so p/z is C_X / (C_X - Cs). The pair w, Q holds the op-amp's poles beyond the dominant one.
     """
     bandwidth: float
     zero: float
@@ -449,9 +454,11 @@ def measured_crossover(frequency, loop_gain):
     return float(np.exp(np.log(frequency[last]) + share * np.log(frequency[last + 1] / frequency[last])))
 
 
-def fit_loop(frequency, loop_gain, reach=3.0):
+def fit_loop(frequency, loop_gain, ratio, reach=3.0):
     """Loop fitted as T0 (1 + s/z) / ((1 + s/p1)(1 + s/p)(1 + s/(w Q) + s^2/w^2)) up to reach times the crossover.
 
+    The input branch's pole p is ratio times its zero, C_X / (C_X - Cs) from the capacitors, so that the fit
+    cannot trade it against the op-amp's pair where the two lie close, as they do in slow mode.
     Returns the loop, with K = T0 p1, and the rms of the fit's log error.
     """
     frequency = np.asarray(frequency, dtype=float)
@@ -462,6 +469,8 @@ def fit_loop(frequency, loop_gain, reach=3.0):
         raise ModelError("the loop gain holds a value that is not finite")
     if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0) or np.any(loop_gain == 0):
         raise ModelError("the loop gain needs a rising, positive frequency grid and no zero gain")
+    if not ratio > 1:
+        raise ModelError(f"the input branch's pole must lie above its zero, not at {ratio:.3f} times it")
     crossover = measured_crossover(frequency, loop_gain)
     inside = frequency <= reach * crossover
     if np.count_nonzero(inside) < 20:
@@ -470,28 +479,26 @@ def fit_loop(frequency, loop_gain, reach=3.0):
     measured = loop_gain[inside]
 
     def shape(logs):
-        dc, first, zero, pole, pair, quality = np.exp(logs)
-        return dc * (1 + s / zero) / ((1 + s / first) * (1 + s / pole) * (1 + s / (pair * quality) + (s / pair) ** 2))
+        dc, first, zero, pair, quality = np.exp(logs)
+        return (dc * (1 + s / zero)
+                / ((1 + s / first) * (1 + s / (ratio * zero)) * (1 + s / (pair * quality) + (s / pair) ** 2)))
 
     def misfit(logs):
         error = np.log(shape(logs) / measured)
         return np.concatenate([error.real, error.imag])
 
-    # Start from a zero at half the crossover, the input branch's pole at it and the op-amp's pair four times above
+    # Start from a zero at half the crossover and the op-amp's pair four times above it
     dc = abs(measured[0])
     angular = 2 * np.pi * crossover
-    guess = np.log([dc, angular / dc, angular / 2, angular, 4 * angular, 0.7])
+    guess = np.log([dc, angular / dc, angular / 2, 4 * angular, 0.7])
     fitted = optimize.least_squares(misfit, guess, x_scale=1.0, xtol=1e-12, ftol=1e-12, max_nfev=4000)
     if not fitted.success:
         raise ModelError(f"the loop fit failed: {fitted.message}")
-    dc, first, zero, pole, pair, quality = np.exp(fitted.x)
+    dc, first, zero, pair, quality = np.exp(fitted.x)
     rms = float(np.sqrt(np.mean(fitted.fun ** 2)))
     if rms > 0.05:
         raise ModelError(f"the loop fit misses the measured gain by {rms:.3f} rms in its log")
-    if not zero < pole < pair:
-        raise ModelError(f"the fitted zero ({zero / 2e6 / np.pi:.1f} MHz), pole ({pole / 2e6 / np.pi:.1f} MHz) "
-                         f"and pair ({pair / 2e6 / np.pi:.1f} MHz) are not in the input branch's order")
-    return Loop(bandwidth=dc * first, zero=zero, pole=pole, pair=pair, quality=quality), rms
+    return Loop(bandwidth=dc * first, zero=zero, pole=ratio * zero, pair=pair, quality=quality), rms
 
 
 def slew_rates(time, output, width):

@@ -288,7 +288,7 @@ def measured_loop(dc=1000.0, first=2 * np.pi * 30e3, zero=2 * np.pi * 30e6, pole
 
 def test_fit_recovers_the_input_branch_and_the_pair():
     frequency, loop_gain = measured_loop()
-    loop, misfit = model.fit_loop(frequency, loop_gain)
+    loop, misfit = model.fit_loop(frequency, loop_gain, 70 / 30)
     assert loop.bandwidth == pytest.approx(1000 * 2 * np.pi * 30e3, rel=1e-3)
     assert loop.zero == pytest.approx(2 * np.pi * 30e6, rel=1e-3)
     assert loop.pole == pytest.approx(2 * np.pi * 70e6, rel=1e-3)
@@ -297,10 +297,17 @@ def test_fit_recovers_the_input_branch_and_the_pair():
     assert misfit < 1e-3
 
 
-def test_fit_with_the_zero_above_the_pole_fails():
-    frequency, loop_gain = measured_loop(zero=2 * np.pi * 70e6, pole=2 * np.pi * 30e6)
-    with pytest.raises(model.ModelError, match="order"):
-        model.fit_loop(frequency, loop_gain)
+def test_fit_finds_a_pair_below_the_input_branch_pole():
+    # In slow mode the op-amp's pair can sit near or below the input branch's pole
+    frequency, loop_gain = measured_loop(dc=400.0, pair=2 * np.pi * 60e6, quality=1.1)
+    loop, _ = model.fit_loop(frequency, loop_gain, 70 / 30)
+    assert (loop.pair, loop.quality) == (pytest.approx(2 * np.pi * 60e6, rel=1e-3), pytest.approx(1.1, rel=1e-3))
+
+
+def test_fit_with_the_branch_pole_below_its_zero_fails():
+    frequency, loop_gain = measured_loop()
+    with pytest.raises(model.ModelError, match="above its zero"):
+        model.fit_loop(frequency, loop_gain, 0.8)
 
 
 def test_fit_that_misses_the_measured_gain_fails():
@@ -308,13 +315,13 @@ def test_fit_that_misses_the_measured_gain_fails():
     frequency, loop_gain = measured_loop()
     loop_gain = loop_gain * (1 + 1j * frequency / 2e6) / (1 + 1j * frequency / 4e6)
     with pytest.raises(model.ModelError):
-        model.fit_loop(frequency, loop_gain)
+        model.fit_loop(frequency, loop_gain, 70 / 30)
 
 
 def test_measured_crossover_takes_the_last_fall():
     frequency, loop_gain = measured_loop()
     found = model.measured_crossover(frequency, loop_gain)
-    assert found == pytest.approx(model.fit_loop(frequency, loop_gain)[0].crossover, rel=2e-3)
+    assert found == pytest.approx(model.fit_loop(frequency, loop_gain, 70 / 30)[0].crossover, rel=2e-3)
 
 
 @pytest.mark.parametrize("bad", ["nan", "never below one", "short", "frequency backwards"])
@@ -329,7 +336,7 @@ def test_garbled_loop_gain_fails(bad):
     else:
         frequency = frequency[::-1]
     with pytest.raises(model.ModelError):
-        model.fit_loop(frequency, loop_gain)
+        model.fit_loop(frequency, loop_gain, 70 / 30)
 
 
 # End of phase
