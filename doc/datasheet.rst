@@ -174,9 +174,97 @@ Curves
 Model
 -----
 
-The Python model in model/fresma_model.py gives the end-of-phase output from the stage's equations. The settled output comes from the charge balance on the summing node with the op-amp's DC curve, which carries the finite-gain error 1/(1 + A beta). The approach to it follows the amplify loop, T(s) = K (1 + s/z) / (s (1 + s/p2)), limited by the op-amp's rising and falling slew rates. A constant pedestal holds the charge that S_az and its dummy leave on the summing node, and the sampling noise comes from the noise estimate. The model takes every parameter from block simulations that its testbench (model/bench.py, bench model) makes at the same corner: the gain curve from opamp_gain, the loop from loop_pm, the slew rates from a transient of the stage held in amplify, the capacitors, beta and the noise from the noise estimate, and the pedestal from a settling run with VIN at VREF09. The same testbench then runs the settling sequence on the transistors and prints end_error_mv, the largest distance between the model and the transistors' sample over the four samples (row model_agreement, at most 1 mV).
+The Python model in model/fresma_model.py gives the end-of-phase output from the stage's equations. The settled output comes from the charge balance on the summing node with the op-amp's DC curve, which carries the finite-gain error 1/(1 + A beta). The approach to it follows the amplify loop, fitted as T(s) = K (1 + s/z) / (s (1 + s/p) (1 + s/(w Q) + s^2/w^2)) up to three times its crossover. The zero z and the pole p belong to the input branch, where Cs meets X through S_in and the source resistance, and the fit ties p to z through C_X / (C_X - Cs). The pair w, Q holds the op-amp's poles beyond the dominant one. The loop is fitted at the three output levels of loop_pm (0.5, 0.9 and 1.3 V) and taken at the level that a sample settles to.
 
-The model assumes that every reset phase settles completely. This holds at the two specified clock rates, but at faster clocks part of the previous sample stays on the summing node, and the model is then optimistic. The model's settling time is printed beside the transistors' (model_settle_ns and circuit_settle_ns) and gates nothing, because the slow creep at the ff corners is not in the model.
+Amplify starts at the output level that the pedestal run shows as P2 rises. When S_fo closes, X and L, floating on Cs, follow F's step through Cf, so L starts near VREF09 + Cf (start - VREF09) / (C_X - Cs) whatever VIN is and then charges towards VIN through the source. The op-amp's first stage integrates the error at X no faster than the slew rates, which come from a transient of the stage held in amplify with the input stepped 0.4 V past both ends of its range in 1 ns.
+
+The model takes every parameter from block simulations that its testbench (model/bench.py, bench model) makes at the same corner: the gain curve from opamp_gain, the loop from loop_pm, the slew rates from the transient above, the capacitors, beta and the noise from the noise estimate, and the clock delays, the start level, the pedestal and the reset's relaxation from a settling run of the stage with VIN at VREF09 (the pedestal run, three samples at VREF09 and the fourth at 0.7 V).
+
+The pedestal is measured, not predicted. It is what the pedestal run's three samples at VIN = VREF09 leave beyond the model, averaged, and it holds the charge that S_az and its dummy put on the summing node together with the clock feedthrough. The model adds it to every sample. Its values at the mode's own clock are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - pedestal (mV)
+     - -1.079
+     - -1.345
+     - -0.508
+     - -5.399
+     - -1.289
+
+(``signoff sim`` of bench model at the five corners, fast mode, commit ab16c1c.)
+
+The reset's relaxation is measured in the same way. The pedestal run writes X over each reset, and the model reads from it what is left on X when S_az opens, per volt of the previous output above the unity-gain level. A faster clock closes S_az for half the change in period less, and the model carries what is then left into the next sample, scaled by the previous output. It is read after samples at VREF09 only, and a linear scale overstates it after outputs far above 0.9 V.
+
+The testbench runs the transistors' settling sequence at the mode's own clock and again at 8 MHz, and judges the model on three figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+   * - model_agreement
+     - end_error_mv, the largest distance between the model and the transistors over the four samples at the sampling instant
+     - 1 mV
+   * - model_settle
+     - settle_error_pct, 100 abs(model_settle_ns - circuit_settle_ns) / circuit_settle_ns, both times taken from the fourth CLK rise to the last exit from the 0.8 mV band
+     - 10%
+   * - model_agreement_8mhz
+     - end_error_8mhz_mv, as end_error_mv with the same sequence at an 8 MHz clock, where the samples are read before they settle and after a shortened reset
+     - 1 mV
+
+Every parameter of the 8 MHz comparison, the pedestal included, comes from the runs at the mode's own clock, so the figure is a prediction. The bench runs in fast mode only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - model_settle_ns
+     - circuit_settle_ns
+     - settle_error_pct
+     - end_error_mv
+     - end_error_8mhz_mv
+   * - tt
+     - 53.94
+     - 52.72
+     - 2.30
+     - 0.050
+     - 0.183
+   * - ss_hot
+     - 68.38
+     - 65.88
+     - 3.79
+     - 0.092
+     - 0.180
+   * - ss_cold
+     - 66.06
+     - 63.43
+     - 4.13
+     - 0.076
+     - 0.339
+   * - ff_hot
+     - 46.88
+     - 46.55
+     - 0.72
+     - 0.191
+     - 0.157
+   * - ff_cold
+     - 43.85
+     - 43.51
+     - 0.78
+     - 0.153
+     - 0.268
+
+(The same run.) In slow mode, which only ``make sweeps`` runs, the model settles in 98.4 ns at tt against the transistors' 80.0 ns (bench model_sweep at tt, commit ab16c1c), so slow-mode settling times from the model are not to be relied on.
+
+The plots below come from an earlier model on the op-amp before its resize and have not been redrawn. That model took every reset as complete, and its distance from the transistors grew beyond 5 MHz. The present model meets the transistors at 8 MHz within 0.34 mV in fast mode at the five corners (the run above) and within 0.67 mV in slow mode at tt (bench model_sweep at tt, commit ab16c1c).
 
 .. figure:: model_agreement.png
 

@@ -251,3 +251,25 @@ Flip-flops that switched on the wrong edge
 
 Fault patch broken by a comment
    A comment added above the P1E drivers in fresma_clkgen changed the context lines of the planted fault p1e_from_p1_gate, which then failed to apply, and the faults check of a clean-clone CI run failed (.ci/run on a clean clone of commit d296a6f). The comment was dropped and the hunk moved one line down to follow the other new comment. Every patch under tests/faults/ now applies with ``git apply --check``.
+
+Model
+-----
+
+Model settling 9 ns late
+   The model's settling time was 61.9 ns at tt and 74.6 ns at ss_hot, against the transistors' 52.7 and 65.9 ns (``signoff sim`` of bench model at commit 020508a). Three causes were found in that run's block results and the transistors' waveform.
+
+   The loop was fitted as K (1 + s/z) / (s (1 + s/p2)) up to twice the crossover. That shape cannot hold the op-amp's poles near 260 MHz (a pair at Q 0.84), so the fit pulled the zero and the pole together, to 19.5 and 32.2 MHz at tt, and put the slow closed-loop pole at 15.4 MHz (10.3 ns). The transistors' error falls with 7.3 to 7.5 ns from 8 ns after P2 on. Fitted with the pair up to three times the crossover, the zero lies at 33.0 MHz and the pole at 74.8 MHz, and their ratio of 2.27 matches C_X / (C_X - Cs) = 2.30. They belong to the input branch, where Cs meets X through S_in and the 2 kOhm source, and the slow pole moves to 21.0 MHz (7.6 ns).
+
+   The old model also put the zero on the op-amp's output, so its output left P2 at p2/z = 1.65 times the slew rate. The zero sits in the feedback path, and the first stage sees the whole output error as amplify starts.
+
+   The slew testbench stepped the input with 5 ns edges, which the loop follows, so its steepest output (72.1 V/us at tt) was the linear response. With the input stepped 0.4 V past both ends of its range in 1 ns, the output rises at 115.9 V/us at tt, and the transistors' output rises at 100 to 108 V/us in the 3 ns after P2.
+
+   Recomputed from the same run's block results, the model settles at tt and ss_hot in 61.9 and 74.6 ns as it was, 51.0 and 63.6 ns with the new fit alone, 56.2 and 70.2 ns once the first stage starts at the whole error, 55.3 and 68.7 ns with the loop taken at the settled output level (1.3 V) instead of 0.9 V, and 54.1 and 67.6 ns with the slew rates of the new testbench, 115.9 and 98.7 V/us (bench model at commit 7e36610). The clock delay (CLK to P2, 3.92 ns at tt) and the band are counted alike on both sides and were not a cause. The model now settles within 4.13% of the transistors at every corner (the row model_settle, ``signoff sim`` of bench model at the five corners at commit ab16c1c).
+
+8 MHz samples off by 1.2 mV at ss_hot
+   The first model with the new loop (commit 7e36610) missed the transistors' samples at an 8 MHz clock by 1.20 mV at ss_hot, in samples 1 and 3, and by 0.40, 0.50, 0.34 and 0.32 mV at tt, ss_cold, ff_hot and ff_cold (``signoff sim`` of bench model at the five corners). At 8 MHz S_az stays closed for 58.7 ns instead of 96.2 ns. X starts each reset up to 30 mV off its unity-gain level, by an amount that grows with the previous output, and it relaxes with the reset loop in about 12 ns. At ss_hot it is still 0.38 mV off when S_az opens after a sample at 0.9 V, 0.44 mV after 1.02 V and -0.15 mV after 0.5 V, and C_X / Cf turns that into -1.3 mV at the output. The pedestal run now writes X and S_az's gate, and the model carries the relaxation it reads there into the next sample, scaled by the previous output's distance from the unity-gain level. This gave 0.81 mV at ss_hot and 0.83 mV at ss_cold, with sample 3 the worst at both (``signoff sim`` of bench model at the five corners on the tree of commit 7e36610 with the relaxation added).
+
+   Sample 3 was the second cause. The model started the input branch with L at VIN, which holds only near VIN = 0.7 V. When S_fo closes, X and L, floating on Cs, follow F's step through Cf, so L starts near 0.68 V whatever VIN is. For VIN = 1.1 V the output at tt first rises to 0.67 V and then falls to 0.5 V as the source charges L, with the slow pole. Starting L there (commit 2a31d55) brought the largest miss to 0.55 mV, at ss_cold, and the fit of the entry below to 0.34 mV, also at ss_cold (commit ab16c1c, the same five-corner run as above). The relaxation is read after samples at 0.9 V only and scaled linearly, and it overstates the reset after 1.02 V (0.55 against 0.44 mV on X at ss_hot).
+
+Loop fit that stopped the sweep in slow mode
+   In slow mode the crossover lies near 16 MHz, below both the input branch's pole and the op-amp's pair, and a fit with the two free traded them (pole 353.5 MHz, pair 73.6 MHz at 0.5 V). The fit's order check then stopped model/sweep.py at tt. The fit now ties the branch's pole to its zero through C_X / (C_X - Cs), and the sweep runs in both modes (commit ab16c1c).

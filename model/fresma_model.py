@@ -163,8 +163,8 @@ class GainCurve:
 class Reset:
     """What the reset phase leaves on X as S_az opens, per volt of the previous output above the unity-gain level.
 
-    S_az closes onto the AZ node, which R_az has held at the previous output, and the reset loop then pulls X
-    back to its unity-gain level. The part left on X scales with the previous output's distance from that level.
+    X starts each reset off its unity-gain level by an amount that grows with the previous output, and the reset
+    loop then pulls it back. The part left is taken to scale with the previous output's distance from that level.
     It is measured at one clock, as X against the closing of S_az less X as S_az opens, and a faster clock
     cuts the reset short by half the change in period, because S_az's edges follow CLK's at fixed delays.
     """
