@@ -5,13 +5,12 @@ from dataclasses import dataclass, replace
 import numpy as np
 from scipy import interpolate, linalg, optimize
 
+import levels
 import noise
 
-VREF09 = 0.9
+VREF09 = levels.VREF09
+BAND = levels.SETTLE_BAND
 NOMINAL_GAIN = 2.0
-
-# 0.1% of the 0.8 V step of the settling rows
-BAND = 0.8e-3
 
 
 class ModelError(RuntimeError):
@@ -35,23 +34,55 @@ class Capacitors:
     def beta(self):
         return self.feedback / self.node
 
+    @property
+    def branch_ratio(self):
+        """Pole over zero of the input branch, C_X / (C_X - Cs)."""
+        return self.node / (self.node - self.sampling)
+
 
 @dataclass(frozen=True)
 class Loop:
-    """Amplify loop gain T(s) = K (1 + s/z) / (s (1 + s/p2)) above the dominant pole, in rad/s."""
+    """Amplify loop gain T(s) = K (1 + s/z) / (s (1 + s/p) (1 + s/(w Q) + s^2/w^2)) above the dominant pole, in rad/s.
+
+    The zero z and the pole p belong to the input branch, where Cs meets X through S_in and the source resistance,
+    so p/z is C_X / (C_X - Cs). The pair w, Q holds the op-amp's poles beyond the dominant one.
+    """
     bandwidth: float
-    pole: float
     zero: float
+    pole: float
+    pair: float
+    quality: float
 
     def gain(self, frequency):
         s = 2j * np.pi * np.asarray(frequency, dtype=float)
-        return self.bandwidth * (1 + s / self.zero) / (s * (1 + s / self.pole))
+        return (self.bandwidth * (1 + s / self.zero)
+                / (s * (1 + s / self.pole) * (1 + s / (self.pair * self.quality) + (s / self.pair) ** 2)))
 
     @property
     def crossover(self):
         """Frequency in Hz where |T| falls through 1."""
         low, high = self.bandwidth / (2 * np.pi) / 1e3, self.bandwidth / (2 * np.pi) * 1e3
         return optimize.brentq(lambda f: abs(self.gain(f)) - 1, low, high, xtol=1e-3)
+
+    def at(self, level):
+        return self
+
+
+LOOP_FIELDS = ("bandwidth", "zero", "pole", "pair", "quality")
+
+
+class Loops:
+    """Loops fitted at several output levels, each parameter taken linearly between the levels that bracket the output."""
+
+    def __init__(self, fitted):
+        if not fitted:
+            raise ModelError("no fitted loop")
+        self.levels = np.array(sorted(fitted), dtype=float)
+        self.loops = [fitted[level] for level in sorted(fitted)]
+
+    def at(self, level):
+        return Loop(**{name: float(np.interp(level, self.levels, [getattr(loop, name) for loop in self.loops]))
+                       for name in LOOP_FIELDS})
 
 
 @dataclass(frozen=True)
@@ -129,6 +160,27 @@ class GainCurve:
 
 
 @dataclass(frozen=True)
+class Reset:
+    """What the reset phase leaves on X as S_az opens, per volt of the previous output above the unity-gain level.
+
+    X starts each reset off its unity-gain level by an amount that grows with the previous output, and the reset
+    loop then pulls it back. The part left is taken to scale with the previous output's distance from that level.
+    It is measured at one clock, as X against the closing of S_az less X as S_az opens, and a faster clock
+    cuts the reset short by half the change in period, because S_az's edges follow CLK's at fixed delays.
+    """
+    time: np.ndarray
+    left: np.ndarray
+    closed: float
+    period: float
+
+    def left_at(self, period):
+        closed = self.closed - (self.period - np.asarray(period, dtype=float)) / 2
+        if np.any(closed <= 0):
+            raise ModelError(f"no reset phase left at a period of {np.min(period) * 1e9:.1f} ns")
+        return np.interp(closed, self.time, self.left, right=0.0)
+
+
+@dataclass(frozen=True)
 class Stage:
     capacitors: Capacitors
     curve: GainCurve
@@ -137,6 +189,13 @@ class Stage:
     timing: Timing
     start: float
     pedestal: float = 0.0
+    reset: Reset = None
+
+    def left_on_node(self, previous, period):
+        """Charge left on X from the sample before, as a voltage, at a clock period."""
+        if self.reset is None:
+            return np.zeros_like(np.asarray(previous, dtype=float))
+        return self.reset.left_at(period) * (np.asarray(previous, dtype=float) - self.curve.reset_level())
 
 
 # Static transfer
@@ -150,24 +209,25 @@ def gain_error(open_loop_gain, beta):
     return 1 / (1 + open_loop_gain * beta)
 
 
-def static_output(vin, capacitors, curve):
+def static_output(vin, capacitors, curve, left=0.0):
     """Settled output from the charge kept on X.
 
-    Cf (V - VREF09) = -Cs (VIN - VREF09) + C_X (INN(V) - X0), where X0 is the
-    unity-gain level frozen on X and INN(V) the op-amp input that holds V.
+    Cf (V - VREF09) = -Cs (VIN - VREF09) + C_X (INN(V) - X0 - left), where X0 is the unity-gain level
+    frozen on X, left what an unfinished reset adds to it, and INN(V) the op-amp input that holds V.
     """
     reset = curve.reset_level()
     low, high = curve.span
+    vin, left = np.broadcast_arrays(np.atleast_1d(np.asarray(vin, dtype=float)), np.asarray(left, dtype=float))
 
-    def balance(level, vin):
+    def balance(level, vin, left):
         return (capacitors.feedback * (level - VREF09) + capacitors.sampling * (vin - VREF09)
-                - capacitors.node * (float(curve.spline(level)) - reset))
+                - capacitors.node * (float(curve.spline(level)) - reset - left))
 
     found = []
-    for vin in np.atleast_1d(np.asarray(vin, dtype=float)):
-        if balance(low, vin) * balance(high, vin) > 0:
-            raise ModelError(f"VIN of {vin:.4f} V drives the output beyond the op-amp curve")
-        found.append(optimize.brentq(balance, low, high, args=(vin,), xtol=1e-10))
+    for each, offset in zip(vin, left):
+        if balance(low, each, offset) * balance(high, each, offset) > 0:
+            raise ModelError(f"VIN of {each:.4f} V drives the output beyond the op-amp curve")
+        found.append(optimize.brentq(balance, low, high, args=(each, offset), xtol=1e-10))
     return np.array(found)
 
 
@@ -178,59 +238,97 @@ def slew_time(step, rate):
 
 
 class Settling:
-    """The slew-limited amplify loop, stepped exactly in time.
+    """The slew-limited amplify loop, stepped exactly in time, a row for each start and target.
 
-    The loop integrates its error at K, no faster than the slew rates, and the second pole
-    and the zero act on the integrator's output w: y = (p2/z) w + (1 - p2/z) q, dq/dt = p2 (w - q).
+    The states, about the settled output r, are the first stage's integrator w, the output y, its rate over the
+    pair's frequency, and g, L's distance from VIN referred to the output (over Cf / C_X). The first stage
+    integrates the error at X at K, no faster than the slew rates, and the pair carries w to y. X holds the output
+    error and the share Cs / C_X = 1 - z/p of g, e = (y - r) + (1 - z/p) g, and L charges towards VIN through
+    S_in and the source, dg/dt = (p/z) dy/dt - p g. The branch argument gives g as amplify starts.
     """
 
-    def __init__(self, start, target, loop, slew):
-        if min(loop.bandwidth, loop.pole, loop.zero, slew.rise, slew.fall) <= 0:
+    def __init__(self, start, target, loop, slew, branch=0.0):
+        self.start, self.target, self.branch = (
+            np.ravel(values) for values in np.broadcast_arrays(np.atleast_1d(np.asarray(start, dtype=float)),
+                                                                 np.atleast_1d(np.asarray(target, dtype=float)),
+                                                                 np.atleast_1d(np.asarray(branch, dtype=float))))
+        loops = [loop.at(level) for level in self.target]
+        values = {name: np.array([getattr(each, name) for each in loops], dtype=float) for name in LOOP_FIELDS}
+        if min(slew.rise, slew.fall) <= 0 or not all(np.all(value > 0) for value in values.values()):
             raise ModelError("the loop and slew parameters must be positive")
-        self.start, self.target = np.broadcast_arrays(np.atleast_1d(np.asarray(start, dtype=float)),
-                                                      np.atleast_1d(np.asarray(target, dtype=float)))
-        self.loop, self.slew = loop, slew
-        self.ratio = loop.pole / loop.zero
-        self.system = np.array([[-loop.bandwidth * self.ratio, -loop.bandwidth * (1 - self.ratio)],
-                                [loop.pole, -loop.pole]])
+        self.slew = slew
+        bandwidth, zero, pole, pair, quality = (values[name] for name in LOOP_FIELDS)
+        share = 1 - zero / pole
 
-        # Step finely against the loop's demand, which moves at up to K p2/z times the slew rate
+        # Build the loop about its settled state
+        self.system = np.zeros((self.target.size, 4, 4))
+        self.system[:, 0, 1] = -bandwidth
+        self.system[:, 0, 3] = -bandwidth * share
+        self.system[:, 1, 2] = pair
+        self.system[:, 2, 0] = pair
+        self.system[:, 2, 1] = -pair
+        self.system[:, 2, 2] = -pair / quality
+        self.system[:, 3, 2] = pole / zero * pair
+        self.system[:, 3, 3] = -pole
+        self.demand = self.system[:, 0, :].copy()
+        decay = -np.linalg.eigvals(self.system).real
+        if np.any(decay <= 0):
+            raise ModelError("the fitted amplify loop is unstable in closed loop")
+        self.slowest = float(np.max(1 / decay.min(axis=1)))
+
+        # Step finely against the demand, which moves at up to K p/z times the output's rate
         # Both kinds of step are exact, so only the switch between slewing and the linear loop needs the fine step.
-        self.step = 0.02 / (loop.bandwidth * max(1.0, self.ratio))
+        self.step = 0.02 / float(np.max(bandwidth * np.maximum(1.0, pole / zero)))
+        self.reach = self.transient_growth()
+
+    def transitions(self, interval):
+        """Linear and slewing transitions over an interval, the latter with its response to a unit slew rate."""
+        count = self.target.size
+        held = np.zeros((count, 5, 5))
+        held[:, :4, :4] = self.system
+        held[:, 0, :] = 0
+        held[:, 0, 4] = 1
+        ramp = linalg.expm(held * interval)
+        return linalg.expm(self.system * interval), ramp[:, :4, :4], ramp[:, :4, 4]
+
+    def transient_growth(self):
+        """Largest demand over all later times that the linear loop can draw from a state of unit size, for each row."""
+        # Sample ten of the slowest time constants in 2000 steps
+        times = np.linspace(0, 10 * self.slowest, 2001)
+        step = linalg.expm(self.system * times[1])
+        propagated = np.broadcast_to(np.eye(4), self.system.shape).copy()
+        largest = np.zeros(self.target.size)
+        for _ in times:
+            rows = np.einsum("ri,rij->rj", self.demand, propagated)
+            largest = np.maximum(largest, np.linalg.norm(rows, axis=1))
+            propagated = np.einsum("rij,rjk->rik", step, propagated)
+        return largest
+
+    def initial(self):
+        offset = self.start - self.target
+        return np.stack([offset, offset, np.zeros_like(offset), self.branch], axis=1)
 
     def output(self, state):
-        integrated, lagged = state
-        return self.ratio * integrated + (1 - self.ratio) * lagged
+        return self.target + state[:, 1]
 
-    def advance(self, state, interval, transition=None):
-        """State after interval, exact in the linear loop and exact while slewing."""
-        integrated, lagged = state
-        demand = self.loop.bandwidth * (self.target - self.output(state))
+    def advance(self, state, transitions):
+        """State after one interval, exact in the linear loop and exact while slewing."""
+        linear, held, ramp = transitions
+        demand = np.einsum("ri,ri->r", self.demand, state)
         rate = np.clip(demand, -self.slew.fall, self.slew.rise)
         slewing = rate != demand
-
-        # Step the linear loop about its final state
-        if transition is None:
-            transition = linalg.expm(self.system * interval)
-        offset = integrated - self.target, lagged - self.target
-        linear = (self.target + transition[0, 0] * offset[0] + transition[0, 1] * offset[1],
-                  self.target + transition[1, 0] * offset[0] + transition[1, 1] * offset[1])
-
-        # Ramp w at the slew rate, with q following through the second pole
-        lag = rate / self.loop.pole
-        ramp_integrated = integrated + rate * interval
-        ramp_lagged = ramp_integrated - lag + (lagged - integrated + lag) * np.exp(-self.loop.pole * interval)
-
-        return (np.where(slewing, ramp_integrated, linear[0]), np.where(slewing, ramp_lagged, linear[1]))
+        stepped = np.einsum("rij,rj->ri", linear, state)
+        slewed = np.einsum("rij,rj->ri", held, state) + ramp * rate[:, None]
+        return np.where(slewing[:, None], slewed, stepped)
 
     def trajectory(self, step, count):
         """Output at 0, step, ... count steps, a row for each start and target."""
-        transition = linalg.expm(self.system * step)
-        state = (self.start.copy(), self.start.copy())
-        found = np.empty((self.start.size, count + 1))
+        transitions = self.transitions(step)
+        state = self.initial()
+        found = np.empty((self.target.size, count + 1))
         found[:, 0] = self.output(state)
         for index in range(1, count + 1):
-            state = self.advance(state, step, transition)
+            state = self.advance(state, transitions)
             found[:, index] = self.output(state)
         return found
 
@@ -239,37 +337,45 @@ class Settling:
         time = np.atleast_1d(np.asarray(time, dtype=float))
         if time.ndim != 1 or np.any(time < 0) or np.any(np.diff(time) < 0):
             raise ModelError("response times must start at 0 or later and rise")
-        transition = linalg.expm(self.system * self.step)
-        state = (self.start.copy(), self.start.copy())
+        transitions = self.transitions(self.step)
+        state = self.initial()
         now = 0.0
-        found = np.empty((self.start.size, time.size))
+        found = np.empty((self.target.size, time.size))
         for index, wanted in enumerate(time):
             for _ in range(int((wanted - now) / self.step)):
                 if self.quiet(state):
                     break
-                state = self.advance(state, self.step, transition)
+                state = self.advance(state, transitions)
                 now += self.step
             if wanted > now:
-                state, now = self.advance(state, wanted - now), wanted
+                state, now = self.advance(state, self.transitions(wanted - now)), wanted
             found[:, index] = self.output(state)
         return found
 
     def quiet(self, state):
-        """True once no state is near enough the slew limit that the linear loop could reach it again."""
-        # Allow a hundredfold transient growth, far above what these two-pole loops show
-        offset = np.maximum(np.abs(state[0] - self.target), np.abs(state[1] - self.target))
-        return bool(np.all(100 * self.loop.bandwidth * max(1.0, self.ratio) * offset < min(self.slew.rise, self.slew.fall)))
+        """True once the linear loop can no longer draw a demand near the slew limit from any row's state."""
+        return bool(np.all(2 * self.reach * np.linalg.norm(state, axis=1) < min(self.slew.rise, self.slew.fall)))
 
 
-def response(time, start, target, loop, slew):
+def branch_start(vin, start, capacitors):
+    """L's distance from VIN as amplify starts, referred to the output, for the branch state of Settling.
+
+    S_fo puts F at the output's level, and X and L, floating on Cs, follow F's step through Cf before the
+    source can move any charge: L starts at VREF09 + Cf (start - VREF09) / (C_X - Cs), whatever VIN is.
+    """
+    level = VREF09 + capacitors.feedback * (start - VREF09) / (capacitors.node - capacitors.sampling)
+    return (level - np.asarray(vin, dtype=float)) / capacitors.beta
+
+
+def response(time, start, target, loop, slew, branch=0.0):
     """Output of the slew-limited amplify loop at the given times, a row for each start and target."""
-    return Settling(start, target, loop, slew).at(time)
+    return Settling(start, target, loop, slew, branch).at(time)
 
 
-def settling_time(start, target, loop, slew, band=BAND):
+def settling_time(start, target, loop, slew, band=BAND, branch=0.0):
     """Time after which the output stays within band of its final value."""
-    settling = Settling(start, target, loop, slew)
-    span = 30 * (1 / loop.bandwidth + 1 / loop.pole + 1 / loop.zero) + slew_time(target - start, min(slew.rise, slew.fall))
+    settling = Settling(start, target, loop, slew, branch)
+    span = 30 * settling.slowest + slew_time(np.max(np.abs(np.asarray(target) - start)), min(slew.rise, slew.fall))
     step = min(settling.step, span / 10000)
     count = int(np.ceil(span / step))
     distance = np.abs(settling.trajectory(step, count)[0] - target) - band
@@ -284,14 +390,26 @@ def settling_time(start, target, loop, slew, band=BAND):
 
 # End of the amplify phase
 
-def end_of_phase(vin, stage, window):
+def end_of_phase(vin, stage, window, left=0.0):
     """Sampled output: settled level, what the loop has left at the sampling instant, and the pedestal."""
     vin = np.atleast_1d(np.asarray(vin, dtype=float))
     window = np.broadcast_to(np.asarray(window, dtype=float), vin.shape)
-    settled = static_output(vin, stage.capacitors, stage.curve)
+    settled = static_output(vin, stage.capacitors, stage.curve, left)
     times, index = np.unique(window, return_inverse=True)
-    late = response(times, stage.start, settled, stage.loop, stage.slew)
+    late = response(times, stage.start, settled, stage.loop, stage.slew, branch_start(vin, stage.start, stage.capacitors))
     return late[np.arange(vin.size), index.ravel()] + stage.pedestal
+
+
+def end_of_sequence(vin, stage, windows, period, first=VREF09):
+    """Sampled outputs of a run of samples at a clock period, each reset leaving on X its share of the sample before."""
+    vin = np.atleast_1d(np.asarray(vin, dtype=float))
+    windows = np.broadcast_to(np.asarray(windows, dtype=float), vin.shape)
+    previous = end_of_phase([first], stage, windows[0])[0]
+    found = np.empty(vin.size)
+    for index, (level, window) in enumerate(zip(vin, windows)):
+        found[index] = end_of_phase([level], stage, window, stage.left_on_node(previous, period))[0]
+        previous = found[index]
+    return found
 
 
 def pedestal(measured, stage, window):
@@ -336,9 +454,11 @@ def measured_crossover(frequency, loop_gain):
     return float(np.exp(np.log(frequency[last]) + share * np.log(frequency[last + 1] / frequency[last])))
 
 
-def fit_loop(frequency, loop_gain, reach=2.0):
-    """Loop fitted as T0 (1 + s/z) / ((1 + s/p1)(1 + s/p2)) up to reach times the crossover.
+def fit_loop(frequency, loop_gain, ratio, reach=3.0):
+    """Loop fitted as T0 (1 + s/z) / ((1 + s/p1)(1 + s/p)(1 + s/(w Q) + s^2/w^2)) up to reach times the crossover.
 
+    The input branch's pole p is ratio times its zero, C_X / (C_X - Cs) from the capacitors, so that the fit
+    cannot trade it against the op-amp's pair where the two lie close, as they do in slow mode.
     Returns the loop, with K = T0 p1, and the rms of the fit's log error.
     """
     frequency = np.asarray(frequency, dtype=float)
@@ -349,6 +469,8 @@ def fit_loop(frequency, loop_gain, reach=2.0):
         raise ModelError("the loop gain holds a value that is not finite")
     if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0) or np.any(loop_gain == 0):
         raise ModelError("the loop gain needs a rising, positive frequency grid and no zero gain")
+    if not ratio > 1:
+        raise ModelError(f"the input branch's pole must lie above its zero, not at {ratio:.3f} times it")
     crossover = measured_crossover(frequency, loop_gain)
     inside = frequency <= reach * crossover
     if np.count_nonzero(inside) < 20:
@@ -357,21 +479,26 @@ def fit_loop(frequency, loop_gain, reach=2.0):
     measured = loop_gain[inside]
 
     def shape(logs):
-        dc, first, second, zero = np.exp(logs)
-        return dc * (1 + s / zero) / ((1 + s / first) * (1 + s / second))
+        dc, first, zero, pair, quality = np.exp(logs)
+        return (dc * (1 + s / zero)
+                / ((1 + s / first) * (1 + s / (ratio * zero)) * (1 + s / (pair * quality) + (s / pair) ** 2)))
 
     def misfit(logs):
         error = np.log(shape(logs) / measured)
         return np.concatenate([error.real, error.imag])
 
+    # Start from a zero at half the crossover and the op-amp's pair four times above it
     dc = abs(measured[0])
-    guess = np.log([dc, 2 * np.pi * crossover / dc, 4 * np.pi * crossover, 2 * np.pi * crossover])
-    fitted = optimize.least_squares(misfit, guess, x_scale=1.0, xtol=1e-12, ftol=1e-12, max_nfev=2000)
+    angular = 2 * np.pi * crossover
+    guess = np.log([dc, angular / dc, angular / 2, 4 * angular, 0.7])
+    fitted = optimize.least_squares(misfit, guess, x_scale=1.0, xtol=1e-12, ftol=1e-12, max_nfev=4000)
     if not fitted.success:
         raise ModelError(f"the loop fit failed: {fitted.message}")
-    dc, first, second, zero = np.exp(fitted.x)
+    dc, first, zero, pair, quality = np.exp(fitted.x)
     rms = float(np.sqrt(np.mean(fitted.fun ** 2)))
-    return Loop(bandwidth=dc * first, pole=second, zero=zero), rms
+    if rms > 0.05:
+        raise ModelError(f"the loop fit misses the measured gain by {rms:.3f} rms in its log")
+    return Loop(bandwidth=dc * first, zero=zero, pole=ratio * zero, pair=pair, quality=quality), rms
 
 
 def slew_rates(time, output, width):
@@ -390,3 +517,49 @@ def slew_rates(time, output, width):
     if rise <= 0 or fall <= 0:
         raise ModelError("the slew transient lacks a rising or a falling edge")
     return Slew(rise=rise, fall=fall)
+
+
+def edges(time, signal, rising):
+    """Times where a clock crosses half its swing."""
+    middle = (np.max(signal) + np.min(signal)) / 2
+    above = signal > middle
+    found = np.flatnonzero(above[1:] & ~above[:-1]) if rising else np.flatnonzero(~above[1:] & above[:-1])
+    share = (middle - signal[found]) / (signal[found + 1] - signal[found])
+    return time[found] + share * (time[found + 1] - time[found])
+
+
+def reset_relaxation(time, node, switch, amplify, previous, reset_level, period, guard=0.5e-9):
+    """What a reset leaves on X, per volt of the previous output, from X and S_az's gate over a run.
+
+    amplify holds the starts of the amplify phases whose resets are read, and previous the output before each
+    of those resets. X is read guard before S_az opens, ahead of the charge that S_az's own edge puts on X,
+    and the resets are averaged.
+    """
+    time, node, switch = (np.asarray(values, dtype=float) for values in (time, node, switch))
+    amplify, previous = (np.atleast_1d(np.asarray(values, dtype=float)) for values in (amplify, previous))
+    if time.ndim != 1 or node.shape != time.shape or switch.shape != time.shape or np.any(np.diff(time) <= 0):
+        raise ModelError("the reset waveform needs X and S_az's gate on one rising time grid")
+    if amplify.shape != previous.shape or amplify.size == 0:
+        raise ModelError("each reset needs the output before it")
+    closes, opens = edges(time, switch, True), edges(time, switch, False)
+    spans = []
+    for start in amplify:
+        ended = opens[opens < start]
+        begun = closes[closes < ended[-1]] if ended.size else closes[:0]
+        if begun.size == 0:
+            raise ModelError(f"no whole reset before the amplify phase at {start * 1e9:.1f} ns")
+        spans.append((begun[-1], ended[-1]))
+    closed = min(end - begun for begun, end in spans) - guard
+    if closed < period / 4:
+        raise ModelError(f"S_az stays closed for {closed * 1e9:.1f} ns only")
+
+    # Scale each reset by its swing
+    grid = np.linspace(0, closed, 1001)
+    left = []
+    for (begun, end), level in zip(spans, previous):
+        swing = level - reset_level
+        if abs(swing) < 0.05:
+            raise ModelError(f"an output of {level:.3f} V before a reset leaves too little swing to scale by")
+        final = np.interp(end - guard, time, node)
+        left.append((np.interp(begun + grid, time, node) - final) / swing)
+    return Reset(time=grid, left=np.mean(left, axis=0), closed=closed, period=period)

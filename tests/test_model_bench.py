@@ -55,6 +55,25 @@ def test_pedestal_deck_overrides_the_inputs_after_the_testbench():
     assert lines.index("save xcore.p2") < include
 
 
+def test_pedestal_deck_writes_the_reset_waveform():
+    lines = lines_of(bench.sequence_deck("header.spice", "cells.spice", 1, inputs=[0.9, 0.9, 0.9], reset_wave="reset_wave.txt"))
+    assert lines.index("save xcore.p2 xcore.xstage.x xcore.p1e") < lines.index(f".include {bench.BENCHES / 'settle_fast.spice'}")
+    assert "wrdata reset_wave.txt v(xcore.xstage.x) v(xcore.p1e)" in lines
+
+
+def test_slew_deck_steps_past_the_range_with_fast_edges():
+    lines = lines_of(bench.slew_deck("header.spice", "cells.spice", 1, 200e-9))
+    assert lines.index(f".include {bench.BENCHES / 'stage_levels.inc'}") < lines.index(f".include {bench.BENCHES / 'stage_loop.inc'}")
+    assert "Vref06 ref06source 0 {vref06}" in lines and "Vref09 ref09source 0 {vref09}" in lines
+
+    # Read the input's corners: high, a 1 ns fall to low, a hold, and a 1 ns rise back
+    source = next(line for line in lines if line.startswith("Vinput"))
+    points = [float(value.rstrip("n")) * (1e-9 if value.endswith("n") else 1) for value in source[source.index("(") + 1:-1].split()]
+    times, values = points[0::2], points[1::2]
+    assert values[0] - values[2] == pytest.approx(2 * bench.SLEW_SWING, rel=1e-9)
+    assert times[2] - times[1] == pytest.approx(1e-9, rel=1e-6) and times[4] - times[3] == pytest.approx(1e-9, rel=1e-6)
+
+
 def test_sequence_deck_of_each_mode_and_clock():
     slow = lines_of(bench.sequence_deck("header.spice", "cells.spice", 0, period=125e-9))
     include = slow.index(f".include {bench.BENCHES / 'settle_slow.spice'}")
@@ -140,18 +159,28 @@ elif deck == "gain_fast.sp" and broken != "gain":
 elif deck == "gain_fast.sp":
     open("gain_curve.txt", "w").write("0.5 0.5 0.5 nan\\n" * 40)
 elif deck == "loop_fast.sp" and broken != "loop":
-    print("pm_deg = 95")
+    print("pm_deg = 75")
     frequency = np.logspace(3, 10, 351)
     s = 2j * np.pi * frequency
-    gain = 1200 * (1 + s / 1.9e8) / ((1 + s / 1.7e5) * (1 + s / 2.6e8))
-    columns("loop_0.9.txt", frequency, 20 * np.log10(np.abs(gain)), np.degrees(np.unwrap(np.angle(gain))))
+    for level, zero in (("0.5", 2.0e8), ("0.9", 2.1e8), ("1.3", 2.2e8)):
+        gain = 1200 * (1 + s / zero) / ((1 + s / 1.7e5) * (1 + s / (2.3 * zero)) * (1 + s / 1.4e9 + (s / 1.6e9) ** 2))
+        columns(f"loop_{level}.txt", frequency, 20 * np.log10(np.abs(gain)), np.degrees(np.unwrap(np.angle(gain))))
 elif deck == "slew_fast.sp" and broken != "slew":
     time = np.linspace(0, 220e-9, 2201)
     columns("slew_wave.txt", time, 0.5 + np.clip((time - 20e-9) * 70e6, 0, 0.8) - np.clip((time - 120e-9) * 75e6, 0, 0.8))
 elif deck == "pedestal_fast.sp" and broken != "pedestal":
     timing([0.9, 0.9, 0.9, 0.7], [0.8988, 0.8988, 0.8988, 1.2983])
+
+    # S_az closed 5 ns after each clock fall, until 1 ns after the next rise, with X relaxing over 12 ns
+    time = np.arange(0, 1.0e-6, 0.25e-9)
+    since = np.mod(time - 5e-9, 200e-9)
+    closed = since < 96.5e-9
+    node = 0.598 + np.where(closed, 0.02 * np.exp(-since / 12e-9), 0.0)
+    columns("reset_wave.txt", time, node, np.where(closed, 1.8, 0.0))
 elif deck == "sequence_fast.sp" and broken != "sequence":
     print(open(os.path.join(cases, "model_sequence.log")).read())
+elif deck == "sequence_fast_8mhz.sp" and broken != "check":
+    print(open(os.path.join(cases, "model_sequence_8mhz.log")).read())
 '''
 
 
@@ -177,14 +206,22 @@ def test_bench_prints_its_figures(tmp_path):
     done = run_bench(tmp_path, "")
     assert done.returncode == 0, done.stderr
     figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout))
-    assert set(figures) == {"pedestal_mv", "model_settle_ns", "circuit_settle_ns", "end_error_mv"}
+    assert set(figures) == {"pedestal_mv", "model_settle_ns", "circuit_settle_ns", "settle_error_pct", "end_error_mv",
+                            "end_error_8mhz_mv"}
     assert float(figures["circuit_settle_ns"]) == pytest.approx(53.534, abs=1e-3)
+    model_settle, circuit_settle = float(figures["model_settle_ns"]), float(figures["circuit_settle_ns"])
+    assert float(figures["settle_error_pct"]) == pytest.approx(100 * abs(model_settle - circuit_settle) / circuit_settle, abs=0.01)
 
     # Recompute the distance from the printed samples, which carry 10 uV steps
-    pairs = re.findall(r"(?m)^fast sample \d: VIN \S+ V, model (\S+) V, transistors (\S+) V", done.stdout)
-    assert len(pairs) == 4
-    worst = max(abs(float(ours) - float(theirs)) for ours, theirs in pairs)
-    assert float(figures["end_error_mv"]) == pytest.approx(1e3 * worst, abs=0.011)
+    for clock, figure in (("", "end_error_mv"), (" at 8 MHz", "end_error_8mhz_mv")):
+        pairs = re.findall(rf"(?m)^fast sample \d{clock}: VIN \S+ V, model (\S+) V, transistors (\S+) V", done.stdout)
+        assert len(pairs) == 4
+        worst = max(abs(float(ours) - float(theirs)) for ours, theirs in pairs)
+        assert float(figures[figure]) == pytest.approx(1e3 * worst, abs=0.011)
+
+    # Check that the 8 MHz run is the settling testbench at a 125 ns period
+    deck = (tmp_path / "run" / "sequence_fast_8mhz.sp").read_text()
+    assert ".param period=1.25e-07" in deck and "settle_fast.spice" in deck
 
 
 @pytest.mark.parametrize("broken, reason", [
@@ -193,9 +230,10 @@ def test_bench_prints_its_figures(tmp_path):
     ("slew", "no slew_wave.txt"),
     ("pedestal", "settling run timed samples []"),
     ("sequence", "settling run timed samples []"),
+    ("check", "settling run timed samples []"),
 ])
 def test_bench_fails_on_a_missing_or_garbled_block(tmp_path, broken, reason):
     done = run_bench(tmp_path, broken)
     assert done.returncode != 0
-    assert "end_error_mv" not in done.stdout
+    assert "end_error_mv" not in done.stdout and "settle_error_pct" not in done.stdout
     assert f"model bench failed: " in done.stderr and reason in done.stderr
