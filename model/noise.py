@@ -9,9 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-# Find the shared levels beside this script, or in the project's model folder when a copy of it runs from the project root
-sys.path.append(str(Path.cwd() / "model"))
-import levels  # noqa: E402
+import levels
 
 ROOT = Path(__file__).resolve().parent.parent
 BOLTZMANN = 1.380649e-23

@@ -300,7 +300,8 @@ esac
     netlist.write_text("".join((ROOT / "spice" / f"{cell}.spice").read_text() for cell in noise.CELLS))
     environment = dict(os.environ, PATH=f"{tools}{os.pathsep}{os.environ['PATH']}", SIGNOFF_DIR=str(folder),
                        SIGNOFF_HEADER=str(folder / "header.spice"), SIGNOFF_NETLIST=str(netlist),
-                       SIGNOFF_TEMP="27", SIGNOFF_CORNER="tt")
+                       SIGNOFF_TEMP="27", SIGNOFF_CORNER="tt",
+                       PYTHONPATH=str(ROOT / "model"))
     script = script or ROOT / "model" / "noise.py"
     print(f"running {script} against the {output} noise output", flush=True)
     return subprocess.run([sys.executable, str(script)], cwd=ROOT, env=environment, capture_output=True, text=True)
