@@ -5,42 +5,66 @@
 .include opamp_fixture.inc
 
 * Output servo
-* Clamp the servo to 0.4..0.8 V, because an unbounded servo also locks with INN hundreds of volts negative.
-Vtarget target 0 0.9
-Bservo inn 0 V = 0.6 + 0.2*tanh(5000*(v(out) - v(target)))
+* OUT drives INN through two series sources, a unity-gain loop with a single solution.
+* Vtrim cancels the op-amp's input level at mid-range and Vsweep moves the output from there.
+Vtrim out trimmed {vref09 - vref06}
+Vsweep trimmed inn 0
+
+* Start every operating point with INN held at VREF06
+* In HSPICE mode ngspice solves each DC point from a cold start, where the closed loop falls back to gmin stepping.
+* Held INN pins OUT through the servo, so the first Newton phase solves an open, well-conditioned op-amp.
+.nodeset v(inn)={vref06}
 
 * Tighten the tolerances, because the gain is read from microvolt steps at INN.
 .option reltol=1e-6 vntol=1e-10 abstol=1e-15
+
+.csparam vref09={vref09}
 
 .control
 set num_threads=1
 save v(out) v(inn)
 
-* Sweep the output
-dc Vtarget 0.48 1.32 0.02
+* Trim the output to VREF09
+op
+let trim = vref09 - v(inn)
+alter Vtrim dc = trim
 
-* Find the least incremental gain
-let gain = abs(deriv(v(out)) / deriv(v(inn)))
-let inside = (v(out) ge 0.4999) & (v(out) le 1.3001)
+* Sweep the output from 0.48 to 1.32 V
+dc Vsweep -0.42 0.42 0.02
+
+* Find the least incremental gain over 0.5 to 1.3 V
+* Keep the sign: INN must fall as OUT rises, so a positive slope fails the row.
+let gain = -deriv(v(out)) / deriv(v(inn))
 let worst = vecmax(gain)
 let points = 0
-let index = 0
-while index < length(gain)
-  if inside[index] > 0
-    let points = points + 1
-    if gain[index] < worst
-      let worst = gain[index]
-    end
+let misplaced = 0
+let wrong = 0
+let index = 1
+while index < length(gain) - 1
+  let level = vref09 - 0.42 + 0.02*index
+  if abs(v(out)[index] - level) > 1m
+    let misplaced = misplaced + 1
   end
+  if gain[index] <= 0
+    let wrong = wrong + 1
+  end
+  if gain[index] < worst
+    let worst = gain[index]
+  end
+  let points = points + 1
   let index = index + 1
 end
 
-* Print nothing where the servo never reached the range
-if points > 20
-  let gain_db = 20*log10(worst)
-  echo "gain_db = $&gain_db"
+* Print nothing where the servo missed its levels or the gain has the wrong sign
+if misplaced > 0
+  echo "output off its level at $&misplaced of $&points points, gain_db not printed"
 else
-  echo "output reached the 0.5 to 1.3 V range at $&points points only, gain_db not printed"
+  if wrong > 0
+    echo "gain of the wrong sign at $&wrong of $&points points, gain_db not printed"
+  else
+    let gain_db = 20*log10(worst)
+    echo "gain_db = $&gain_db"
+  end
 end
 .endc
 .end

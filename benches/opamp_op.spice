@@ -5,9 +5,16 @@
 .include opamp_fixture.inc
 
 * Output servo
-* Clamp the servo to 0.4..0.8 V, because an unbounded servo also locks with INN hundreds of volts negative.
-Vtarget target 0 0.9
-Bservo inn 0 V = 0.6 + 0.2*tanh(5000*(v(out) - v(target)))
+* OUT drives INN through two series sources, a unity-gain loop with a single solution.
+* Vtrim cancels the op-amp's input level and Vsweep sets the output level above VREF09.
+Vtrim out trimmed {vref09 - vref06}
+Vsweep trimmed inn 0
+
+* Start every operating point with INN held at VREF06
+* The cold start of the closed loop otherwise falls back to gmin stepping, as in the gain testbench.
+.nodeset v(inn)={vref06}
+
+.csparam vref09={vref09}
 
 * Probe copies of M5, M1, MZ, M10 and M6
 * The extracted op-amp renames its devices, so copies of them are held at the op-amp's own node voltages
@@ -27,21 +34,42 @@ XP6 outcopy ibo vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=150 ad=43.5 as=43.5 pd
 .control
 set num_threads=1
 
+* Trim the output to 0.9 V
+op
+let trim = vref09 - v(inn)
+alter Vtrim dc = trim
+
 * Check the tail, the pair, the nulling MOS and the replica at 0.9 V
 op
-let m5_margin_mv = 1000*(abs(@m.xp5.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xp5.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let pair_margin_mv = 1000*(abs(@m.xp1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xp1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let mz_overdrive_mv = 1000*(@m.xpz.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xpz.msky130_fd_pr__nfet_01v8_lvt[vth])
-let replica_margin_mv = 1000*(abs(@m.xp10.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xp10.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-echo "m5_margin_mv = $&m5_margin_mv"
-echo "pair_margin_mv = $&pair_margin_mv"
-echo "mz_overdrive_mv = $&mz_overdrive_mv"
-echo "replica_margin_mv = $&replica_margin_mv"
+let output = v(out)
+if abs(output - vref09) < 1m
+  let m5_margin_mv = 1000*(abs(@m.xp5.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xp5.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+  let pair_margin_mv = 1000*(abs(@m.xp1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xp1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+  let mz_overdrive_mv = 1000*(@m.xpz.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xpz.msky130_fd_pr__nfet_01v8_lvt[vth])
+  let replica_margin_mv = 1000*(abs(@m.xp10.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xp10.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+  echo "m5_margin_mv = $&m5_margin_mv"
+  echo "pair_margin_mv = $&pair_margin_mv"
+  echo "mz_overdrive_mv = $&mz_overdrive_mv"
+  echo "replica_margin_mv = $&replica_margin_mv"
+else
+  echo "output at $&output V instead of 0.9 V, margins not printed"
+end
+
+* Trim the output to 1.3 V
+let step = 1.3 - vref09
+alter Vsweep dc = step
+op
+let trim = vref09 - v(inn)
+alter Vtrim dc = trim
 
 * Check the output load at 1.3 V
-alter Vtarget dc = 1.3
 op
-let m6_margin_mv = 1000*(abs(@m.xp6.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xp6.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-echo "m6_margin_mv = $&m6_margin_mv"
+let output = v(out)
+if abs(output - 1.3) < 1m
+  let m6_margin_mv = 1000*(abs(@m.xp6.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xp6.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+  echo "m6_margin_mv = $&m6_margin_mv"
+else
+  echo "output at $&output V instead of 1.3 V, m6_margin_mv not printed"
+end
 .endc
 .end
