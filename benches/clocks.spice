@@ -1,4 +1,6 @@
 * Clock generator timing
+.include stage_levels.inc
+.include ../spice/levels/fresma_network.spice
 
 * Drive the supply and the 5 MHz clock
 Vsupply supply 0 {vdd}
@@ -8,16 +10,18 @@ Rclock clocksource clk 50
 
 XCLKGEN vdd 0 clk p1 p1b p1e p1eb p2 p2b ps psb fresma_clkgen
 
-* Load each phase with its own switches, channels at mid-range
-Vmid mid 0 0.9
-XSREF mid mid p1 p1b vdd 0 fresma_tg
-XSFR mid mid p1 p1b vdd 0 fresma_tg
-XSAZ1 mid mid p1e p1eb vdd 0 fresma_tg
-XSAZ2 mid mid p1e p1eb vdd 0 fresma_tg
-XSIN mid mid p2 p2b vdd 0 fresma_tg
-XSFO1 mid mid p2 p2b vdd 0 fresma_tg
-XSFO2 mid mid p2 p2b vdd 0 fresma_tg
-XSNEXT mid mid ps psb vdd 0 fresma_tg
+* Load the phases with the stage's own network
+* X and the output sit at the reset level, the input and the reference at VREF09.
+Vref06 ref06 0 {vref06}
+Vref09 ref09 0 {vref09}
+XNETWORK vdd 0 ref09 ref06 ref09 ref06 p1 p1b p1e p1eb p2 p2b fresma_network
+
+* Load P1 and P1B with Cc_b's switch in the op-amp
+* It has exactly the two devices of a transmission gate, and the drawn op-amp is left out of this testbench.
+XSCCB ref06 ref06 p1 p1b vdd 0 fresma_tg
+
+* Load PS and PSB with the next stage's switch
+XSNEXT ref09 ref09 ps psb vdd 0 fresma_tg
 
 .control
 set num_threads=1
