@@ -18,9 +18,9 @@
 * Sampling instant, where PS has fallen to 90% of the supply
 .param sample_fraction=0.9
 
-* Fine step over the held amplify phases
+* Fine step from each held amplify edge to 10% past the row's limit
 .param fine_step={period/4000}
-.param fine_count=750
+.param fine_count={ceil(1.1*settle_limit/(4*fine_step))}
 
 .csparam period={period}
 .csparam max_step={max_step}
@@ -79,7 +79,7 @@ Vin vinsrc 0 PWL(0 0.9
 + {t14+half/2} {vin13} {t14+half/2+5n} {vin14}
 + {t15+half/2} {vin14} {t15+half/2+5n} {vin15})
 
-* Force a time point every fine_step from each held amplify edge on
+* Force a time point every fine_step over the span where settle_ns can fall
 * These sources only set breakpoints, as in the settling testbench.
 Vgrid8 grid8 0 PULSE(0 0 {t8+half} {fine_step} {fine_step} {fine_step} {4*fine_step} {fine_count})
 Rgrid8 grid8 0 1Meg

@@ -14,9 +14,9 @@
 * The next stage's own switch moves VOUT once its edge is under way, so every end-of-phase figure is read here.
 .param sample_fraction=0.9
 
-* Fine step over the fourth amplify phase
+* Fine step from the fourth amplify edge to 10% past the row's limit
 .param fine_step={period/4000}
-.param fine_count=750
+.param fine_count={ceil(1.1*settle_limit/(4*fine_step))}
 
 .csparam period={period}
 .csparam half={half}
@@ -53,9 +53,10 @@ Vin vinsrc 0 PWL(0 0.9
 + {3*period+half/2} {vin2} {3*period+half/2+5n} {vin3}
 + {4*period+half/2} {vin3} {4*period+half/2+5n} {vin4})
 
-* Force a time point every fine_step from the fourth amplify edge on
+* Force a time point every fine_step over the span where settle_ns can fall
 * ngspice keeps one max step for a whole run, so this source only sets breakpoints and drives nothing.
 * Without it, settle_ns can move by several ns with the step where the output creeps near its band.
+* The step is coarse again past the grid, but an output still outside its band there reads beyond the limit.
 Vgrid grid 0 PULSE(0 0 {4*period+half} {fine_step} {fine_step} {fine_step} {4*fine_step} {fine_count})
 Rgrid grid 0 1Meg
 
