@@ -236,6 +236,15 @@ Op-amp gain row held on an undrawn block
 Gain testbench without a DC solution
    With the reset-phase Miller capacitor switched out, NB floats at DC, and opamp_gain found no operating point at ff, 1.7 V, 70 C and locked on a false solution at fs, 1.7 V, 70 C. The op-amp fixture now holds P1 high, which switches Cc_b in and changes nothing at DC.
 
+Gain testbench solved by gmin stepping at every point
+   The clamped tanh servo of opamp_gain needed gmin stepping at all 43 points of its DC sweep, at every corner and in both modes, and a run took 12 to 15 s (``signoff sim`` of opamp_gain at commit 020508a). Sign-off runs ngspice in its HSPICE compatibility mode, and there a DC sweep does not start a point from the one before. A scratch copy of the testbench swept in steps of 0.2 mV still fell back at each of its 11 points, and a small test circuit with a tanh servo fell back at every point in steps of 1 nV, but only at its first point without the compatibility mode. Each point is thus a cold operating point. Three attempts on scratch copies of the testbench, at tt in fast mode and run in sign-off's own ngspice setup, did not make the closed loop converge from a cold start:
+
+   #. A softer servo, at 5, 50 and 500 per volt instead of 5000: gmin stepping at 42, 43 and 43 of the 43 points. At 5 per volt the output also sat 1.7 mV under its target, so the 0.5 V point dropped out of the range check and the gain read 73.74 instead of 73.60 dB.
+   #. itl1 and itl2 at 1000 with the softest servo: 37 of the 43 points.
+   #. The op-amp closed in unity gain through a series source, without the servo: all 45 points.
+
+   The testbench now closes the op-amp in unity gain through two series sources, with a nodeset of VREF06 on INN. While the nodeset holds INN, the sources hold OUT, so the first Newton phase solves the op-amp with both its input and its output pinned, and the released loop converges without stepping. A first operating point trims the sources so that the sweep places OUT on 0.48, 0.50 up to 1.32 V. No point falls back at any corner in either mode, a run takes about 0.5 s, and the gain agrees with the servo's within 0.003 dB (``signoff sim`` of opamp_gain at all five corners, commit 0ed1330). The gain is now taken with its sign, and the testbench prints nothing when it is negative anywhere in 0.5 to 1.3 V. opamp_op uses the same loop.
+
 
 Measures read as figures
    A `meas` in the control part prints `name = value`, which sign-off reads as a figure. Every such measure now writes to /dev/null.
