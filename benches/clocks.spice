@@ -17,7 +17,7 @@ Vref09 ref09 0 {vref09}
 XNETWORK vdd 0 ref09 ref06 ref09 ref06 p1 p1b p1e p1eb p2 p2b fresma_network
 
 * Load P1 and P1B with Cc_b's switch in the op-amp
-* It has exactly the two devices of a transmission gate, and the drawn op-amp is left out of this testbench.
+* The switch has exactly the devices of a transmission gate, which stands in for it and keeps the drawn op-amp out of this testbench.
 XSCCB ref06 ref06 p1 p1b vdd 0 fresma_tg
 
 * Load PS and PSB with the next stage's switch
