@@ -16,7 +16,7 @@ Reset-loop margin lost with the longer M6
    After M6 went to L 2 um, the reset loop had 44 deg at tt in fast mode in a scratch unity-gain deck, because the output capacitance grew, gm7 fell and Rz was only about 1.3/gm7. A higher Rz brought tt to 60 deg but left ff_cold at 51 deg. MZ at W 10 um and Cc at 2.6 pF gave 59 deg at ff_cold. Rz now sits near 3.3/gm7 in fast mode and 2.75/gm7 in slow mode.
 
 Gain bench locked on a false solution
-   The servo of opamp_gain first printed -132 dB, because the unbounded servo also solved with INN near -500 V. The servo output is now clamped to 0.4 to 0.8 V with a tanh.
+   The servo of opamp_gain first printed -132 dB, because the unbounded servo also solved with INN near -500 V. The servo output was then clamped to 0.4 to 0.8 V with a tanh. That servo fell back to gmin stepping at every point of the sweep, and the bench now closes the op-amp in unity gain through two series sources instead (entry Gain testbench solved by gmin stepping at every point, below).
 
 Wire estimates read as parameters
    ngspice rejected `C ... 2f wire estimate`, reading the words as a parameter. The comments are now written after a `$`.
