@@ -63,6 +63,10 @@ sweeps: layout venv
 	signoff sim model/sweeps.toml model_sweep --samples 0 --out build/sim/sweeps -j $(JOBS) || echo "sweeps: some corners failed, see build/sim/sweeps"
 	$(PYTHON) model/sweep_plots.py build/sim/sweeps doc
 
+# Print how the output, the bias lines and the replica gate settle after each mode change, outside CI
+mode_change_detail: layout venv
+	signoff sim signoff/fresma.toml mode_change --at detail=1 --samples 0 --out build/sim/mode_change_detail -j $(JOBS) || echo "mode_change_detail: some rows miss, see above"
+
 # Type the datasheet's result tables from the last sign-off run of signoff/fresma.toml
 datasheet_tables: venv
 	@test -n "$(RUN)" || { echo "datasheet_tables: name the run, for example RUN=\"the CI run at commit abc1234\"" >&2; exit 1; }
@@ -86,7 +90,7 @@ pending:
 
 check: test pending signoff
 
-.PHONY: ctrl layout layout_png
+.PHONY: ctrl layout layout_png mode_change_detail
 
 # Run the controller through the flow and type its gate netlist into SPICE
 ctrl: venv

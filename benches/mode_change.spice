@@ -23,6 +23,10 @@
 * At 2 ns the held samples of the core alone lie within 0.3 mV of a run capped at 0.03 ns.
 .param max_step=2n
 
+* Print the settling of the output, the bias lines and the replica gate with detail=1
+.param detail=0
+
+.csparam detail={detail}
 .csparam fall_count={fall_count}
 .csparam stop_time={stop_time}
 .csparam max_step={max_step}
@@ -65,33 +69,44 @@ Bideal ideal 0 V = ideal_out(v(vinsrc))
 
 .control
 set num_threads=1
-save clk speed ready ps vout hold ideal xtop.fast xtop.xcore.ibn xtop.xcore.ibo xtop.xcore.xstage.xopamp.vz
+save clk speed ready ps vout hold ideal xtop.fast
+if detail > 0
+  save xtop.xcore.ibn xtop.xcore.ibo xtop.xcore.xstage.xopamp.vz
+end
 echo "mode-change run, $&fall_count falls of CLK, run to $&stop_time s"
 tran 0.1n $&stop_time 0 $&max_step
+rusage time
 
 * Preset every measure, since a failed one keeps its old value
-foreach name speed_low_at speed_high_at fast_first fast_fall fast_back
+foreach name speed_low_at speed_high_at fast_first fast_fall fast_back ready_first ready_drop ready_second ready_again ready_third
   let $name = -1
 end
 
-* Find the moves of SPEED and FAST
+* Find the moves of SPEED, FAST and READY
 * Measures write to /dev/null, because every name = number line in the log is read as a figure.
 meas tran speed_low_at when v(speed)=$&clk_mid fall=1 > /dev/null
 meas tran speed_high_at when v(speed)=$&clk_mid rise=1 > /dev/null
 meas tran fast_first when v(xtop.fast)=$&clk_mid rise=1 > /dev/null
 meas tran fast_fall when v(xtop.fast)=$&clk_mid fall=1 > /dev/null
 meas tran fast_back when v(xtop.fast)=$&clk_mid rise=2 > /dev/null
+meas tran ready_first when v(ready)=$&clk_mid rise=1 > /dev/null
+meas tran ready_drop when v(ready)=$&clk_mid fall=1 > /dev/null
+meas tran ready_second when v(ready)=$&clk_mid rise=2 > /dev/null
+meas tran ready_again when v(ready)=$&clk_mid fall=2 > /dev/null
+meas tran ready_third when v(ready)=$&clk_mid rise=3 > /dev/null
 
-* Read every sample with its input, READY, the two bias lines and the replica gate at its sampling instant
+* Read every sample at its sampling instant and as the next stage holds it
 * The held value is read 5 ns after PS is fully off, so that it carries the next stage's own pedestal.
 let samples = fall_count
 let fall_at = vector(samples)
-let error_of = vector(samples)
 let instant_of = vector(samples)
+let held_of = vector(samples)
 let ready_of = vector(samples)
-let bias_of = vector(samples)
-let load_of = vector(samples)
-let replica_of = vector(samples)
+if detail > 0
+  let bias_of = vector(samples)
+  let load_of = vector(samples)
+  let replica_of = vector(samples)
+end
 let complete = 1
 let index = 0
 while index < samples
@@ -111,17 +126,21 @@ while index < samples
     meas tran output find v(vout) at=$&at_sample > /dev/null
     meas tran wanted find v(ideal) at=$&at_sample > /dev/null
     meas tran ready_level find v(ready) at=$&at_sample > /dev/null
-    meas tran bias find v(xtop.xcore.ibn) at=$&at_sample > /dev/null
-    meas tran outbias find v(xtop.xcore.ibo) at=$&at_sample > /dev/null
-    meas tran replica find v(xtop.xcore.xstage.xopamp.vz) at=$&at_sample > /dev/null
+    if detail > 0
+      meas tran bias find v(xtop.xcore.ibn) at=$&at_sample > /dev/null
+      meas tran outbias find v(xtop.xcore.ibo) at=$&at_sample > /dev/null
+      meas tran replica find v(xtop.xcore.xstage.xopamp.vz) at=$&at_sample > /dev/null
+    end
   end
-  if held > 0 & output > 0 & wanted > 0 & ready_level > -0.5 & bias > 0 & outbias > 0 & replica > 0
+  if held > 0 & output > 0 & wanted > 0 & ready_level > -0.5 & (detail < 1 | (bias > 0 & outbias > 0 & replica > 0))
     let fall_at[index] = at_fall
-    let error_of[index] = 1000*abs(held - wanted)
     let instant_of[index] = 1000*abs(output - wanted)
-    let bias_of[index] = bias
-    let load_of[index] = outbias
-    let replica_of[index] = replica
+    let held_of[index] = 1000*abs(held - wanted)
+    if detail > 0
+      let bias_of[index] = bias
+      let load_of[index] = outbias
+      let replica_of[index] = replica
+    end
     if ready_level > high_level
       let ready_of[index] = 1
     else
@@ -143,27 +162,40 @@ if speed_low_at < 0 | speed_high_at < 0 | fast_first < 0 | fast_fall < 0 | fast_
   echo "SPEED or FAST did not move both ways"
   let complete = 0
 end
+if ready_first < 0 | ready_drop < 0 | ready_second < 0 | ready_again < 0 | ready_third < 0
+  echo "READY did not rise three times and fall twice"
+  let complete = 0
+end
 
 if complete > 0
-  * Record the moves of FAST
-  let shown_first = 1e6*fast_first
-  let shown_fall = 1e6*fast_fall
-  let shown_back = 1e6*fast_back
-  echo "FAST rises at $&shown_first us after reset, falls at $&shown_fall us and rises again at $&shown_back us"
+  * Place each move of FAST and READY after its fall of CLK
+  foreach edge fast_first fast_fall fast_back ready_first ready_drop ready_second ready_again ready_third
+    let edge_at = $edge
+    let falls_before = 0
+    let index = 0
+    while index < samples
+      if fall_at[index] < edge_at
+        let falls_before = falls_before + 1
+      end
+      let index = index + 1
+    end
+    let shown_at = 1e6*edge_at
+    echo "$edge after fall $&falls_before of CLK, at $&shown_at us"
+  end
 
   * Judge every sample taken with READY high
   let checked = 0
   let worst = 0
-  let worst_instant = 0
+  let worst_held = 0
   let index = 0
   while index < samples
     if ready_of[index] > 0.5
       let checked = checked + 1
-      if error_of[index] > worst
-        let worst = error_of[index]
+      if instant_of[index] > worst
+        let worst = instant_of[index]
       end
-      if instant_of[index] > worst_instant
-        let worst_instant = instant_of[index]
+      if held_of[index] > worst_held
+        let worst_held = held_of[index]
       end
     end
     let index = index + 1
@@ -171,34 +203,36 @@ if complete > 0
   echo "ready_samples = $&checked"
   if checked > 0
     echo "error_mv = $&worst"
-    echo "instant_error_mv = $&worst_instant"
+    echo "held_error_mv = $&worst_held"
   end
 
   * Record the samples between each change of SPEED and the change of FAST that follows it
-  let start_slow_pending = speed_low_at
-  let end_slow_pending = fast_fall
-  let start_fast_pending = speed_high_at
-  let end_fast_pending = fast_back
-  foreach window slow_pending fast_pending
-    let window_start = start_$window
-    let window_end = end_$window
-    let number = 0
-    let index = 0
-    while index < samples
-      if fall_at[index] > window_start & fall_at[index] < window_end
-        let number = number + 1
-        let shown_error = error_of[index]
-        let shown_instant = instant_of[index]
-        let shown_ready = ready_of[index]
-        echo "$window sample $&number: held $&shown_error mV off, $&shown_instant mV off at the sampling instant, READY $&shown_ready"
+  if detail > 0
+    let start_slow_pending = speed_low_at
+    let end_slow_pending = fast_fall
+    let start_fast_pending = speed_high_at
+    let end_fast_pending = fast_back
+    foreach window slow_pending fast_pending
+      let window_start = start_$window
+      let window_end = end_$window
+      let number = 0
+      let index = 0
+      while index < samples
+        if fall_at[index] > window_start & fall_at[index] < window_end
+          let number = number + 1
+          let shown_instant = instant_of[index]
+          let shown_held = held_of[index]
+          let shown_ready = ready_of[index]
+          echo "$window sample $&number: $&shown_instant mV off at the sampling instant, $&shown_held mV held, READY $&shown_ready"
+        end
+        let index = index + 1
       end
-      let index = index + 1
     end
   end
 
-  * Record every sample after each change of FAST
-  * A window's settling counts its samples up to the last one off by more than 20 mV, and for the bias lines
-  * and the replica gate up to the last one more than 1 mV from the window's last sample.
+  * Count the samples with READY low after each change of FAST
+  * With detail=1, also count the samples up to the last one off by more than 20 mV, and for the bias
+  * lines and the replica gate up to the last one more than 1 mV from the window's last sample.
   let start_after_reset = fast_first
   let end_after_reset = speed_low_at
   let start_to_slow = fast_fall
@@ -209,7 +243,6 @@ if complete > 0
   foreach window after_reset to_slow to_fast
     let window_start = start_$window
     let window_end = end_$window
-    let number = 0
     let last_index = -1
     let index = 0
     while index < samples
@@ -218,8 +251,9 @@ if complete > 0
       end
       let index = index + 1
     end
+    let number = 0
     let last_bad = 0
-    let last_bad_instant = 0
+    let last_bad_held = 0
     let last_bias = 0
     let last_load = 0
     let last_replica = 0
@@ -228,53 +262,49 @@ if complete > 0
     while index < samples & last_index >= 0
       if fall_at[index] > window_start & fall_at[index] < window_end
         let number = number + 1
-        let shown_error = error_of[index]
-        let shown_instant = instant_of[index]
-        let shown_ready = ready_of[index]
-        let bias_step = 1000*(bias_of[index] - bias_of[last_index])
-        let load_step = 1000*(load_of[index] - load_of[last_index])
-        let replica_step = 1000*(replica_of[index] - replica_of[last_index])
-        echo "{$window}_error_mv_$&number = $&shown_error"
-        echo "{$window}_ready_$&number = $&shown_ready"
-        echo "$window sample $&number: $&shown_instant mV off at the sampling instant, IBN $&bias_step mV, IBO $&load_step mV and replica gate $&replica_step mV from the last sample"
-        if shown_error > 20
-          let last_bad = number
-        end
-        if shown_instant > 20
-          let last_bad_instant = number
-        end
-        if abs(bias_step) > 1
-          let last_bias = number
-        end
-        if abs(load_step) > 1
-          let last_load = number
-        end
-        if abs(replica_step) > 1
-          let last_replica = number
-        end
-        if shown_ready > 0.5 & ready_after < 0
+        if ready_of[index] > 0.5 & ready_after < 0
           let ready_after = number - 1
+        end
+        if detail > 0
+          let shown_instant = instant_of[index]
+          let shown_held = held_of[index]
+          let shown_ready = ready_of[index]
+          let bias_step = 1000*(bias_of[index] - bias_of[last_index])
+          let load_step = 1000*(load_of[index] - load_of[last_index])
+          let replica_step = 1000*(replica_of[index] - replica_of[last_index])
+          echo "$window sample $&number: $&shown_instant mV off at the sampling instant, $&shown_held mV held, READY $&shown_ready, IBN $&bias_step mV, IBO $&load_step mV and replica gate $&replica_step mV from the last sample"
+          if shown_instant > 20
+            let last_bad = number
+          end
+          if shown_held > 20
+            let last_bad_held = number
+          end
+          if abs(bias_step) > 1
+            let last_bias = number
+          end
+          if abs(load_step) > 1
+            let last_load = number
+          end
+          if abs(replica_step) > 1
+            let last_replica = number
+          end
         end
       end
       let index = index + 1
     end
-    if number > 0 & last_bad < number
+    if detail > 0 & number > 0 & last_bad < number
       echo "settle_periods_$window = $&last_bad"
-    else
-      echo "the last held sample after the change ($window) is off by more than 20 mV, so settle_periods_$window is not printed"
     end
-    if number > 0 & last_bad_instant < number
-      echo "instant_settle_periods_$window = $&last_bad_instant"
-    else
-      echo "the last sample after the change ($window) is off by more than 20 mV at the sampling instant, so instant_settle_periods_$window is not printed"
+    if detail > 0 & number > 0 & last_bad_held < number
+      echo "held_settle_periods_$window = $&last_bad_held"
     end
-    if number > 2
+    if detail > 0 & number > 2
       echo "bias_periods_$window = $&last_bias"
       echo "load_bias_periods_$window = $&last_load"
       echo "replica_periods_$window = $&last_replica"
     end
     if ready_after >= 0
-      echo "ready_periods_$window = $&ready_after"
+      echo "READY rises $&ready_after samples after the change ($window)"
       if ready_after < fewest_low
         let fewest_low = ready_after
       end
