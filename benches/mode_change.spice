@@ -20,7 +20,8 @@
 .param fall_count={fast_pulses+slow_pulses+back_falls}
 
 * Cap the step at 2 ns
-* At 2 ns the held samples of the core alone lie within 0.3 mV of a run capped at 0.03 ns.
+* At 2 ns the samples at the sampling instant lie within 0.2 mV of a run capped at 0.5 ns (ff_hot, both
+* testbenches), and the held samples of the core alone within 0.3 mV of a run capped at 0.03 ns.
 .param max_step=2n
 
 * Print the settling of the output, the bias lines and the replica gate with detail=1
