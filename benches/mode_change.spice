@@ -65,7 +65,8 @@ Bideal ideal 0 V = ideal_out(v(vinsrc))
 
 * Tighten the charge tolerance for the standard cells
 * Their inner nodes hold about 1 fC, under the default chgtol of 10 fC, so the time step grew across a clock
-* edge and a flip-flop could change state on the wrong edge.
+* edge and a flip-flop could change state on the wrong edge. At 1e-15 READY still rose two periods early
+* at ff_cold.
 .options chgtol=1e-16
 
 .control
