@@ -251,3 +251,9 @@ Flip-flops that switched on the wrong edge
 
 Fault patch broken by a comment
    A comment added above the P1E drivers in fresma_clkgen changed the context lines of the planted fault p1e_from_p1_gate, which then failed to apply, and the faults check of a clean-clone CI run failed (.ci/run on a clean clone of commit d296a6f). The comment was dropped and the hunk moved one line down to follow the other new comment. Every patch under tests/faults/ now applies with ``git apply --check``.
+
+Charge tolerance of 1e-15 on the top level
+   ``.options chgtol=1e-15`` in mode_change and power_up cut their CPU time by about a quarter (mode_change at tt 115 s against 156 s at 1e-16, the two run side by side), and FAST moved on the same falls of CLK as at 1e-16 at every corner. At ff_cold, however, READY rose two periods early after the reset, after fall 7 of CLK instead of fall 9 in mode_change (mode_change_count 2 against 4) and after fall 6 instead of 8 in the slow-mode power-up. The count still jumps at that tolerance, so both testbenches stay at 1e-16. These were ``signoff sim`` runs of both testbenches at the five corners on the extracted op-amp, with the option changed in a scratch copy of commit 310b36f.
+
+Slow-mode power-up testbench
+   The first slow-mode runs of power_up gave no figures, because the measure of FAST's rise found nothing and sign-off voids a run in which a failed measure feeds other lines. FAST's rise is now looked for in fast mode only, and in slow mode its peak must stay below half the supply. In the same runs, fast mode released RST_N a period early (FAST rose after fall 14 of CLK instead of 15), because floor() of 2 us over 200 ns gave 9. A small margin is now added before floor().
