@@ -88,6 +88,12 @@ Mode changes and READY
 
 The controller synchronises SPEED and changes the bias (FAST) only at the start of a reset phase. The clock's rate must follow SPEED at once. READY goes low as soon as SPEED differs from FAST and stays low for READY_PERIODS clock periods after FAST changes, so the samples taken while the bias, the replica and the output settle are marked invalid. After RST_N is released, READY also stays low for the count, which covers the first sample after power-up, when the summing node still holds an arbitrary charge. The controller is described in doc/controller.rst.
 
+Two testbenches check READY on the top level. mode_change switches SPEED from fast to slow and back, with the clock's rate following it, and power_up ramps the supply, the references and the logic levels from zero in 2 us, once in each mode. Every sample taken with READY high is read at the sampling instant (VOUT where PS has fallen to 90% of the supply) and must lie within 20 mV of 0.9 - 2 (VIN - 0.9) (rows mode_change_error and power_up_invalid). The testbench's next stage holds each sample on about 1 pF behind a plain switch, whose charge moves the held value by up to about 18 mV near 1.3 V, so the held value is only reported (mode_change_held and power_up_held). In ``signoff sim`` runs of both testbenches at the five corners on commit d7f8b1f, the worst sample with READY high was 5.43 mV off at the sampling instant (mode_change at ff_hot) and 18.45 mV off as held (power_up in fast mode at ff_cold).
+
+The row mode_change_count holds the count at exactly 4 periods. The function rows alone would not catch a shorter count, because only the first sample after FAST moves lies more than 20 mV off, and READY is low for that sample with any count of 1 or more. A scratch copy with READY_PERIODS at 1 and its gate netlist regenerated met mode_change_error at every corner (9.78 mV at worst, at ff_hot, in mode_change at the five corners on the testbench of commit 310b36f).
+
+``make mode_change_detail`` runs mode_change outside CI and prints, sample by sample, how the output, the bias lines IBN and IBO and the replica gate settle after each change, and how many periods the output takes to come within 20 mV of its ideal value and each of the other three within 1 mV of its final level.
+
 Using the IP
 ------------
 
