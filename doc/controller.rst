@@ -141,14 +141,14 @@ The top level simulates in ngspice with every block as transistors. Two testbenc
      - What it does
      - Rows
    * - mode_change
-     - Runs fast, slow and fast again, with SPEED and the clock's rate changing together, and VIN alternating about 0.9 V so that a stale sample is off by at least 320 mV. Every sample taken with READY high is compared with 0.9 - 2 (VIN - 0.9) as the next stage holds it.
-     - mode_change_error, mode_change_checked, mode_change_count, and mode_change_instant (stretch)
+     - Runs fast, slow and fast again, with SPEED and the clock's rate changing together, and VIN alternating about 0.9 V so that a stale sample is off by at least 320 mV. Every sample taken with READY high is compared with 0.9 - 2 (VIN - 0.9) at the sampling instant.
+     - mode_change_error, mode_change_checked, mode_change_count, and mode_change_held (stretch)
    * - power_up
-     - Ramps the supply, the references, the clock and SPEED from 0 over 2 us, with X starting at 0.4 V and RST_N released at 2.25 us. Every sample with READY high, and every fall of CLK with READY high while the supply ramps, must be within 20 mV.
-     - power_up_invalid
+     - Ramps the supply, the references, the clock and SPEED from 0 over 2 us, with X starting at 0.4 V and RST_N released in the first reset phase after the ramp, once in fast mode (SPEED high, 5 MHz) and once in slow mode (SPEED low, 1.25 MHz). Every sample with READY high must be within 20 mV at the sampling instant, and no fall of CLK may find READY high while the supply ramps.
+     - power_up_invalid, and power_up_error and power_up_held (stretch), each in both modes
 
-The held sample includes the next stage's own switch pedestal, which adds 10 to 25 mV at outputs near 1.26 V, so the row mode_change_error has less margin than the stage itself. mode_change_instant gives the same samples read at the sampling instant.
+The rows judge each sample at the sampling instant. The sample that the testbench's next stage holds includes that stage's own switch pedestal, which adds 10 to 25 mV at outputs near 1.26 V, so it is reported beside the row (mode_change_held) and gates nothing.
 
-The flip-flops of the gate netlist need ``.options chgtol=1e-16`` in every top-level testbench. With ngspice's default charge tolerance the simulator stepped over whole clock edges, and the count jumped (from 4 to 6, or from 8 to 0) and FAST moved a period early. The option costs about 2.5 times the run time, about 7 minutes for mode_change at tt on one thread.
+The flip-flops of the gate netlist need ``.options chgtol=1e-16`` in every top-level testbench. With ngspice's default charge tolerance the simulator stepped over whole clock edges, and the count jumped (from 4 to 6, or from 8 to 0) and FAST moved a period early. The option costs about 2.5 times the run time, about 2.5 minutes for mode_change at tt on one thread. A charge tolerance of 1e-15 let READY rise two periods early at ff_cold (design failure notes, Charge tolerance of 1e-15 on the top level).
 
 A short count is caught by these testbenches only where it matters to the stage. In scratch copies, a count of 2 that does not restart when FAST moves gave one invalid sample in power_up at ss_hot (21.7 mV with READY high) and 24.58 mV in mode_change, and a count of 1 with RST_N released during the ramp gave one invalid sample at tt. A count of 1 with the reset released after the ramp passes, because one period is all that the stage needs.

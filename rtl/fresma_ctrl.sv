@@ -1,7 +1,7 @@
 // Fresma controller
 
 module fresma_ctrl #(
-    // Bench mode_change needs one period at worst (first sample after FAST rises 33 mV off at ss_hot, every later one within 20 mV at every corner), so 4 leave three spare
+    // Bench mode_change needs one period at worst (first sample after FAST rises 23 mV off at ss_hot at the sampling instant, every later one within 20 mV at every corner), so 4 leave three spare
     parameter int READY_PERIODS = 4
 ) (
     input  logic clk,
