@@ -68,7 +68,7 @@ Severity is high where a binding row would fail outright, medium where a row los
      - SPEED rises in slow mode with READY high and CLK moves to 5 MHz at once. The synchroniser and the wait for a reset phase leave about two amplify phases of 100 ns at the slow bias, which needs about 190 ns, so the ADC takes samples some 40 mV short while READY is still high.
      - high
      - The controller must pull READY low as soon as SPEED differs from FAST, and keep it low until the count after the change of FAST has run out. The mode-change bench must check every sample taken while READY is high.
-     - The case was confirmed at the stage level by running the fast settling bench with the slow bias (``signoff sim signoff/fresma.toml settle_fast --corner tt --at speed=0`` at commit fe0a872, schematic netlists). The fourth sample ends its 100 ns amplify phase at 1.562 V against 1.305 V final (function_mv 262 mV), worse than the review's estimate, because the slow-bias output overshoots after slewing. The controller now pulls READY low through a gate as soon as SPEED differs from FAST (doc/controller.rst), and the logic fault tests/faults/ready_ignores_speed.patch, which removes that gate, is caught by ctrl_bench. The mode-change testbench checks every sample taken with READY high in both directions: rows mode_change_error (17.6 mV worst, at ff_cold), mode_change_checked and mode_change_count, in the CI run at commit 0cf9083 (extracted op-amp, controller from its routed gates).
+     - The case was confirmed at the stage level by running the fast settling bench with the slow bias (``signoff sim signoff/fresma.toml settle_fast --corner tt --at speed=0`` at commit fe0a872, schematic netlists). The fourth sample ends its 100 ns amplify phase at 1.562 V against 1.305 V final (function_mv 262 mV), worse than the review's estimate, because the slow-bias output overshoots after slewing. The controller now pulls READY low through a gate as soon as SPEED differs from FAST (doc/controller.rst), and the logic fault tests/faults/ready_ignores_speed.patch, which removes that gate, is caught by ctrl_bench. The mode-change testbench checks every sample taken with READY high in both directions: rows mode_change_error (17.6 mV worst, at ff_cold, as the next stage held it, since read at the sampling instant after E6), mode_change_checked and mode_change_count, in the CI run at commit 0cf9083 (extracted op-amp, controller from its routed gates).
 
 Review of the first circuit
 ---------------------------
@@ -312,13 +312,13 @@ The circuit with the op-amp resized for the noise row and drawn was then reviewe
    * - E5
      - The model's dynamics are never compared with the transistors', and its settle_ns runs 13 to 18 ns late.
      - medium
-     - Open. The next step, on checks that can fail, takes it up.
-     - None yet.
+     - The loop fit now holds the op-amp's pole pair up to three times the crossover, its zero and pole are the input branch's (tied through C_X / (C_X - Cs)), amplify starts where F's step leaves L, and the slew rates come from an overdriven step. The model settles within 4.13% of the transistors at every corner in fast mode (ss_cold), and meets their unsettled samples at 8 MHz within 0.34 mV (design failure notes, Model settling 9 ns late and 8 MHz samples off by 1.2 mV at ss_hot). The pedestal is measured and the datasheet says so. No row covers slow mode, where the model settles in 98.4 ns against 80.0 ns at tt (bench model_sweep at tt, commit ab16c1c).
+     - Rows model_settle (at most 10%) and model_agreement_8mhz (at most 1 mV) at the five corners; the model's tests of a single pole, a slewed step, and a crossover off by 2 or a swapped slew direction.
    * - E6
      - The READY rows judge the sample as the bench's bare load switch holds it, and power-up runs in fast mode only.
      - medium
-     - Open. The next step takes it up.
-     - None yet.
+     - Every sample with READY high is judged at the sampling instant against 20 mV, with the held value reported beside it, and power-up runs in both modes. The worst sample with READY high is 5.43 mV off at the instant (mode_change at ff_hot) and 18.45 mV as held (power-up in fast mode at ff_cold), in ``signoff sim`` of both testbenches at the five corners with the testbenches of commit d7f8b1f. A scratch copy with READY_PERIODS at 1 still met mode_change_error at every corner (9.78 mV at worst, at ff_hot): only the first sample after FAST moves lies beyond 20 mV (29.8 mV at ff_hot), and READY is low for it with any count of 1 or more. The count itself is held by mode_change_count. A charge tolerance of 1e-15 let READY rise two periods early at ff_cold, so 1e-16 stays.
+     - Rows mode_change_error, mode_change_count and power_up_invalid in both modes; mode_change_held, power_up_error and power_up_held reported.
    * - E7
      - The mismatch rows ran where they could not fail: pm_reset_mismatch at ss_hot, while pm_reset is least at ff_cold.
      - medium
@@ -332,18 +332,18 @@ The circuit with the op-amp resized for the noise row and drawn was then reviewe
    * - E9
      - ``make`` took over 10 minutes, failed on a pending row and let Magic print error lines.
      - low
-     - Open, apart from Magic's error lines, which the new layout script no longer causes. The next step takes up the rest.
-     - None yet.
+     - ``make`` runs settle_fast and settle_slow at tt without mismatch samples, prints every figure and signoff/pending, and fails only on a row that misses and is not pending (benches/stage_status.sh). Magic's error lines went with the new layout script.
+     - ``make`` on a clean clone, timed in the README.
    * - E10
      - CI's spec phase is CPU-bound, with fine time steps and gmin stepping where no row needs them.
      - low
-     - Open. The next step takes it up.
-     - None yet.
+     - The settling and overload testbenches force their fine grid only to 10% past the row's limit, which cuts their time points by about a third and leaves every settle_ns unchanged to six digits at the five corners in both modes, and all 30 mismatch samples at ss_hot as well (``signoff sim`` at commit 0ed1330 against commit 020508a). opamp_gain and opamp_op close the op-amp in unity gain through two series sources with a nodeset on INN, so no point falls back to gmin stepping, and the gain keeps its sign. gain_db moved by at most 0.003 dB, and opamp_gain's CPU time fell from 12.8 to 15.2 s to 0.5 s. The mode-change diagnostics moved to ``make mode_change_detail``, which barely changes its CPU time, and a charge tolerance of 1e-15 failed at ff_cold (E6), so the top level still runs at 1e-16. Power-up in slow mode (E6) adds about 340 CPU seconds over the five corners, which takes up most of what the grid and the servo saved: ``make check`` took 10 min 10 s on eight cores on the tree of commit a38f9a5, against 9 min 45 s on the tree of commit c4af9a4.
+     - .ci/run on a clean clone, timed twice in the closing note of this step; loop_pm and reset_pm still step gmin a few times a run.
    * - E11
      - Documents gave old figures as current.
      - low
-     - The earlier rows of this review give their sizes at the time beside today's, the crossing table, the README and the datasheet name their runs, and the layout script reads its sizes from the netlist. The shared testbench parameters remain for the next step.
-     - Reading.
+     - The earlier rows of this review give their sizes at the time beside today's, the crossing table, the README and the datasheet name their runs, and the layout script reads its sizes from the netlist. The references, the clock periods, the settling band and the ideal output 0.9 - 2 (VIN - 0.9) are in benches/stage_levels.inc, which every testbench includes and the model reads. The operating-point testbench's probe copies are generated from the op-amp's netlist.
+     - Reading; a test that the probe copies match the netlist, and the model's tests of the levels reader.
    * - E12
      - Comments in spice/ labelled devices without the reason.
      - low
@@ -387,8 +387,8 @@ Moving the pair's well and giving M6 its own line were reviewed before anything 
    * - W5
      - After FAST rises, IBO took about 90 ns longer than IBN to settle within 1 mV, and the mode-change testbench did not read IBO.
      - medium
-     - mode_change now reads IBO beside IBN and prints the periods each line takes to come within 1 mV of its final level. On the drawn op-amp, after the change to fast mode, IBO takes 3 periods at tt, 4 at ss_cold and 5 at ss_hot against READY's count of 4, so at ss_hot it still moves by more than 1 mV in the first period with READY high. Every sample with READY high holds 20 mV all the same (15.1 mV at tt, 10.5 mV at ss_cold and 12.7 mV at ss_hot, ``signoff sim`` of mode_change with the testbench of commit c907ef8), so READY's count was left alone.
-     - Rows mode_change_error and mode_change_count.
+     - mode_change now reads IBO beside IBN and prints the periods each line takes to come within 1 mV of its final level. On the drawn op-amp, after the change to fast mode, IBO takes 3 periods at tt, 4 at ss_cold and 5 at ss_hot against READY's count of 4, so at ss_hot it still moves by more than 1 mV in the first period with READY high. Every sample with READY high holds 20 mV all the same (15.1 mV at tt, 10.5 mV at ss_cold and 12.7 mV at ss_hot, ``signoff sim`` of mode_change with the testbench of commit c907ef8), so READY's count was left alone. Read at the sampling instant (E6), every sample with READY high is within 2.11 mV at ss_hot and 5.43 mV at ff_hot (``signoff sim`` of mode_change at the five corners with the testbench of commit d7f8b1f). ``make mode_change_detail`` now prints the bias lines' settling outside CI, and gives IBO 3, 5, 4, 3 and 3 periods at tt, ss_hot, ss_cold, ff_hot and ff_cold.
+     - Rows mode_change_error and mode_change_count; ``make mode_change_detail``.
    * - W6
      - IBO recovers from the output step with a time constant near 27 ns in fast mode.
      - low

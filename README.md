@@ -45,7 +45,7 @@ The next stage must sample VOUT on PS and PSB. The sampling instant is PS's fall
 
 ## Results
 
-The figures come from `make check` on the tree of commit c4af9a4 (9 min 45 s on eight cores), whose `signoff run signoff/fresma.toml` simulates the drawn op-amp from its extracted layout (capacitance only), the other blocks from their schematics with junction areas and estimated wire loads, and the controller from its routed gate netlist. The worst column is the worst of the five corners: tt (1.8 V, 27 C), ss_hot (1.7 V, 70 C), ss_cold (1.7 V, 0 C), ff_hot (1.9 V, 70 C) and ff_cold (1.9 V, 0 C). Both configurations ended SIGNOFF PASS: the op-amp's own (signoff/fresma_opamp.toml) passed DRC in KLayout and Magic, LVS, extraction and its gain row, and all four planted faults were caught. The datasheet (doc/datasheet.rst) gives every row at every corner in both modes, and doc/crossings.rst the crossing corners, where every row is met as well.
+The figures come from `make check` on the tree of commit a38f9a5 (10 min 10 s on eight cores), whose `signoff run signoff/fresma.toml` simulates the drawn op-amp from its extracted layout (capacitance only), the other blocks from their schematics with junction areas and estimated wire loads, and the controller from its routed gate netlist. The worst column is the worst of the five corners: tt (1.8 V, 27 C), ss_hot (1.7 V, 70 C), ss_cold (1.7 V, 0 C), ff_hot (1.9 V, 70 C) and ff_cold (1.9 V, 0 C). Both configurations ended SIGNOFF PASS: the op-amp's own (signoff/fresma_opamp.toml) passed DRC in KLayout and Magic, LVS, extraction and its gain row, and all four planted faults were caught. The datasheet (doc/datasheet.rst) gives every row at every corner in both modes, and doc/crossings.rst the crossing corners, where every row is met as well.
 
 | Figure | Limit | tt | Worst | Status |
 |---|---|---|---|---|
@@ -61,15 +61,18 @@ The figures come from `make check` on the tree of commit c4af9a4 (9 min 45 s on 
 | Input-referred noise, estimate (noise) | 200 uVrms | 143.6 uVrms | 172.1 uVrms at ff_hot | met |
 | Supply current, fast mode (current_fast) | 1.2 mA | 0.909 mA | tt only | met |
 | Supply current, slow mode (current_slow) | 0.4 mA | 0.237 mA | tt only | met |
-| Model against transistors (model_agreement) | 1 mV | 0.08 mV | 0.19 mV at ff_hot | met |
-| Samples with READY high across mode changes (mode_change_error) | 20 mV | 15.1 mV | 18.4 mV at ff_cold | met |
-| Invalid samples with READY high after power-up (power_up_invalid) | 0 | 0 | 0 | met |
+| Model against transistors (model_agreement) | 1 mV | 0.05 mV | 0.19 mV at ff_hot | met |
+| Model's settling time against the transistors', fast mode (model_settle) | 10% | 2.3% | 4.1% at ss_cold | met |
+| Model against transistors at 8 MHz, samples still settling (model_agreement_8mhz) | 1 mV | 0.18 mV | 0.34 mV at ss_cold | met |
+| Samples with READY high across mode changes, at the sampling instant (mode_change_error) | 20 mV | 1.3 mV | 5.4 mV at ff_hot | met |
+| The same samples as the testbench's next stage holds them (mode_change_held) | reported | 15.1 mV | 18.4 mV at ff_cold | reported |
+| Invalid samples with READY high after power-up, both modes (power_up_invalid) | 0 | 0 | 0 | met |
 | Settling after an overload, fast mode (overload_fast_settle) | 80 ns | 52.5 ns | 65.6 ns at ss_hot | met |
 | Controller testbench and reset test (ctrl_bench, ctrl_reset) | 0 | 0 and 0 | | met |
 | Routed controller: violations, setup and hold slack (ctrl_violations, ctrl_setup, ctrl_hold) | 0, 0 ns, 0 ns | 0, 8.46 ns, 0.16 ns | worst of slow and fast | met |
 | Slow-mode overshoot (overshoot_slow) | 50 mV | 0.29 mV | 0.32 mV at ff_cold | met |
 | Input pair's saturation margin (opamp_pair_margin) | 100 mV min | 386 mV | 257 mV at ff_hot | met, and 119 mV at the worst crossing |
-| Static gain error, fast mode | reported | -0.074 % | -0.084 % at ss_hot | reported |
+| Static gain error, fast mode | reported | -0.075 % | -0.085 % at ss_hot | reported |
 | Op-amp offset sigma, 30 samples (stretch) | 3 mV | 0.96 mV | tt only | met |
 
 The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis (the datasheet's section Noise estimate). The project's own rows on the block budgets, the clock generator, the switches and the overload recovery are all met at the five corners, with their figures in the datasheet. Anything not met or not built would stand in signoff/pending, which `make check` prints; it is empty at this commit.
@@ -81,9 +84,9 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Magic, netgen, KLayout with 
     make
     make check
 
-`make` draws the op-amp, installs the Python packages into build/venv and simulates the whole stage at tt in both modes, printing its figures (a few minutes). `make check` installs the same, runs the tests, prints signoff/pending and runs `signoff run` on every configuration in signoff/. It took 9 min 45 s on eight cores on the tree of commit c4af9a4. JOBS limits the parallel runs (`make check JOBS=4`); it defaults to every core.
+`make` draws the op-amp, installs the Python packages into build/venv and simulates the whole stage at tt in both modes without mismatch samples, printing every figure and then signoff/pending. It fails only on a row that misses and is not pending. On a clean clone of commit a38f9a5 it took 44 s on eight cores, with an empty HOME. `make check` installs the same, runs the tests, prints signoff/pending and runs `signoff run` on every configuration in signoff/. It took 10 min 10 s on eight cores on the tree of commit a38f9a5. JOBS limits the parallel runs (`make check JOBS=4`); it defaults to every core.
 
-Other targets run what CI does not: `make corners` runs every testbench at every corner, `make crossings` runs the block testbenches at the crossing corners, repeats fast settling with mismatch at its slowest crossing and with the drawn wiring scaled by 0.8 and 1.2, and writes doc/crossings.rst, `make sweeps` sweeps the model over the input range and clock rate and draws its plots, `make plots` draws the datasheet's curves, `make ctrl` runs the controller through OpenROAD and types its gate netlist into SPICE, and `make layout_png` draws the layout picture.
+Other targets run what CI does not: `make corners` runs every testbench at every corner, `make crossings` runs the block testbenches at the crossing corners, repeats fast settling with mismatch at its slowest crossing and with the drawn wiring scaled by 0.8 and 1.2, and writes doc/crossings.rst, `make sweeps` sweeps the model over the input range and clock rate and draws its plots, `make plots` draws the datasheet's curves, `make mode_change_detail` prints how the output, the bias lines and the replica gate settle after each mode change, `make ctrl` runs the controller through OpenROAD and types its gate netlist into SPICE, and `make layout_png` draws the layout picture.
 
 ## Files
 
@@ -97,6 +100,6 @@ Other targets run what CI does not: `make corners` runs every testbench at every
 | stage and core | spice/levels/fresma_stage.spice, spice/levels/fresma_core.spice | settle_fast, settle_slow, overload_fast, overload_slow | settle_fast, settle_fast_tt, settle_fast_mismatch, settle_slow, function_fast, function_fast_tt, function_slow, gain_error_fast, gain_error_slow, overshoot_slow, the overload rows |
 | controller | rtl/fresma_ctrl.sv, flow/, spice/levels/fresma_ctrl.spice (generated) | ctrl_sim, ctrl_flow | ctrl_bench, ctrl_reset, ctrl_violations, ctrl_setup, ctrl_hold |
 | top level | spice/levels/fresma.spice | mode_change, power_up | the mode-change and power-up rows |
-| model | model/fresma_model.py, model/noise.py | model, noise | model_agreement, noise |
+| model | model/fresma_model.py, model/noise.py | model, noise | model_agreement, model_settle, model_agreement_8mhz, noise |
 
-The testbenches are in benches/, with their fixtures (core_fixture.inc, opamp_fixture.inc, stage_loop.inc) and the scripts of the crossing table and the datasheet. tests/ holds the pytest suites, their cases and the planted faults, signoff/ the configurations, the locked limits and the pending list, and doc/ the datasheet, the controller's description, the design review, the design failures, the crossing table and the plots.
+The testbenches are in benches/, with their fixtures (core_fixture.inc, opamp_fixture.inc, stage_loop.inc, top_fixture.inc) and the scripts of the crossing table and the datasheet. Every testbench includes benches/stage_levels.inc, which holds the references, the clock periods, the settling band and the ideal output 0.9 - 2 (VIN - 0.9), and the model reads the same file. tests/ holds the pytest suites, their cases and the planted faults, signoff/ the configurations, the locked limits and the pending list, and doc/ the datasheet, the controller's description, the design review, the design failures, the crossing table and the plots.
