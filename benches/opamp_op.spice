@@ -4,17 +4,7 @@
 
 .include opamp_fixture.inc
 
-* Output servo
-* OUT drives INN through two series sources, a unity-gain loop with a single solution.
-* Vtrim cancels the op-amp's input level and Vsweep sets the output level above VREF09.
-Vtrim out trimmed {vref09 - vref06}
-Vsweep trimmed inn 0
-
-* Start every operating point with INN held at VREF06
-* The cold start of the closed loop otherwise falls back to gmin stepping, as in the gain testbench.
-.nodeset v(inn)={vref06}
-
-.csparam vref09={vref09}
+.include opamp_servo.inc
 
 * Probe copies of M5, M1, MZ, M10 and M6
 * The extracted op-amp renames its devices, so copies of them are held at the op-amp's own node voltages
