@@ -8,6 +8,7 @@ from pathlib import Path
 import matplotlib
 import numpy as np
 
+import fresma_model as model
 import levels
 
 matplotlib.use("Agg")
@@ -148,8 +149,7 @@ def clock_rate(runs, corners, out):
             for clock in np.unique(numbers(measured, "clock_mhz")):
                 chosen = pick(measured, clock_mhz=clock)
                 vin = numbers(chosen, "vin_v")
-                ideal = levels.VREF09 - 2 * (vin - levels.VREF09)
-                miss = np.max(np.abs(1e3 * (numbers(chosen, "transistor_v") - ideal)))
+                miss = np.max(np.abs(1e3 * (numbers(chosen, "transistor_v") - model.ideal_output(vin))))
                 axis.semilogy([clock], [miss], "o", color=line.get_color())
         axis.axhline(20, color="gray", linestyle="--", linewidth=0.8)
         axis.set_title(f"{mode} mode")
