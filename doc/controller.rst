@@ -26,7 +26,7 @@ Ports
      - selects the fast-mode bias in fresma_bias (FAST)
    * - ready
      - output
-     - high while the samples at the output are valid
+     - high while the samples at the output are valid, for changes of speed that last through two rising edges of clk
 
 The top level has the ports VDD VSS CLK SPEED RST_N IBIAS VIN VOUT VREF06 VREF09 READY PS PSB. It holds fresma_core and fresma_ctrl, which share CLK, and the controller drives the core's FAST.
 
@@ -37,7 +37,7 @@ SPEED passes through two flip-flops on the rising edge of clk. FAST takes the va
 
 READY is held low for READY_PERIODS clock periods after every change of FAST. The count starts at the falling edge that moves FAST, and READY rises at the rising edge READY_PERIODS and a half periods later, at the start of an amplify phase. The ADC samples at the fall of CLK, so READY is steady whenever it is read, and the samples of the READY_PERIODS amplify phases that follow a change of FAST are all marked invalid.
 
-The clock changes rate at the moment SPEED changes, while the bias follows only when FAST moves (review case C1). READY is therefore pulled low by a gate as soon as SPEED differs from FAST, within a few gate delays and in the same clock period. At the next rising edge the first synchroniser stage clears the READY register, half a period before FAST can move, so the gate never sees both of its inputs switch at once. The count that starts at the change of FAST then keeps READY low. A SPEED pulse too short to reach the second flip-flop pulls READY low only while it lasts, and FAST does not move.
+The clock changes rate at the moment SPEED changes, while the bias follows only when FAST moves (review case C1). READY is therefore pulled low by a gate as soon as SPEED differs from FAST, within a few gate delays and in the same clock period. At the next rising edge the first synchroniser stage clears the READY register, half a period before FAST can move, so the gate never sees both of its inputs switch at once. The count that starts at the change of FAST then keeps READY low. A SPEED pulse too short to reach the second flip-flop pulls READY low only while it lasts, and FAST does not move. READY does not cover such a pulse, because the phases that it spans run on the old bias (datasheet, Mode changes and READY).
 
 .. list-table::
    :header-rows: 1

@@ -51,7 +51,7 @@ The top level is the subcircuit ``fresma`` in spice/levels/fresma.spice.
      - the next stage's sampling phase and its complement
    * - READY
      - output
-     - high while the samples at VOUT are valid
+     - high while the samples at VOUT are valid, for changes of SPEED that last through two rising edges of CLK
 
 Operating conditions
 --------------------
@@ -86,7 +86,7 @@ The sampling instant is PS's fall, a fraction of a nanosecond after the 50% poin
 Mode changes and READY
 ----------------------
 
-The controller synchronises SPEED and changes the bias (FAST) only at the start of a reset phase. The clock's rate must follow SPEED at once. READY goes low as soon as SPEED differs from FAST and stays low for READY_PERIODS clock periods after FAST changes, so the samples taken while the bias, the replica and the output settle are marked invalid. After RST_N is released, READY also stays low for the count, which covers the first sample after power-up, when the summing node still holds an arbitrary charge. The controller is described in doc/controller.rst.
+The controller synchronises SPEED and changes the bias (FAST) only at the start of a reset phase. The clock's rate must follow SPEED at once. READY goes low as soon as SPEED differs from FAST and stays low for READY_PERIODS clock periods after FAST changes, so the samples taken while the bias, the replica and the output settle are marked invalid. READY covers a change of SPEED that lasts through two rising edges of CLK. A shorter SPEED pulse does not move FAST, but the clock phases that it spans already run at the other mode's length on the old bias. In slow mode such a phase is too short for the stage, READY is high for the sample that follows, and that sample can miss the 20 mV. Hold SPEED at each new level through at least two rising edges of CLK. After RST_N is released, READY also stays low for the count, which covers the first sample after power-up, when the summing node still holds an arbitrary charge. The controller is described in doc/controller.rst.
 
 Two testbenches check READY on the top level. mode_change switches SPEED from fast to slow and back, with the clock's rate following it, and power_up ramps the supply, the references and the logic levels from zero in 2 us, once in each mode. Every sample taken with READY high is read at the sampling instant (VOUT where PS has fallen to 90% of the supply) and must lie within 20 mV of 0.9 - 2 (VIN - 0.9) (rows mode_change_error and power_up_invalid). The testbench's next stage holds each sample on about 1 pF behind a plain switch, whose charge moves the held value by up to about 18 mV near 1.3 V, so the held value is only reported (mode_change_held and power_up_held). In ``signoff sim`` runs of both testbenches at the five corners on commit d7f8b1f, the worst sample with READY high was 5.43 mV off at the sampling instant (mode_change at ff_hot) and 18.45 mV off as held (power_up in fast mode at ff_cold).
 
@@ -156,7 +156,7 @@ The held sample depends on the next stage's switch, which band-limits the op-amp
 Figures not met
 ---------------
 
-None. Every row is met at the five sign-off corners and at the crossing corners (doc/crossings.rst), and signoff/pending is empty.
+None. Every row is met at the five sign-off corners, and every row that doc/crossings.rst runs at the crossing corners is met there too. signoff/pending is empty.
 
 Curves
 ------

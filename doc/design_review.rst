@@ -349,6 +349,11 @@ The circuit with the op-amp resized for the noise row and drawn was then reviewe
      - low
      - Each group of the op-amp and the bias bank carries one line of why.
      - Reading.
+   * - E13
+     - A SPEED pulse that ends before two rising edges of CLK leaves READY high after a fast-length reset phase on the slow bias.
+     - medium
+     - The datasheet states that SPEED must hold through two rising edges.
+     - Reading.
 
 Review of the pair's well on VDD and M6's own bias line
 -------------------------------------------------------

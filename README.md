@@ -45,7 +45,7 @@ The next stage must sample VOUT on PS and PSB. The sampling instant is PS's fall
 
 ## Results
 
-The figures come from `make check` on the tree of commit a38f9a5 (10 min 10 s on eight cores), whose `signoff run signoff/fresma.toml` simulates the drawn op-amp from its extracted layout (capacitance only), the other blocks from their schematics with junction areas and estimated wire loads, and the controller from its routed gate netlist. The worst column is the worst of the five corners: tt (1.8 V, 27 C), ss_hot (1.7 V, 70 C), ss_cold (1.7 V, 0 C), ff_hot (1.9 V, 70 C) and ff_cold (1.9 V, 0 C). Both configurations ended SIGNOFF PASS: the op-amp's own (signoff/fresma_opamp.toml) passed DRC in KLayout and Magic, LVS, extraction and its gain row, and all four planted faults were caught. The datasheet (doc/datasheet.rst) gives every row at every corner in both modes, and doc/crossings.rst the crossing corners, where every row is met as well.
+The figures come from `make check` on the tree of commit a38f9a5 (10 min 10 s on eight cores), whose `signoff run signoff/fresma.toml` simulates the drawn op-amp from its extracted layout (capacitance only), the other blocks from their schematics with junction areas and estimated wire loads, and the controller from its routed gate netlist. The worst column is the worst of the five corners: tt (1.8 V, 27 C), ss_hot (1.7 V, 70 C), ss_cold (1.7 V, 0 C), ff_hot (1.9 V, 70 C) and ff_cold (1.9 V, 0 C). Both configurations ended SIGNOFF PASS: the op-amp's own (signoff/fresma_opamp.toml) passed DRC in KLayout and Magic, LVS, extraction and its gain row, and all four planted faults were caught. The datasheet (doc/datasheet.rst) gives every row at every corner in both modes, and doc/crossings.rst the crossing corners, where every row that it runs is met as well.
 
 | Figure | Limit | tt | Worst | Status |
 |---|---|---|---|---|
